@@ -1,0 +1,243 @@
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+DECKS = Path(__file__).parent / "decks"
+BUILD = Path(os.environ.get("IMPEL_BUILD", "build"))
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Lines that void a run, whatever ngspice's exit code says.
+LOG_FAULTS = [
+    re.compile(r"^\s*Error\b", re.IGNORECASE),
+    re.compile(r"\berror:", re.IGNORECASE),
+    re.compile(r"\bfailed\b", re.IGNORECASE),
+    re.compile(r"Timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"\baborted\b", re.IGNORECASE),
+    re.compile(r"\bnan\b", re.IGNORECASE),
+]
+
+
+class NgspiceError(Exception):
+    pass
+
+
+# DECK TEMPLATES
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(DECKS)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+
+def render(template, **context):
+    return _environment.get_template(template).render(**context)
+
+
+# VERSION AND CACHE KEY
+@lru_cache(maxsize=1)
+def version():
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise NgspiceError("ngspice is not on PATH")
+    result = subprocess.run([binary, "-v"], capture_output=True, text=True, check=False)
+    match = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
+    if not match:
+        raise NgspiceError("could not read the ngspice version from 'ngspice -v'")
+    return "ngspice-" + match.group(1)
+
+
+INCLUDE_LINE = re.compile(r"""^\s*\.(?:lib|include|inc)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
+
+
+def included_files(text, base):
+    """Every file reached from text through .lib and .include lines, nested, in order."""
+    found = []
+    seen = set()
+
+    def follow(body, folder):
+        for line in body.splitlines():
+            match = INCLUDE_LINE.match(line)
+            if not match:
+                continue
+            name = os.path.expandvars(match.group(1))
+            path = Path(name)
+            if not path.is_absolute():
+                path = Path(folder) / path
+            # a bare '.lib tt' inside a library file opens a section, not a file
+            if not path.is_file():
+                if line.strip().lower().startswith(".lib") and len(line.split()) == 2:
+                    continue
+                raise NgspiceError(f"included file {path} does not exist")
+            path = path.resolve()
+            if path in seen:
+                continue
+            seen.add(path)
+            found.append(path)
+            follow(path.read_text(errors="replace"), path.parent)
+
+    follow(text, base)
+    return found
+
+
+def deck_key(text, base="."):
+    digest = hashlib.sha256()
+    digest.update(version().encode())
+    digest.update(b"\0")
+    digest.update(text.encode())
+    for path in included_files(text, base):
+        digest.update(b"\0")
+        digest.update(str(path).encode())
+        digest.update(b"\0")
+        digest.update(_file_digest(path, path.stat().st_size, path.stat().st_mtime_ns).encode())
+    return digest.hexdigest()
+
+
+@lru_cache(maxsize=4096)
+def _file_digest(path, size, mtime):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# RUNS
+@dataclass
+class Result:
+    values: dict
+    log: Path
+    folder: Path
+    files: dict = field(default_factory=dict)
+
+    def array(self, name):
+        return read_wrdata(self.files[name])
+
+
+def run_folder(tag):
+    folder = BUILD / "runs" / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(render("spiceinit.j2"))
+    return folder
+
+
+def check_log(text, log_path):
+    for number, line in enumerate(text.splitlines(), 1):
+        for pattern in LOG_FAULTS:
+            if pattern.search(line):
+                raise NgspiceError(f"{log_path}:{number}: {line.strip()}")
+
+
+def parse_values(text, names, log_path):
+    values = {}
+    for name in names:
+        pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", re.MULTILINE | re.IGNORECASE)
+        matches = pattern.findall(text)
+        if not matches:
+            raise NgspiceError(f"{log_path}: no value for '{name}'")
+        value = float(matches[-1])
+        if not math.isfinite(value):
+            raise NgspiceError(f"{log_path}: '{name}' is not finite")
+        values[name] = value
+    return values
+
+
+def run(deck, tag, expect=(), outputs=()):
+    """Run a deck in its own folder and return the named values and output files."""
+    folder = run_folder(tag)
+    (folder / "deck.sp").write_text(deck)
+    log_path = folder / "run.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise NgspiceError("ngspice is not on PATH")
+    with open(log_path, "w") as log:
+        process = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env, check=False)
+    text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise NgspiceError(f"{log_path}: ngspice exited with {process.returncode}")
+    check_log(text, log_path)
+    values = parse_values(text, expect, log_path)
+    files = {}
+    for name in outputs:
+        path = folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise NgspiceError(f"{log_path}: the run wrote no {name}")
+        files[name] = path
+    return Result(values, log_path, folder, files)
+
+
+def cached_run(deck, tag, expect=(), outputs=(), base="."):
+    """run(), kept in build/cache under the deck key; a damaged entry is run again."""
+    key = deck_key(deck, base)
+    entry = BUILD / "cache" / key
+    manifest_path = entry / "manifest.json"
+    if manifest_path.is_file():
+        try:
+            manifest = json.loads(manifest_path.read_text())
+            intact = set(manifest["values"]) >= set(expect) and set(manifest["files"]) >= set(outputs)
+            for name, digest in manifest["files"].items():
+                if hashlib.sha256((entry / name).read_bytes()).hexdigest() != digest:
+                    intact = False
+            if intact:
+                return Result(manifest["values"], entry / "run.log", entry, {name: entry / name for name in manifest["files"]})
+        except (OSError, ValueError, KeyError):
+            pass
+        shutil.rmtree(entry, ignore_errors=True)
+
+    result = run(deck, tag, expect, outputs)
+    staging = entry.with_name(key + ".partial")
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    digests = {}
+    for name, path in result.files.items():
+        shutil.copy2(path, staging / name)
+        digests[name] = hashlib.sha256(path.read_bytes()).hexdigest()
+    shutil.copy2(result.log, staging / "run.log")
+    (staging / "manifest.json").write_text(json.dumps({"values": result.values, "files": digests}, indent=1))
+    shutil.rmtree(entry, ignore_errors=True)
+    staging.rename(entry)
+    return Result(result.values, entry / "run.log", entry, {name: entry / name for name in digests})
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file, as (scale, value) pairs collapsed to one scale and the values."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0 or data.shape[1] % 2:
+        raise NgspiceError(f"{path}: not a wrdata table")
+    scale = data[:, 0]
+    values = data[:, 1::2]
+    return np.column_stack([scale, values])
+
+
+# WORKERS
+def workers():
+    count = os.environ.get("IMPEL_JOBS")
+    if count:
+        return max(1, int(count))
+    return os.cpu_count() or 1
+
+
+def run_many(function, jobs, count=None):
+    """Map function over jobs in a process pool; each job must use its own run folder."""
+    jobs = list(jobs)
+    count = min(count or workers(), max(1, len(jobs)))
+    if count == 1:
+        return [function(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=count) as pool:
+        return list(pool.map(function, jobs))
