@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from impel.liberty.grid import RefineError, refine
+from impel.liberty.table import Table, interpolate, interpolate_values
+
+SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+LOADS = [0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636]
+
+
+def tent(values, low, high):
+    middle = 0.5 * (low + high)
+    return np.maximum(0.0, 1.0 - np.abs(values - middle) / (0.5 * (high - low)))
+
+
+class Recorder:
+    def __init__(self, function):
+        self.function = function
+        self.grids = []
+
+    def __call__(self, slews, loads):
+        self.grids.append((len(slews), len(loads)))
+        return {"cell_fall": self.function(np.asarray(slews)[:, None], np.asarray(loads)[None, :])}
+
+
+def slew_bump(height, base=0.01):
+    return lambda s, l: base + height * tent(s, SLEWS[3], SLEWS[4]) + 0.0 * l
+
+
+def meets_rule(index_1, index_2, function, rel=0.01, abs_ns=0.0004):
+    slews = np.array(index_1)
+    loads = np.array(index_2)
+    middle_slews = 0.5 * (slews[:-1] + slews[1:])
+    middle_loads = 0.5 * (loads[:-1] + loads[1:])
+    values = function(slews[:, None], loads[None, :])
+    for probe_slews, probe_loads in ((middle_slews, loads), (slews, middle_loads), (middle_slews, middle_loads)):
+        exact = function(probe_slews[:, None], probe_loads[None, :])
+        estimate = interpolate_values(slews, loads, values, probe_slews, probe_loads)
+        if np.any(np.abs(estimate - exact) > np.maximum(rel * np.abs(exact), abs_ns)):
+            return False
+    return True
+
+
+# INTERPOLATION
+TABLE = Table([0.1, 0.3, 0.7], [0.001, 0.004, 0.01], [[1.0, 2.0, 4.0], [3.0, 5.0, 11.0], [6.0, 9.0, 20.0]])
+
+
+def test_interpolation_on_grid():
+    assert interpolate(TABLE, 0.3, 0.004) == 5.0
+    assert interpolate(TABLE, 0.7, 0.01) == 20.0
+
+
+def test_interpolation_first_cell():
+    assert interpolate(TABLE, 0.2, 0.002) == pytest.approx(2.5, rel=1e-12)
+
+
+def test_interpolation_last_interval():
+    assert interpolate(TABLE, 0.5, 0.007) == pytest.approx((5.0 + 11.0 + 9.0 + 20.0) / 4, rel=1e-12)
+
+
+def test_extrapolation_beyond_last_point():
+    # x = 2 and y = 1.5 in the last cell
+    assert interpolate(TABLE, 1.1, 0.013) == pytest.approx(2.5 - 9.0 - 16.5 + 60.0, rel=1e-12)
+
+
+def test_extrapolation_below_first_point():
+    assert interpolate(TABLE, 0.0, 0.0) == pytest.approx(-1.0 / 6.0, rel=1e-12)
+
+
+# ABSOLUTE FLOOR
+def test_error_041_ps_inserts():
+    evaluate = Recorder(slew_bump(0.00041))
+    index_1, index_2, tables = refine(evaluate, SLEWS, LOADS)
+    assert index_1 == sorted(SLEWS + [0.5 * (SLEWS[3] + SLEWS[4])])
+    assert index_2 == LOADS
+    assert evaluate.grids == [(13, 13), (15, 13)]
+    assert tables["cell_fall"].shape == (8, 7)
+
+
+def test_point_limit_reached_exactly():
+    index_1, _, _ = refine(Recorder(slew_bump(0.00041)), SLEWS, LOADS, max_points=8)
+    assert len(index_1) == 8
+    with pytest.raises(RefineError, match="with 7 x 7 points, and meeting it needs more than 7"):
+        refine(Recorder(slew_bump(0.00041)), SLEWS, LOADS, max_points=7)
+
+
+def test_error_039_ps_keeps_grid():
+    index_1, index_2, tables = refine(Recorder(slew_bump(0.00039)), SLEWS, LOADS)
+    assert index_1 == SLEWS and index_2 == LOADS
+    assert tables["cell_fall"][3, 2] == pytest.approx(0.01, rel=1e-12)
+
+
+# RELATIVE RULE
+def relative_bump(fraction, middle=0.2):
+    height = fraction * middle
+    return slew_bump(height, base=middle - height)
+
+
+def test_error_101_percent_inserts():
+    index_1, _, _ = refine(Recorder(relative_bump(0.0101)), SLEWS, LOADS)
+    assert len(index_1) == 8
+
+
+def test_error_099_percent_keeps_grid():
+    index_1, _, _ = refine(Recorder(relative_bump(0.0099)), SLEWS, LOADS)
+    assert index_1 == SLEWS
+
+
+# CELL CENTRE AXIS
+def centre_bump(centre, slew_edge, load_edge):
+    def function(s, l):
+        slew_tent = tent(s, SLEWS[3], SLEWS[4])
+        load_tent = tent(l, LOADS[3], LOADS[4])
+        return 0.01 + centre * slew_tent * load_tent + slew_edge * slew_tent + load_edge * load_tent
+    return function
+
+
+def test_centre_goes_to_slew_axis():
+    evaluate = Recorder(centre_bump(0.0005, 0.0003, 0.0))
+    refine(evaluate, SLEWS, LOADS)
+    assert evaluate.grids[1] == (15, 13)
+
+
+def test_centre_goes_to_load_axis():
+    evaluate = Recorder(centre_bump(0.0005, 0.0, 0.0003))
+    refine(evaluate, SLEWS, LOADS)
+    assert evaluate.grids[1] == (13, 15)
+
+
+def test_centre_tie_goes_to_slew_axis():
+    evaluate = Recorder(centre_bump(0.0005, 0.0, 0.0))
+    refine(evaluate, SLEWS, LOADS)
+    assert evaluate.grids[1] == (15, 13)
+
+
+# ZERO CROSSING
+def crossing(s, l):
+    start, end = SLEWS[5], SLEWS[6]
+    curvature = 0.01
+    low = -0.0026 - 0.5 * LOADS[0]
+    slope = (0.0030 - (-0.0026) - curvature * (end - start) ** 2) / (end - start)
+    return curvature * (s - start) ** 2 + slope * (s - start) + low + 0.5 * l
+
+
+def test_zero_crossing_converges():
+    assert crossing(SLEWS[5], LOADS[0]) == pytest.approx(-0.0026, abs=1e-12)
+    assert crossing(SLEWS[6], LOADS[0]) == pytest.approx(0.0030, abs=1e-12)
+    index_1, index_2, tables = refine(Recorder(crossing), SLEWS, LOADS)
+    assert len(index_1) > len(SLEWS) and len(index_1) <= 15
+    assert meets_rule(index_1, index_2, crossing)
+    assert np.allclose(tables["cell_fall"], crossing(np.array(index_1)[:, None], np.array(index_2)[None, :]), rtol=0, atol=1e-15)
+
+
+def test_zero_crossing_without_floor_fails():
+    with pytest.raises(RefineError):
+        refine(Recorder(crossing), SLEWS, LOADS, abs_ns=0.0)
+
+
+# NO CONVERGENCE
+def test_step_raises_at_15_points():
+    step = lambda s, l: 0.01 * (s > 0.1) + 0.0 * l
+    with pytest.raises(RefineError, match=r"cell_fall misses .* with 15 x 7 points") as caught:
+        refine(Recorder(step), SLEWS, LOADS)
+    assert caught.value.table == "cell_fall"
+    assert caught.value.error == pytest.approx(0.005, rel=1e-9)
+    assert 0.053 < caught.value.slew < 0.123
+
+
+@pytest.mark.parametrize("heights", [(0.02, 0.01), (0.01, 0.02)])
+def test_error_names_worst_table(heights):
+    def evaluate(slews, loads):
+        step = (np.asarray(slews)[:, None] > 0.1) + 0.0 * np.asarray(loads)[None, :]
+        return {"cell_fall": heights[0] * step, "cell_rise": heights[1] * step}
+
+    with pytest.raises(RefineError) as caught:
+        refine(evaluate, SLEWS, LOADS)
+    assert caught.value.table == ("cell_fall" if heights[0] > heights[1] else "cell_rise")
+    assert caught.value.error == pytest.approx(0.01, rel=1e-9)
+
+
+def test_non_finite_evaluation_fails():
+    with pytest.raises(ValueError, match="not finite"):
+        refine(Recorder(lambda s, l: np.where(s > 1.0, np.nan, 0.01) + 0.0 * l), SLEWS, LOADS)
+
+
+def test_wrong_shape_fails():
+    with pytest.raises(ValueError, match="shape"):
+        refine(lambda slews, loads: {"cell_fall": np.zeros((2, 2))}, SLEWS, LOADS)
