@@ -106,13 +106,9 @@ def deck_key(text, base="."):
         digest.update(b"\0")
         digest.update(str(path).encode())
         digest.update(b"\0")
-        digest.update(_file_digest(path, path.stat().st_size, path.stat().st_mtime_ns).encode())
+        # Read every time, because the kit's files all carry the same 1970 stamp.
+        digest.update(hashlib.sha256(path.read_bytes()).hexdigest().encode())
     return digest.hexdigest()
-
-
-@lru_cache(maxsize=4096)
-def _file_digest(path, size, mtime):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 # RUNS

@@ -1,0 +1,83 @@
+import math
+
+# FIT BOUNDS
+WINDOW_RMS = 0.02  # of current
+WINDOW_WORST = 0.05
+STRONG_RMS = 0.05
+SUBTHRESHOLD_RMS = 0.010  # V of gate voltage, at every Vsb swept
+
+# REGIONS
+WINDOW_GATE = (0.4, 0.7)  # of Vdd, at Vsb = 0
+WINDOW_DRAIN = (1 / 3, 2 / 3)
+# Strong inversion starts at ten times the constant-current threshold of 0.1 uA x W/L.
+STRONG_FLOOR = 1e-6  # A per W/L
+SUBTHRESHOLD_BAND = (1e-12, 1e-10)  # A
+
+
+def _figure(section, key, where, failures):
+    value = section.get(key) if isinstance(section, dict) else None
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        failures.append(f"{where}: no {key}")
+        return None
+    return value
+
+
+def _region(section, where, failures):
+    if not isinstance(section, dict):
+        failures.append(f"{where}: missing")
+        return None, None
+    points = _figure(section, "points", where, failures)
+    if points is not None and points < 1:
+        failures.append(f"{where}: no points")
+        return None, None
+    return _figure(section, "rms", where, failures), _figure(section, "worst", where, failures)
+
+
+def check_device(report):
+    """Every bound the device's fit report misses, as text; empty when the fit holds."""
+    failures = []
+    name = report.get("model", "device") if isinstance(report, dict) else "device"
+    if not isinstance(report, dict):
+        return [f"{name}: no fit report"]
+
+    strong = report.get("strong")
+    if not isinstance(strong, dict):
+        failures.append(f"{name}: no strong-inversion report")
+    else:
+        rms, worst = _region(strong.get("window"), f"{name} switching window", failures)
+        if rms is not None and rms > WINDOW_RMS:
+            failures.append(f"{name} switching window: RMS {rms:.2%} over {WINDOW_RMS:.0%}")
+        if worst is not None and worst > WINDOW_WORST:
+            failures.append(f"{name} switching window: worst {worst:.2%} over {WINDOW_WORST:.0%}")
+        rms, _ = _region(strong.get("elsewhere"), f"{name} strong inversion", failures)
+        if rms is not None and rms > STRONG_RMS:
+            failures.append(f"{name} strong inversion: RMS {rms:.2%} over {STRONG_RMS:.0%}")
+
+    current = report.get("current")
+    if not isinstance(current, dict):
+        failures.append(f"{name}: no report of the joined law")
+    else:
+        rms, worst = _region(current.get("window"), f"{name} joined law in the switching window", failures)
+        if rms is not None and rms > WINDOW_RMS:
+            failures.append(f"{name} joined law in the switching window: RMS {rms:.2%} over {WINDOW_RMS:.0%}")
+        if worst is not None and worst > WINDOW_WORST:
+            failures.append(f"{name} joined law in the switching window: worst {worst:.2%} over {WINDOW_WORST:.0%}")
+        rms, _ = _region(current.get("elsewhere"), f"{name} joined law in strong inversion", failures)
+        if rms is not None and rms > STRONG_RMS:
+            failures.append(f"{name} joined law in strong inversion: RMS {rms:.2%} over {STRONG_RMS:.0%}")
+
+    subthreshold = report.get("subthreshold")
+    if not isinstance(subthreshold, dict) or not subthreshold:
+        failures.append(f"{name}: no subthreshold report")
+    else:
+        for vsb, section in subthreshold.items():
+            rms, _ = _region(section, f"{name} subthreshold at Vsb {vsb} V", failures)
+            if rms is not None and rms > SUBTHRESHOLD_RMS:
+                failures.append(f"{name} subthreshold at Vsb {vsb} V: RMS {rms * 1e3:.1f} mV over {SUBTHRESHOLD_RMS * 1e3:.0f} mV")
+    return failures
+
+
+def check(reports):
+    if not reports:
+        return ["no device was fitted"]
+    return [failure for report in reports for failure in check_device(report)]

@@ -1,0 +1,432 @@
+import argparse
+import json
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import lmfit
+import numpy as np
+
+from impel import kit as kits
+from impel import ngspice
+from impel.device import bounds, capmatrix, laws, playback, sweeps
+from impel.device import cells as netlists
+from impel.device.model import FORMAT, FitError
+
+# FIT SETTINGS
+MAX_EVALUATIONS = 4000
+WINDOW_WEIGHT = 10.0
+FULL_GATE_WEIGHT = 3.0  # Vgs = Vdd at Vsb = 0, where fast inputs switch
+TRANSITION_WEIGHT = 0.1  # the join must not trade the switching window for the nA range
+SUBTHRESHOLD_FIT_BAND = (1e-13, 1e-9)  # A, a decade past the bound's band on each side
+THRESHOLD_CURRENT = 1e-7  # A per W/L, for the starting threshold
+LOW_DRAIN = 0.1  # V, reported on its own because it sets the output tail
+TOLERANCE = 1e-6  # V
+
+
+@dataclass
+class Points:
+    vgs: np.ndarray
+    vds: np.ndarray
+    vsb: np.ndarray
+    current: np.ndarray
+    slope: np.ndarray = None  # V per e-fold of current
+
+    def select(self, mask):
+        return Points(self.vgs[mask], self.vds[mask], self.vsb[mask], self.current[mask], None if self.slope is None else self.slope[mask])
+
+
+def concatenate(parts):
+    slopes = [part.slope for part in parts]
+    return Points(
+        *(np.concatenate([getattr(part, name) for part in parts]) for name in ("vgs", "vds", "vsb", "current")),
+        None if any(slope is None for slope in slopes) else np.concatenate(slopes),
+    )
+
+
+# REGIONS
+def in_window(vgs, vds, vsb, vdd):
+    return (
+        (np.abs(vsb) < TOLERANCE)
+        & (vgs >= bounds.WINDOW_GATE[0] * vdd - TOLERANCE)
+        & (vgs <= bounds.WINDOW_GATE[1] * vdd + TOLERANCE)
+        & (vds >= bounds.WINDOW_DRAIN[0] * vdd - TOLERANCE)
+        & (vds <= bounds.WINDOW_DRAIN[1] * vdd + TOLERANCE)
+    )
+
+
+def strong_points(device, vdd):
+    # The drain never rises past the far rail in a cell, so points with Vsb + Vds > Vdd are left out.
+    floor = bounds.STRONG_FLOOR * device.w / device.l
+    parts = []
+    for sweep in (device.gate, device.drain):
+        window = in_window(sweep.vgs, sweep.vds, sweep.vsb, vdd)
+        keep = (sweep.vsb + sweep.vds <= vdd + TOLERANCE) & (sweep.vds > TOLERANCE) & ((sweep.drain >= floor) | window)
+        parts.append(Points(sweep.vgs, sweep.vds, sweep.vsb, sweep.drain).select(keep))
+    return concatenate(parts)
+
+
+def channel_points(device, low, high, vdd):
+    """Channel current from the source terminal, so drain junction leakage and GIDL stay out."""
+    # The lowest Vds swept is kept at every Vsb, so the body term is fitted and checked up to Vsb = Vdd.
+    lowest = min(sweeps.sub_drains(vdd))
+    parts = []
+    for sweep in (device.sub, device.gate):
+        channel = -sweep.source
+        slope = np.full(sweep.vgs.shape, np.nan)
+        keys = np.round(sweep.vsb / TOLERANCE) * 1e7 + np.round(sweep.vds / TOLERANCE)
+        for key in np.unique(keys):
+            line = keys == key
+            with np.errstate(divide="ignore", invalid="ignore"):
+                slope[line] = 1.0 / np.gradient(np.log(np.abs(channel[line])), sweep.vgs[line])
+        reachable = (sweep.vsb + sweep.vds <= vdd + TOLERANCE) | (sweep.vds <= lowest + TOLERANCE)
+        keep = reachable & (channel >= low) & (channel <= high) & np.isfinite(slope) & (slope > 0)
+        parts.append(Points(sweep.vgs, sweep.vds, sweep.vsb, channel, slope).select(keep))
+    return concatenate(parts)
+
+
+def transition_points(device, vdd):
+    floor = bounds.STRONG_FLOOR * device.w / device.l
+    parts = []
+    for sweep in (device.gate, device.drain, device.sub):
+        channel = -sweep.source
+        keep = (sweep.vsb + sweep.vds <= vdd + TOLERANCE) & (channel > SUBTHRESHOLD_FIT_BAND[1]) & (sweep.drain < floor) & (sweep.vds > TOLERANCE)
+        parts.append(Points(sweep.vgs, sweep.vds, sweep.vsb, channel).select(keep))
+    return concatenate(parts)
+
+
+def converged(result, device, stage):
+    if not result.success:
+        raise FitError(f"{device.model} w={device.w:g} l={device.l:g}: the {stage} fit stopped after {result.nfev} evaluations without converging ({result.message})")
+    return result
+
+
+# STARTING POINT
+def starting_threshold(device):
+    sweep = device.gate
+    lowest = np.min(sweep.vds)
+    line = (np.abs(sweep.vsb) < TOLERANCE) & (np.abs(sweep.vds - lowest) < TOLERANCE)
+    target = THRESHOLD_CURRENT * device.w / device.l
+    current, gate = sweep.drain[line], sweep.vgs[line]
+    if current.size == 0 or not (current.min() < target < current.max()):
+        raise FitError(f"{device.model} w={device.w} l={device.l}: the gate sweep never crosses {target:.3g} A, so no threshold can be found")
+    return float(np.interp(np.log(target), np.log(np.maximum(current, 1e-30)), gate))
+
+
+# STRONG INVERSION
+def strong_parameters(vt_start, vdd):
+    parameters = lmfit.Parameters()
+    parameters.add("vt0", value=vt_start, min=0.0, max=vdd)
+    parameters.add("delta", value=0.1, min=0.0, max=1.0)
+    parameters.add("phi", value=0.5, min=0.05, max=5.0)
+    parameters.add("eta", value=0.05, min=0.0, max=0.5)
+    parameters.add("vdibl", value=2.0, min=0.1, max=100.0)
+    parameters.add("alpha", value=1.3, min=0.8, max=2.5)
+    parameters.add("log_kl", value=np.log(6e-4), min=np.log(1e-7), max=np.log(1e-1))
+    parameters.add("log_ks", value=np.log(2e-4), min=np.log(1e-7), max=np.log(1e-1))
+    parameters.add("lam", value=0.05, min=0.0, max=2.0)
+    parameters.add("slope", value=1.5, min=0.8, max=4.0)
+    parameters.add("join", value=2.0, min=0.5, max=10.0)
+    return parameters
+
+
+def strong_values(parameters):
+    values = {name: float(value) for name, value in parameters.valuesdict().items() if not name.startswith("log_")}
+    values["kl"] = float(np.exp(parameters["log_kl"].value))
+    values["ks"] = float(np.exp(parameters["log_ks"].value))
+    values["pv"] = values["ks"] / values["kl"]
+    return values
+
+
+def strong_weights(points, vdd):
+    weight = np.where(in_window(points.vgs, points.vds, points.vsb, vdd), WINDOW_WEIGHT, 1.0)
+    return weight * np.where((np.abs(points.vsb) < TOLERANCE) & (points.vgs >= vdd - TOLERANCE), FULL_GATE_WEIGHT, 1.0)
+
+
+def fit_strong(device, points, vdd, ut):
+    weight = strong_weights(points, vdd)
+
+    def residual(parameters):
+        law = laws.log_strong(strong_values(parameters), points.vgs, points.vds, points.vsb, device.w, ut)
+        return weight * np.expm1(law - np.log(points.current))
+
+    result = lmfit.minimize(residual, strong_parameters(starting_threshold(device), vdd), method="least_squares", max_nfev=MAX_EVALUATIONS)
+    converged(result, device, "strong-inversion")
+    return strong_values(result.params), result.nfev
+
+
+# SUBTHRESHOLD
+def fit_subthreshold(device, points, vt0, ut):
+    parameters = lmfit.Parameters()
+    parameters.add("vts0", value=vt0, vary=False)
+    parameters.add("log_i0", value=np.log(1e-7), min=np.log(1e-15), max=np.log(1e-2))
+    parameters.add("n", value=1.4, min=1.0, max=3.0)
+    parameters.add("gamma", value=0.3, min=0.0, max=2.0)
+    parameters.add("phi_sub", value=0.5, min=0.05, max=3.0)
+    parameters.add("eta_sub", value=0.05, min=0.0, max=0.5)
+    parameters.add("vdibl_sub", value=2.0, min=0.1, max=100.0)
+
+    def values(parameters):
+        result = {name: float(value) for name, value in parameters.valuesdict().items() if name != "log_i0"}
+        result["i0"] = float(np.exp(parameters["log_i0"].value))
+        return result
+
+    def residual(parameters):
+        law = laws.log_subthreshold(values(parameters), points.vgs, points.vds, points.vsb, device.w, ut)
+        return (law - np.log(points.current)) * points.slope
+
+    result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=MAX_EVALUATIONS)
+    converged(result, device, "subthreshold")
+    return values(result.params), result.nfev
+
+
+def fit_blend(device, transition, strong, law_parameters, vdd, ut):
+    parameters = lmfit.Parameters()
+    parameters.add("blend", value=4.0, min=1.0, max=20.0)
+    weight = strong_weights(strong, vdd)
+
+    def residual(parameters):
+        trial = dict(law_parameters, blend=float(parameters["blend"].value))
+        above = weight * relative_errors(laws.log_joined, trial, strong, device.w, ut)
+        below = TRANSITION_WEIGHT * (laws.log_joined(trial, transition.vgs, transition.vds, transition.vsb, device.w, ut) - np.log(transition.current))
+        return np.concatenate([above, below])
+
+    result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=MAX_EVALUATIONS)
+    converged(result, device, "join")
+    return float(result.params["blend"].value), result.nfev
+
+
+# REPORT FIGURES
+def summary(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        return {"points": 0, "rms": None, "worst": None}
+    if not np.all(np.isfinite(errors)):
+        return {"points": int(errors.size), "rms": None, "worst": None}
+    return {"points": int(errors.size), "rms": float(np.sqrt(np.mean(errors ** 2))), "worst": float(np.max(np.abs(errors)))}
+
+
+def relative_errors(log_law, parameters, points, w, ut):
+    return np.expm1(log_law(parameters, points.vgs, points.vds, points.vsb, w, ut) - np.log(points.current))
+
+
+def current_report(log_law, parameters, points, w, ut, vdd):
+    errors = relative_errors(log_law, parameters, points, w, ut)
+    window = in_window(points.vgs, points.vds, points.vsb, vdd)
+    rail = np.abs(points.vsb) < TOLERANCE
+    by_vsb = {}
+    for vsb in np.unique(np.round(points.vsb, 6)):
+        by_vsb[f"{vsb:.2f}"] = summary(errors[np.abs(points.vsb - vsb) < TOLERANCE])
+    return {
+        "window": summary(errors[window]),
+        "elsewhere": summary(errors[~window]),
+        "full_gate": summary(errors[rail & (points.vgs >= vdd - TOLERANCE)]),
+        "low_drain": summary(errors[rail & (points.vds <= LOW_DRAIN + TOLERANCE)]),
+        "by_vsb": by_vsb,
+    }
+
+
+def subthreshold_report(parameters, points, swept, w, ut):
+    errors = (laws.log_subthreshold(parameters, points.vgs, points.vds, points.vsb, w, ut) - np.log(points.current)) * points.slope
+    return {f"{vsb:.2f}": summary(errors[np.abs(points.vsb - vsb) < TOLERANCE]) for vsb in swept}
+
+
+# ONE DEVICE
+def fit_device(device, vdd, ut):
+    strong = strong_points(device, vdd)
+    strong_law, strong_evaluations = fit_strong(device, strong, vdd, ut)
+
+    weak = channel_points(device, *SUBTHRESHOLD_FIT_BAND, vdd)
+    sub_law, sub_evaluations = fit_subthreshold(device, weak, strong_law["vt0"], ut)
+
+    parameters = dict(strong_law, **sub_law)
+    transition = transition_points(device, vdd)
+    parameters["blend"], blend_evaluations = fit_blend(device, transition, strong, parameters, vdd, ut)
+
+    band = weak.select((weak.current >= bounds.SUBTHRESHOLD_BAND[0]) & (weak.current <= bounds.SUBTHRESHOLD_BAND[1]))
+    report = {
+        "model": device.model,
+        "w": device.w,
+        "l": device.l,
+        "polarity": device.polarity,
+        "strong": current_report(laws.log_strong, parameters, strong, device.w, ut, vdd),
+        "current": current_report(laws.log_joined, parameters, strong, device.w, ut, vdd),
+        "transition": summary(relative_errors(laws.log_joined, parameters, transition, device.w, ut)),
+        "subthreshold": subthreshold_report(parameters, band, sweeps.body_values(vdd), device.w, ut),
+        "evaluations": {"strong": strong_evaluations, "subthreshold": sub_evaluations, "blend": blend_evaluations},
+    }
+    return parameters, report
+
+
+# INSTANCE TABLES
+def capacitance_tables(instance):
+    caps = instance.caps
+    axes = {name: np.unique(np.round(caps[name], 6)) for name in ("vsb", "vds", "vgs")}
+    shape = tuple(len(axes[name]) for name in ("vsb", "vds", "vgs"))
+    index = tuple(np.searchsorted(axes[name], np.round(caps[name], 6)) for name in ("vsb", "vds", "vgs"))
+    filled = np.zeros(shape, dtype=int)
+    np.add.at(filled, index, 1)
+    if np.any(filled != 1):
+        raise FitError(f"instance {instance.signature}: the capacitance sweep does not fill its grid once")
+    tables = {name: axes[name].tolist() for name in ("vsb", "vds", "vgs")}
+    for name in ("cgg", "cgd", "cgs", "cdb", "csb"):
+        table = np.zeros(shape)
+        table[index] = caps[name]
+        tables[name] = table.tolist()
+    return tables
+
+
+def junction_table(instance):
+    junction = instance.junction
+    order = np.argsort(junction["vreverse"])
+    return {name: np.asarray(junction[name])[order].tolist() for name in ("vreverse", "drain", "source")}
+
+
+# NETLISTS
+def netlist_paths(kit, cells, variant):
+    if variant == "plain":
+        return {cell: kit.spice for cell in cells}
+    if variant == "extracted":
+        paths = {cell: ngspice.BUILD / "extracted" / f"{cell}.spice" for cell in cells}
+        for cell, path in paths.items():
+            if not path.is_file():
+                raise FitError(f"no extracted netlist {path} for {cell}; run `impel extract {cell}` first")
+        return paths
+    raise FitError(f"unknown netlist variant '{variant}', available: plain, extracted")
+
+
+def read_netlists(kit, cells, variant):
+    devices, texts = [], {}
+    for cell, path in netlist_paths(kit, cells, variant).items():
+        found, text, _ = netlists.read_cells(path, [cell])
+        devices += found
+        texts.update(text)
+    return devices, texts, netlists.digest(texts, cells)
+
+
+# OUTPUT
+def write_atomic(path, text):
+    staging = path.with_name(path.name + ".partial")
+    staging.write_text(text)
+    os.replace(staging, path)
+
+
+def report_text(document, failures, cpu_seconds):
+    lines = [
+        f"impel fit {document['corner']} {document['variant']} ({document['ngspice']})",
+        f"cells: {', '.join(document['cells'])}",
+        f"netlist digest: {document['netlist_digest']}",
+        "",
+    ]
+    for device in document["devices"]:
+        report = device["report"]
+        lines.append(f"{device['model']} w={device['w']:g} l={device['l']:g} ({device['polarity']})")
+        lines.append(f"  {'region':<34}{'points':>8}{'rms':>11}{'worst':>11}{'bound':>14}")
+
+        def row(label, figures, scale, unit, bound):
+            if figures["rms"] is None:
+                rms = worst = "none"
+            else:
+                rms, worst = (f"{figures[key] * scale:.2f} {unit}" for key in ("rms", "worst"))
+            lines.append(f"  {label:<34}{figures['points']:>8}{rms:>11}{worst:>11}{bound:>14}")
+
+        for law, title in (("strong", "strong law"), ("current", "joined law")):
+            section = report[law]
+            row(f"{title}, switching window", section["window"], 100, "%", f"{bounds.WINDOW_RMS:.0%} / {bounds.WINDOW_WORST:.0%}")
+            row(f"{title}, elsewhere", section["elsewhere"], 100, "%", f"{bounds.STRONG_RMS:.0%} rms")
+            row(f"{title}, Vgs = Vdd, Vsb = 0", section["full_gate"], 100, "%", "")
+            row(f"{title}, Vds <= {LOW_DRAIN:g} V, Vsb = 0", section["low_drain"], 100, "%", "")
+            for vsb, figures in section["by_vsb"].items():
+                row(f"{title}, Vsb = {vsb} V", figures, 100, "%", "")
+        row("joined law, transition", report["transition"], 100, "%", "")
+        for vsb, figures in report["subthreshold"].items():
+            row(f"subthreshold, Vsb = {vsb} V", figures, 1e3, "mV", f"{bounds.SUBTHRESHOLD_RMS * 1e3:.0f} mV rms")
+        parameters = ", ".join(f"{name}={value:.5g}" for name, value in device["params"].items())
+        lines.append(f"  parameters: {parameters}")
+        lines.append("")
+    lines.append("result: " + ("fails its bounds" if failures else "holds every bound"))
+    lines += [f"  {failure}" for failure in failures]
+    lines.append(f"CPU time: {cpu_seconds:.1f} s (Python and ngspice)")
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND
+def cpu_time():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def run_fit(pdk="sky130A", lib="tt", temp=25.0, vdd=1.80, cells=Path("cells.txt"), netlist_variant="plain", out_dir=Path("build/fit")):
+    start = cpu_time()
+    kit = kits.kit(pdk)
+    corner = kits.corner_name(lib, temp, vdd)
+    cell_names = [kit.full_name(cell) for cell in kits.read_cell_list(cells)]
+    transistors, texts, digest = read_netlists(kit, cell_names, netlist_variant)
+
+    geometries = sorted({transistor.geometry for transistor in transistors})
+    signatures = sorted({transistor.signature for transistor in transistors})
+    devices, instances, result = sweeps.run(kit, lib, temp, vdd, corner, netlist_variant, geometries, signatures)
+    matrices = capmatrix.measure([instance.signature for instance in instances], corner, netlist_variant,
+                                 str(kit.models), lib, temp, vdd)
+
+    ut = laws.thermal_voltage(temp)
+    fitted = []
+    for device in devices:
+        parameters, report = fit_device(device, vdd, ut)
+        fitted.append({"model": device.model, "w": device.w, "l": device.l, "polarity": device.polarity, "params": parameters, "report": report})
+    failures = bounds.check([device["report"] for device in fitted])
+
+    document = {
+        "format": FORMAT,
+        "corner": corner,
+        "process": lib,
+        "temp": temp,
+        "vdd": vdd,
+        "variant": netlist_variant,
+        "pdk": pdk,
+        "ngspice": ngspice.version(),
+        "cells": cell_names,
+        "netlist_digest": digest,
+        "cell_digests": {cell: netlists.digest(texts, [cell]) for cell in cell_names},
+        "sweep_key": result.folder.name,
+        "devices": fitted,
+        "instances": [
+            {"signature": list(instance.signature), "polarity": instance.polarity, "caps": capacitance_tables(instance),
+             "matrix": matrix.to_json(), "junction": junction_table(instance)}
+            for instance, matrix in zip(instances, matrices)
+        ],
+    }
+    text = report_text(document, failures, cpu_time() - start)
+    print(text, end="")
+    if failures:
+        raise FitError(f"the device fit for {corner} {netlist_variant} misses its bounds, nothing was written:\n  " + "\n  ".join(failures))
+
+    folder = Path(out_dir) / corner / netlist_variant
+    folder.mkdir(parents=True, exist_ok=True)
+    write_atomic(folder / "devices.sp", playback.subcircuits(fitted, temp))
+    write_atomic(folder / "fit-report.txt", text)
+    write_atomic(folder / "devices.json", json.dumps(document, indent=1) + "\n")
+    return folder / "devices.json"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="impel fit")
+    parser.add_argument("--pdk", default="sky130A")
+    parser.add_argument("--lib", default="tt")
+    parser.add_argument("--temp", type=float, default=25.0)
+    parser.add_argument("--vdd", type=float, default=1.80)
+    parser.add_argument("--cells", default="cells.txt")
+    parser.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
+    parser.add_argument("--out", default="build/fit")
+    args = parser.parse_args(argv)
+    try:
+        run_fit(args.pdk, args.lib, args.temp, args.vdd, Path(args.cells), args.netlist, Path(args.out))
+    except (FitError, kits.KitError, ngspice.NgspiceError) as error:
+        print(f"impel fit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

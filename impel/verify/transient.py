@@ -1,0 +1,371 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from impel import kit as kits
+from impel.liberty.shipped import read_header
+from impel.ngspice import BUILD, NgspiceError, cached_run, render, run, run_many, workers
+
+EDGES = ("rise", "fall")
+SUPPLY_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+VARIANTS = ("plain", "extracted")
+
+# SIMULATOR SETTINGS
+# gmin is lowered from the 1e-12 default, which moves nand4_1 D by 4.7 ps through the charge it
+# leaves on the off-stack nodes. At 1e-18 and 1e-20 the delays agree. Trapezoidal integration at
+# reltol 1e-5 stays within 0.04 ps of delay and 0.2 ps of transition of runs with a tenfold finer step.
+OPTIONS = "method=trap reltol=1e-5 abstol=1e-13 vntol=1e-7 gmin=1e-18"
+DIVISIONS = 200  # step Tin/200 on the ramp, window/200 after it
+POINTS_PER_SESSION = 80  # a model load costs about as much CPU as 80 transients
+
+# The estimate pass opens its window with a resistance and a self load no hd cell exceeds.
+DRIVE_BOUND = 50e3  # ohm
+SELF_LOAD = 0.01e-12  # F
+
+
+class TransientError(Exception):
+    pass
+
+
+# THRESHOLDS
+ATTRIBUTES = {
+    "input_rise": "input_threshold_pct_rise",
+    "input_fall": "input_threshold_pct_fall",
+    "output_rise": "output_threshold_pct_rise",
+    "output_fall": "output_threshold_pct_fall",
+    "lower_rise": "slew_lower_threshold_pct_rise",
+    "lower_fall": "slew_lower_threshold_pct_fall",
+    "upper_rise": "slew_upper_threshold_pct_rise",
+    "upper_fall": "slew_upper_threshold_pct_fall",
+    "derate": "slew_derate_from_library",
+}
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float  # percent of Vdd
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    lower_rise: float
+    lower_fall: float
+    upper_rise: float
+    upper_fall: float
+    derate: float
+
+    def __post_init__(self):
+        for name in ATTRIBUTES:
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TransientError(f"threshold {ATTRIBUTES[name]} is not a number: {value!r}")
+        for edge in EDGES:
+            for kind in ("input", "output"):
+                value = getattr(self, f"{kind}_{edge}")
+                if not 0.0 < value < 100.0:
+                    raise TransientError(f"{kind}_threshold_pct_{edge} is {value}, not between 0 and 100")
+            lower, upper = self.lower(edge), self.upper(edge)
+            if not 0.0 <= lower < upper <= 100.0:
+                raise TransientError(f"slew thresholds for {edge} are {lower} and {upper}, not 0 <= lower < upper <= 100")
+        if self.derate <= 0.0:
+            raise TransientError(f"slew_derate_from_library is {self.derate}, not positive")
+
+    @classmethod
+    def from_header(cls, header):
+        """From a shipped.Header or a dict keyed by the Liberty attribute names."""
+        values = {}
+        for name, attribute in ATTRIBUTES.items():
+            value = header.get(attribute) if isinstance(header, dict) else getattr(header, attribute, None)
+            if value is None:
+                raise TransientError(f"the header has no {attribute}")
+            try:
+                values[name] = float(value)
+            except (TypeError, ValueError):
+                raise TransientError(f"{attribute} is not a number: {value!r}") from None
+        return cls(**values)
+
+    def lower(self, edge):
+        return getattr(self, f"lower_{edge}")
+
+    def upper(self, edge):
+        return getattr(self, f"upper_{edge}")
+
+    def full_swing(self, slew, edge):
+        return slew * self.derate / ((self.upper(edge) - self.lower(edge)) / 100.0)
+
+    def written_transition(self, measured):
+        return measured / self.derate
+
+
+def shipped_thresholds(corner, kit_name="sky130A"):
+    return Thresholds.from_header(read_header(kits.kit(kit_name).liberty(corner)))
+
+
+def as_thresholds(thresholds, corner, kit_name):
+    if thresholds is None:
+        return shipped_thresholds(corner, kit_name)
+    if isinstance(thresholds, Thresholds):
+        return thresholds
+    return Thresholds.from_header(thresholds)
+
+
+# NETLIST
+@dataclass(frozen=True)
+class Netlist:
+    cell: str
+    text: str
+    ports: tuple
+    path: Path
+
+
+def netlist_path(kit, cell, variant):
+    if variant == "plain":
+        return kit.spice
+    if variant == "extracted":
+        return BUILD / "extracted" / f"{cell}.spice"
+    raise TransientError(f"unknown netlist variant '{variant}', available: {', '.join(VARIANTS)}")
+
+
+def cut_subcircuit(text, cell, path):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}(?=\s).*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise kits.KitError(f"cell {cell} has no subcircuit in {path}")
+    body = match.group(0)
+
+    header = []
+    for number, line in enumerate(body.splitlines()):
+        if number and not line.startswith("+"):
+            break
+        header.extend(line.lstrip("+").split())
+    ports = tuple(token for token in header[2:] if "=" not in token)
+    return Netlist(cell, body, ports, Path(path))
+
+
+def cell_netlist(cell, variant="plain", kit_name="sky130A"):
+    kit = kits.kit(kit_name)
+    cell = kit.full_name(cell)
+    path = netlist_path(kit, cell, variant)
+    if not Path(path).is_file():
+        hint = " (run impel extract for it)" if variant == "extracted" else ""
+        raise kits.KitError(f"netlist {path} for cell {cell} does not exist{hint}")
+    return cut_subcircuit(Path(path).read_text(), cell, path)
+
+
+def instance_nodes(netlist, pin, side):
+    """Nodes of the cell instance in port order, with the output on node 'out'."""
+    ports = netlist.ports
+    if pin not in ports:
+        raise TransientError(f"cell {netlist.cell} has no pin {pin}; its ports are {' '.join(ports)}")
+    if pin in side:
+        raise TransientError(f"pin {pin} switches, so it cannot also be a side input")
+    for name, value in side.items():
+        if name not in ports or name in SUPPLY_NODES:
+            raise TransientError(f"side input {name} is not an input of {netlist.cell}")
+        if value not in (0, 1):
+            raise TransientError(f"side input {name} is {value!r}, not 0 or 1")
+    for supply in ("VPWR", "VGND"):
+        if supply not in ports:
+            raise TransientError(f"cell {netlist.cell} has no supply port {supply}")
+
+    nodes = []
+    outputs = []
+    for port in ports:
+        if port in SUPPLY_NODES:
+            nodes.append(SUPPLY_NODES[port])
+        elif port == pin:
+            nodes.append("in")
+        elif port in side:
+            nodes.append("vdd" if side[port] else "0")
+        else:
+            outputs.append(port)
+            nodes.append("out")
+    if len(outputs) != 1:
+        raise TransientError(f"cell {netlist.cell} with pin {pin} and side {side} leaves {' '.join(outputs) or 'no port'} "
+                             "for the output; every other input needs a side value and the cell one output")
+    return nodes
+
+
+# DECK
+def number(value):
+    return f"{value:.12g}"
+
+
+def ramp_corners(swing, start_level, end_level, count):
+    return " ".join(f"{number(swing * step / count)} {number(start_level + (end_level - start_level) * step / count)}"
+                    for step in range(count + 1))
+
+
+def deck_points(points, predicted_end, thresholds, input_edge, vdd, divisions):
+    rising = input_edge == "rise"
+    start_level, end_level = (0.0, vdd) if rising else (vdd, 0.0)
+    rendered = []
+    for index, (slew, load) in enumerate(points):
+        swing = thresholds.full_swing(slew, input_edge) * 1e-9
+        capacitance = load * 1e-12
+        end = None if predicted_end is None else predicted_end[index]
+        rendered.append({
+            "slew": number(slew),
+            "load": number(load),
+            "capacitance": number(capacitance),
+            "step": number(swing / divisions),
+            "floor": number(2 * swing),
+            "bound": number(2 * (swing + DRIVE_BOUND * (capacitance + SELF_LOAD))),
+            "stop": None if end is None else number(2 * max(swing, end * 1e-9)),
+            "straight": ramp_corners(swing, start_level, end_level, 1),
+            "held": ramp_corners(swing, start_level, end_level, divisions),
+        })
+    return rendered
+
+
+def session_deck(netlist, nodes, pin, input_edge, output_edge, points, corner, thresholds, kit_name,
+                 predicted_end=None, divisions=DIVISIONS, waveform=False, options=None):
+    settings = kits.parse_corner(corner)
+    vdd = settings.vdd
+    falling = output_edge == "fall"
+    lower = vdd * thresholds.lower(output_edge) / 100.0
+    upper = vdd * thresholds.upper(output_edge) / 100.0
+    return render(
+        "transient.sp.j2",
+        cell=netlist.cell,
+        pin=pin,
+        input_edge=input_edge,
+        output_edge=output_edge,
+        models=kits.kit(kit_name).models,
+        process=settings.process,
+        temp=number(settings.temp),
+        vdd=number(vdd),
+        options=options or OPTIONS,
+        netlist=netlist.text,
+        nodes=" ".join(nodes),
+        input_start=number(0.0 if input_edge == "rise" else vdd),
+        input_level=number(vdd * getattr(thresholds, f"input_{input_edge}") / 100.0),
+        output_level=number(vdd * getattr(thresholds, f"output_{output_edge}") / 100.0),
+        lower_level=number(lower),
+        upper_level=number(upper),
+        final_level=number(lower if falling else upper),
+        unfinished=">" if falling else "<",
+        divisions=divisions,
+        waveform=waveform,
+        points=deck_points(points, predicted_end, thresholds, input_edge, vdd, divisions),
+    )
+
+
+# RESULTS
+@dataclass(frozen=True)
+class Measurement:
+    slew: float  # ns, input_net_transition
+    load: float  # pF
+    delay: float  # ns
+    transition: float  # ns, as Liberty writes it
+    log: Path
+
+
+VALUES = ("input", "output", "lower", "upper", "start", "end", "window")
+
+
+def value_names(index):
+    return [f"p{index}_{value}" for value in VALUES]
+
+
+def point_measurement(values, index, slew, load, output_edge, vdd, thresholds, log):
+    """Delay and transition of one point, after checking its crossings and the output's direction."""
+    name = f"p{index}"
+    read = {value: values[f"{name}_{value}"] for value in VALUES}
+    window = read["window"]
+    for crossing in ("input", "output", "lower", "upper"):
+        time = read[crossing]
+        if not 0.0 <= time <= window:
+            raise NgspiceError(f"{log}: point {index} (slew {slew} ns, load {load} pF): the {crossing} crossing at "
+                               f"{time:.6g} s lies outside the window 0 to {window:.6g} s")
+
+    lower = vdd * thresholds.lower(output_edge) / 100.0
+    upper = vdd * thresholds.upper(output_edge) / 100.0
+    if output_edge == "fall":
+        switched = read["start"] > upper and read["end"] < lower
+        first, last = read["upper"], read["lower"]
+    else:
+        switched = read["start"] < lower and read["end"] > upper
+        first, last = read["lower"], read["upper"]
+    if not switched:
+        raise NgspiceError(f"{log}: point {index} (slew {slew} ns, load {load} pF): the output does not {output_edge}, "
+                           f"it starts at {read['start']:.6g} V and ends at {read['end']:.6g} V")
+    if not first <= read["output"] <= last:
+        raise NgspiceError(f"{log}: point {index} (slew {slew} ns, load {load} pF): output crossings out of order "
+                           f"({first:.6g}, {read['output']:.6g}, {last:.6g} s)")
+
+    delay = (read["output"] - read["input"]) * 1e9
+    transition = thresholds.written_transition((last - first) * 1e9)
+    return Measurement(slew, load, delay, transition, Path(log))
+
+
+# RUNS
+def run_session(job):
+    deck, tag, names, outputs, cache = job
+    runner = cached_run if cache else run
+    result = runner(deck, tag, expect=names, outputs=outputs)
+    return result.values, result.log
+
+
+def check_points(points, predicted_end):
+    checked = []
+    for point in points:
+        try:
+            slew, load = (float(value) for value in point)
+        except (TypeError, ValueError):
+            raise TransientError(f"point {point!r} is not a (slew ns, load pF) pair") from None
+        if not (math.isfinite(slew) and slew > 0.0 and math.isfinite(load) and load >= 0.0):
+            raise TransientError(f"point (slew {slew} ns, load {load} pF) needs a positive slew and a load of 0 or more")
+        checked.append((slew, load))
+    if not checked:
+        raise TransientError("no points to measure")
+    if predicted_end is not None:
+        if len(predicted_end) != len(checked):
+            raise TransientError(f"{len(predicted_end)} predicted ends for {len(checked)} points")
+        if not all(math.isfinite(end) and end > 0.0 for end in predicted_end):
+            raise TransientError(f"predicted ends must be positive times in ns: {predicted_end}")
+    return checked
+
+
+def measure_arc(cell, pin, side, input_edge, points, corner="tt_025C_1v80", variant="plain", thresholds=None,
+                tag=None, sessions=None, predicted_end=None, output_edge=None, divisions=DIVISIONS,
+                waveform=False, cache=True, kit_name="sky130A"):
+    """ngspice delay and transition of one arc at every (slew ns, load pF) point, in the order given."""
+    if input_edge not in EDGES:
+        raise TransientError(f"input edge '{input_edge}' is neither rise nor fall")
+    if output_edge is None:
+        output_edge = "fall" if input_edge == "rise" else "rise"
+    if output_edge not in EDGES:
+        raise TransientError(f"output edge '{output_edge}' is neither rise nor fall")
+    if not isinstance(divisions, int) or divisions < 2:
+        raise TransientError(f"divisions must be an integer of 2 or more, not {divisions!r}")
+    points = check_points(points, predicted_end)
+    settings = kits.parse_corner(corner)
+    thresholds = as_thresholds(thresholds, corner, kit_name)
+    netlist = cell_netlist(cell, variant, kit_name)
+    nodes = instance_nodes(netlist, pin, dict(side))
+
+    count = sessions or min(workers(), math.ceil(len(points) / POINTS_PER_SESSION))
+    count = max(1, min(count, len(points)))
+    short = netlist.cell.removeprefix(kits.kit(kit_name).prefix)
+    base = tag or f"{short}-{pin}-{input_edge}"
+    base = base if base.startswith("transient-") else f"transient-{base}"
+
+    jobs = []
+    members = []
+    for session in range(count):
+        indices = list(range(session, len(points), count))
+        chosen = [points[index] for index in indices]
+        ends = None if predicted_end is None else [predicted_end[index] for index in indices]
+        deck = session_deck(netlist, nodes, pin, input_edge, output_edge, chosen, corner, thresholds, kit_name,
+                            predicted_end=ends, divisions=divisions, waveform=waveform)
+        names = [name for local in range(len(chosen)) for name in value_names(local)]
+        outputs = [f"p{local}_wave.txt" for local in range(len(chosen))] if waveform else []
+        jobs.append((deck, f"{base}-{session}", names, outputs, cache))
+        members.append(indices)
+
+    results = [None] * len(points)
+    for indices, (values, log) in zip(members, run_many(run_session, jobs, count)):
+        for local, index in enumerate(indices):
+            slew, load = points[index]
+            results[index] = point_measurement(values, local, slew, load, output_edge, settings.vdd, thresholds, log)
+    return results

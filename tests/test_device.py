@@ -1,0 +1,155 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from impel.device import cells, laws, model
+from impel.device.model import FitError
+
+CASES = Path(__file__).parent / "cases"
+SMALL = CASES / "device_fit_small.json"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+@pytest.fixture
+def fit():
+    return model.load(SMALL)
+
+
+# LOADING
+def test_load_reads_header(fit):
+    assert (fit.corner, fit.vdd, fit.temp, fit.variant) == ("tt_025C_1v80", 1.8, 25.0, "plain")
+    assert fit.netlist_digest == "0" * 64
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FitError, match="impel fit"):
+        model.load(tmp_path / "devices.json")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(FitError, match="not a readable device fit"):
+        model.load(CASES / "device_fit_garbled.json")
+
+
+def test_missing_parameter_fails(tmp_path):
+    document = json.loads(SMALL.read_text())
+    del document["devices"][0]["params"]["eta"]
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps(document))
+    with pytest.raises(FitError, match="parameter eta"):
+        model.load(path)
+
+
+def test_ragged_capacitance_table_fails(tmp_path):
+    document = json.loads(SMALL.read_text())
+    document["instances"][0]["caps"]["cgd"][1].pop()
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps(document))
+    with pytest.raises(FitError, match="cgd"):
+        model.load(path)
+
+
+def test_absent_device_is_named(fit):
+    with pytest.raises(FitError, match=r"sky130_fd_pr__pfet_01v8_hvt w=1 l=0\.15.*impel fit"):
+        fit.device("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)
+
+
+def test_absent_signature_is_named(fit):
+    with pytest.raises(FitError, match=r"0\.1092.*impel fit"):
+        fit.instance((NFET, 0.65, 0.15, 0.1092, 0.0, 0.0, 0.0))
+
+
+# LAWS
+def test_threshold_terms(fit):
+    device = fit.device(NFET, 0.65, 0.15)
+    p = device.params
+    assert device.threshold(0.0, 0.0) == pytest.approx(p["vt0"])
+    step = 1e-6
+    assert (device.threshold(0.0, step) - device.threshold(0.0, 0.0)) / step == pytest.approx(p["delta"], rel=1e-4)
+    assert (device.threshold(0.0, 0.0) - device.threshold(step, 0.0)) / step == pytest.approx(p["eta"], rel=1e-4)
+
+
+def test_width_scales_current(fit):
+    device = fit.device(NFET, 0.65, 0.15)
+    for law in (device.ids, device.isub, device.current):
+        assert law(1.0, 0.9, 0.3, w=1.95) == pytest.approx(3 * law(1.0, 0.9, 0.3), rel=1e-12)
+
+
+def test_reverse_drain_swaps_terminals(fit):
+    device = fit.device(NFET, 0.65, 0.15)
+    assert device.ids(1.2, -0.3, 0.2) == pytest.approx(-device.ids(1.5, 0.3, -0.1), rel=1e-12)
+    assert device.current(0.3, -0.2, 0.0) == pytest.approx(-device.current(0.5, 0.2, -0.2), rel=1e-12)
+    assert device.ids(1.2, 0.0, 0.0) == 0.0
+
+
+def test_vectorised(fit):
+    device = fit.device(NFET, 0.65, 0.15)
+    vds = np.array([-0.4, 0.0, 0.4, 1.2])
+    values = device.current(1.0, vds, 0.0)
+    assert values.shape == (4,)
+    assert values[0] < 0 < values[2] < values[3]
+    assert [device.current(1.0, value, 0.0) for value in vds] == pytest.approx(values.tolist(), rel=1e-12)
+
+
+def test_joined_law_follows_each_law_in_its_region(fit):
+    device = fit.device(NFET, 0.65, 0.15)
+    assert device.current(1.8, 0.9, 0.0) == pytest.approx(device.ids(1.8, 0.9, 0.0), rel=1e-3)
+    assert device.current(0.1, 0.9, 0.0) == pytest.approx(device.isub(0.1, 0.9, 0.0), rel=1e-3)
+
+
+def test_subthreshold_by_hand(fit):
+    device = fit.device(NFET, 0.65, 0.15)
+    p, ut = device.params, laws.thermal_voltage(25.0)
+    vgs, vds, vsb = 0.3, 0.05, 1.5
+    vts = p["vts0"] + p["gamma"] * (math.sqrt(p["phi_sub"] + vsb) - math.sqrt(p["phi_sub"])) - p["eta_sub"] * vds / (1 + vds / p["vdibl_sub"])
+    expected = 0.65 * p["i0"] * math.exp((vgs - vts) / (p["n"] * ut)) * (1 - math.exp(-vds / ut))
+    assert device.isub(vgs, vds, vsb) == pytest.approx(expected, rel=1e-12)
+
+
+# INSTANCES
+def test_capacitance_is_interpolated(fit):
+    instance = fit.instance((NFET, 0.65, 0.15, 0, 0, 0, 0))
+    caps = instance.caps(0.9, 0.9, 0.45)
+    assert caps["cgg"] == pytest.approx(1e-16 + 3.5e-17, rel=1e-12)
+    assert caps["csb"] == pytest.approx(5e-16 + 3.5e-17, rel=1e-12)
+    assert instance.caps(1.8, 0.0, 0.0)["cgd"] == pytest.approx(2e-16 + 1e-17, rel=1e-12)
+
+
+def test_capacitance_is_held_outside_the_grid(fit):
+    instance = fit.instance((NFET, 0.65, 0.15, 0, 0, 0, 0))
+    assert instance.caps(2.5, -0.5, 1.8)["cgg"] == pytest.approx(1e-16 + 5e-17, rel=1e-12)
+
+
+def test_junction_is_interpolated(fit):
+    instance = fit.instance((NFET, 0.65, 0.15, 0, 0, 0, 0))
+    assert instance.junction(0.9) == pytest.approx(1e-14, rel=1e-12)
+    assert instance.junction(0.9, terminal="source") == pytest.approx(5e-15, rel=1e-12)
+
+
+# NETLIST READER
+def test_reader_collects_devices_and_signatures():
+    found, texts, digest = cells.read_cells(CASES / "device_cells.spice", ["cell_a", "cell_b"])
+    assert sorted({device.geometry for device in found}) == [(NFET, 0.42, 0.15), (NFET, 0.65, 0.15), ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)]
+    assert (NFET, 0.42, 0.15, 0.1092, 0.0588, 1.36, 0.7) in {device.signature for device in found}
+    assert (NFET, 0.42, 0.15, 0.0, 0.0, 0.0, 0.0) in {device.signature for device in found}
+    assert texts["cell_a"].startswith(".subckt cell_a") and texts["cell_a"].endswith(".ends\n")
+
+
+def test_digest_follows_cell_text():
+    _, _, both = cells.read_cells(CASES / "device_cells.spice", ["cell_a", "cell_b"])
+    _, _, one = cells.read_cells(CASES / "device_cells.spice", ["cell_a"])
+    _, _, swapped = cells.read_cells(CASES / "device_cells.spice", ["cell_b", "cell_a"])
+    assert len({both, one, swapped}) == 3
+
+
+def test_absent_cell_fails():
+    with pytest.raises(FitError, match=r"cell_z.*device_cells\.spice"):
+        cells.read_cells(CASES / "device_cells.spice", ["cell_z"])
+
+
+def test_garbled_transistor_fails():
+    with pytest.raises(FitError, match="cell_bad"):
+        cells.read_cells(CASES / "device_cells.spice", ["cell_bad"])

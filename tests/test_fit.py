@@ -1,0 +1,250 @@
+import copy
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from impel import kit as kits
+from impel import ngspice
+from impel.device import bounds, fit, laws, model, playback, sweeps
+from impel.device.model import FitError
+
+CASES = Path(__file__).parent / "cases"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+# BOUND CHECK
+def figures(rms, worst, points=100):
+    return {"points": points, "rms": rms, "worst": worst}
+
+
+def passing_report():
+    law = {"window": figures(0.0199, 0.0499), "elsewhere": figures(0.0499, 0.2)}
+    return {
+        "model": NFET,
+        "strong": copy.deepcopy(law),
+        "current": copy.deepcopy(law),
+        "subthreshold": {"0.00": figures(0.00999, 0.03), "1.80": figures(0.00999, 0.03)},
+    }
+
+
+def test_report_just_inside_passes():
+    assert bounds.check([passing_report()]) == []
+
+
+@pytest.mark.parametrize(
+    "path, value, text",
+    [
+        (("strong", "window", "rms"), 0.0201, "switching window: RMS"),
+        (("strong", "window", "worst"), 0.0501, "switching window: worst"),
+        (("strong", "elsewhere", "rms"), 0.0501, "strong inversion: RMS"),
+        (("current", "window", "rms"), 0.0201, "joined law in the switching window: RMS"),
+        (("current", "window", "worst"), 0.0501, "joined law in the switching window: worst"),
+        (("current", "elsewhere", "rms"), 0.0501, "joined law in strong inversion: RMS"),
+        (("subthreshold", "1.80", "rms"), 0.01001, "Vsb 1.80 V: RMS"),
+    ],
+)
+def test_report_just_past_fails(path, value, text):
+    report = passing_report()
+    section = report
+    for key in path[:-1]:
+        section = section[key]
+    section[path[-1]] = value
+    failures = bounds.check([report])
+    assert len(failures) == 1 and text in failures[0]
+
+
+@pytest.mark.parametrize("section", ["strong", "current", "subthreshold"])
+def test_missing_section_fails(section):
+    report = passing_report()
+    del report[section]
+    assert bounds.check([report])
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "0.01"])
+def test_unreadable_figure_fails(value):
+    report = passing_report()
+    report["strong"]["window"]["rms"] = value
+    assert bounds.check([report])
+
+
+def test_region_without_points_fails():
+    report = passing_report()
+    report["subthreshold"]["1.80"] = figures(None, None, points=0)
+    assert any("no points" in failure for failure in bounds.check([report]))
+
+
+def test_no_device_fails():
+    assert bounds.check([]) == ["no device was fitted"]
+
+
+@pytest.mark.parametrize("errors", [[0.01, -0.03], [-0.03, 0.01]])
+def test_summary_takes_the_larger_error_in_either_order(errors):
+    figures = fit.summary(errors)
+    assert figures["worst"] == pytest.approx(0.03)
+    assert figures["rms"] == pytest.approx(math.sqrt((0.01 ** 2 + 0.03 ** 2) / 2))
+
+
+@pytest.mark.parametrize("errors", [[], [0.01, float("nan")]])
+def test_summary_without_figures_fails_the_check(errors):
+    report = passing_report()
+    report["strong"]["window"] = fit.summary(errors)
+    assert bounds.check([report])
+
+
+# SWEEP FILES
+@pytest.mark.parametrize("name", ["device_sweep_short.txt", "device_sweep_nan.txt", "device_sweep_missing.txt"])
+def test_bad_sweep_table_fails(name):
+    with pytest.raises(FitError, match=name):
+        sweeps.read_sweep(CASES / name, "n")
+
+
+def test_pfet_sweep_is_read_as_magnitudes():
+    sweep = sweeps.read_sweep(CASES / "device_sweep_pfet.txt", "p")
+    assert sweep.vgs.tolist() == pytest.approx([0.0, 0.01])
+    assert sweep.vds.tolist() == pytest.approx([0.05, 0.05])
+    assert sweep.vsb.tolist() == [0.0, 0.0]
+    assert sweep.drain.tolist() == pytest.approx([1e-12, 2e-12])
+    assert sweep.bulk.tolist() == pytest.approx([1e-15, 1e-15])
+    assert sweep.source.tolist() == pytest.approx([-1e-12 - 1e-15, -2e-12 - 1e-15])
+
+
+def test_model_elements_are_read_from_the_kit():
+    models = kits.kit("sky130A").models
+    found = sweeps.model_elements(models, "tt", [NFET, PFET])
+    assert found == {NFET: ("msky130_fd_pr__nfet_01v8", "n"), PFET: ("msky130_fd_pr__pfet_01v8_hvt", "p")}
+    with pytest.raises(FitError, match="nokit_fet"):
+        sweeps.model_elements(models, "tt", ["nokit_fet"])
+    with pytest.raises(FitError, match="no section 'nokit'"):
+        sweeps.model_elements(models, "nokit", [NFET])
+
+
+# CACHE KEY
+def test_cache_key_follows_included_content(tmp_path):
+    inner = tmp_path / "inner.spice"
+    library = tmp_path / "models.lib"
+    inner.write_text("* inner\n.param corner_factor = 1\n")
+    library.write_text("* models\n.lib tt\n.include inner.spice\n.endl tt\n")
+    for path in (inner, library):
+        os.utime(path, (0, 0))
+    deck = f"* key\n.lib {library} tt\n.end\n"
+    before = ngspice.deck_key(deck)
+
+    # same size and the kit's 1970 stamp, so only the content tells
+    inner.write_text("* inner\n.param corner_factor = 2\n")
+    os.utime(inner, (0, 0))
+    assert ngspice.deck_key(deck) != before
+
+
+# AGAINST NGSPICE
+REFERENCE_DECK = """* IMPEL device fit reference points
+.lib "{models}" tt
+.temp 25
+.option gmin=1e-18
+* nfet at Vgs 1.2, Vds 0.9, Vsb 0
+vdn dn 0 0.9
+vgn gn 0 1.2
+xn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* pfet at Vsg 1.2, Vsd 0.9, Vbs 0
+vsp sp 0 1.8
+vgp gp 0 0.6
+vdp dp 0 0.9
+xp dp gp sp sp sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+* nfet with its source 1.5 V above the bulk
+vsb sb 0 1.5
+vgb gb sb 0
+vdb db sb 0.1
+xb db gb sb 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.control
+op
+print i(vdn) i(vdp)
+dc vgb 0.3 0.9 0.002
+wrdata body.txt i(vsb) i(vgb) i(vdb)
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fit")
+    cells = folder / "cells.txt"
+    cells.write_text("sky130_fd_sc_hd__inv_8\nsky130_fd_sc_hd__nand4_1\n")
+    path = fit.run_fit("sky130A", "tt", 25.0, 1.80, cells, "plain", folder / "out")
+    return model.load(path)
+
+
+@pytest.fixture(scope="module")
+def reference():
+    deck = REFERENCE_DECK.format(models=kits.kit("sky130A").models)
+    result = ngspice.run(deck, "device-test-reference", expect=("i(vdn)", "i(vdp)"), outputs=("body.txt",))
+    return result
+
+
+@pytest.mark.ngspice
+def test_alpha_power_by_hand(fitted, reference):
+    device = fitted.device(NFET, 0.65, 0.15)
+    p, ut = device.params, laws.thermal_voltage(25.0)
+    vgs, vds, vsb, w = 1.2, 0.9, 0.0, 0.65
+
+    # equations 3 to 5 with the smooth overdrive and the power-mean join
+    vt = p["vt0"] + 2 * p["delta"] * p["phi"] * (math.sqrt(1 + vsb / p["phi"]) - 1) - p["eta"] * vds / (1 + vds / p["vdibl"])
+    width = 2 * p["slope"] * ut
+    vov = width * math.log(1 + math.exp((vgs - vt) / width))
+    linear = p["kl"] * w * vov ** (p["alpha"] / 2) * vds
+    saturation = p["ks"] * w * vov ** p["alpha"] * (1 + p["lam"] * vds)
+    by_hand = linear * (1 + (linear / saturation) ** p["join"]) ** (-1 / p["join"])
+
+    assert device.ids(vgs, vds, vsb) == pytest.approx(by_hand, rel=1e-9)
+    simulated = -reference.values["i(vdn)"]
+    assert abs(by_hand / simulated - 1) <= bounds.WINDOW_WORST
+
+
+@pytest.mark.ngspice
+def test_pfet_magnitudes(fitted, reference):
+    device = fitted.device(PFET, 1.0, 0.15)
+    simulated = reference.values["i(vdp)"]
+    assert simulated > 0
+    assert abs(device.ids(1.2, 0.9, 0.0) / simulated - 1) <= bounds.WINDOW_WORST
+    assert device.ids(1.2, -0.9, 0.0) < 0
+
+
+@pytest.mark.ngspice
+def test_subthreshold_body_at_1v5(fitted, reference):
+    device = fitted.device(NFET, 0.65, 0.15)
+    p, ut = device.params, laws.thermal_voltage(25.0)
+    data = np.loadtxt(reference.files["body.txt"])
+    gate, channel = data[:, 0], data[:, 1] - data[:, 3] - data[:, 5]
+    vsb, vds = 1.5, 0.1
+    vts = p["vts0"] + p["gamma"] * (math.sqrt(p["phi_sub"] + vsb) - math.sqrt(p["phi_sub"])) - p["eta_sub"] * vds / (1 + vds / p["vdibl_sub"])
+    for target in (1e-12, 1e-11, 1e-10):
+        simulated = np.interp(math.log(target), np.log(channel), gate)
+        law = vts + p["n"] * ut * math.log(target / (0.65 * p["i0"] * (1 - math.exp(-vds / ut))))
+        assert abs(law - simulated) <= bounds.SUBTHRESHOLD_RMS
+
+
+@pytest.mark.ngspice
+def test_playback_matches_law(fitted, tmp_path):
+    device = fitted.device(NFET, 0.65, 0.15)
+    subcircuits = (fitted.path.parent / "devices.sp").read_text()
+    name = playback.subcircuit_name(NFET, 0.65, 0.15)
+    deck = f"""* IMPEL playback check
+{subcircuits}
+vd d 0 0.9
+vg g 0 1.2
+vs s 0 0.3
+x1 d g s 0 {name}
+x2 d2 g s 0 {name} w=1.3
+vd2 d2 0 0.1
+.control
+op
+print i(vd) i(vd2)
+.endc
+.end
+"""
+    result = ngspice.run(deck, "device-test-playback", expect=("i(vd)", "i(vd2)"))
+    assert -result.values["i(vd)"] == pytest.approx(device.ids(1.2 - 0.3, 0.6, 0.3), rel=1e-5)
+    assert -result.values["i(vd2)"] == pytest.approx(device.ids(0.9, -0.2, 0.3, w=1.3), rel=1e-5)
