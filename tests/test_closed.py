@@ -69,8 +69,8 @@ def miss(reason):
     return pytest.mark.xfail(strict=True, raises=ClosedFormError, reason=f"miss: {reason}")
 
 
-NO_ROOT = ("with Vsmax = 0 the slow form stays below the fast form near Tinref, "
-           "so the domains never meet within the join span")
+NOT_MONOTONIC = ("the bottom position's transition does not rise with the load everywhere on the grid, "
+                 "because the slow and fast domains chosen at the 50 % crossing differ between loads")
 
 
 # DOMAIN JOIN
@@ -78,9 +78,9 @@ NO_ROOT = ("with Vsmax = 0 the slow form stays below the fast form near Tinref, 
     ("top", LOADS[0]),
     ("top", LOADS[1]),
     ("bottom", LOADS[0]),
-    pytest.param("bottom", LOADS[1], marks=miss(NO_ROOT)),
-    pytest.param("intermediate", LOADS[0], marks=miss(NO_ROOT)),
-    pytest.param("intermediate", LOADS[1], marks=miss(NO_ROOT)),
+    ("bottom", LOADS[1]),
+    ("intermediate", LOADS[0]),
+    ("intermediate", LOADS[1]),
 ])
 def test_no_step_at_join(position, load):
     inputs = arc(position)
@@ -97,9 +97,10 @@ def test_top_join_is_tinref():
     assert np.array_equal(join(inputs, loads), tinref(inputs, loads))
 
 
-def test_join_missing_raises():
-    with pytest.raises(ClosedFormError, match="do not meet"):
-        join(arc("bottom", internal=[]), np.array([5 * FF]))
+def test_join_without_internal_nodes():
+    inputs = arc("bottom", internal=[])
+    boundary = float(join(inputs, np.array([5 * FF]))[0])
+    assert 0.0 < boundary < closed.JOIN_SPAN * float(tinref(inputs, np.array([5 * FF]))[0])
 
 
 class Parabola:
@@ -264,8 +265,8 @@ def test_short_circuit_none_without_parasitic():
 # MONOTONIC OVER A GRID
 @pytest.mark.parametrize("position", [
     "top",
-    pytest.param("bottom", marks=miss(NO_ROOT)),
-    pytest.param("intermediate", marks=miss(NO_ROOT)),
+    pytest.param("bottom", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=f"miss: {NOT_MONOTONIC}")),
+    "intermediate",
 ])
 def test_monotonic(position):
     tin = np.geomspace(10 * PS, 2.5e-9, 24)

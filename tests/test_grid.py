@@ -186,3 +186,27 @@ def test_non_finite_evaluation_fails():
 def test_wrong_shape_fails():
     with pytest.raises(ValueError, match="shape"):
         refine(lambda slews, loads: {"cell_fall": np.zeros((2, 2))}, SLEWS, LOADS)
+
+
+def test_capped_refinement_keeps_the_worst_and_reports():
+    from impel.liberty.grid import refine_capped
+
+    def evaluate(slews, loads):
+        values = np.where(np.asarray(slews)[:, None] > 0.7, 0.5, 0.0) + 0.0 * np.asarray(loads)[None, :]
+        return {"cell_fall": values}
+
+    slews, loads, tables, miss = refine_capped(evaluate, SLEWS, LOADS, max_points=15)
+    assert len(slews) == 15 and len(loads) == 7
+    assert tables["cell_fall"].shape == (15, 7)
+    assert miss is not None and miss.table == "cell_fall"
+    assert 0.65 <= miss.slew <= 1.5
+
+
+def test_capped_refinement_without_miss():
+    from impel.liberty.grid import refine_capped
+
+    def evaluate(slews, loads):
+        return {"cell_rise": 0.1 + 0.2 * np.asarray(slews)[:, None] + 3.0 * np.asarray(loads)[None, :]}
+
+    slews, loads, tables, miss = refine_capped(evaluate, SLEWS, LOADS)
+    assert miss is None and len(slews) == len(SLEWS)

@@ -21,6 +21,16 @@ class RefineError(Exception):
 # more than max(rel * |value|, abs_ns), and it is then inserted into its own axis, or for a centre
 # into the axis with the larger one-axis error at that centre (the slew axis on a tie).
 def refine(evaluate, index_1, index_2, max_points=15, rel=0.01, abs_ns=0.0004):
+    slews, loads, tables, miss = _refine(evaluate, index_1, index_2, max_points, rel, abs_ns, keep=False)
+    return slews, loads, tables
+
+
+def refine_capped(evaluate, index_1, index_2, max_points=15, rel=0.01, abs_ns=0.0004):
+    """As refine, but at the cap the worst failures take the points left, and the residual miss is returned."""
+    return _refine(evaluate, index_1, index_2, max_points, rel, abs_ns, keep=True)
+
+
+def _refine(evaluate, index_1, index_2, max_points, rel, abs_ns, keep):
     slews = np.array(index_1, dtype=float)
     loads = np.array(index_2, dtype=float)
     for axis in (slews, loads):
@@ -34,16 +44,24 @@ def refine(evaluate, index_1, index_2, max_points=15, rel=0.01, abs_ns=0.0004):
         dense_loads = doubled(loads)
         dense = checked(evaluate(dense_slews, dense_loads), dense_slews, dense_loads)
         slew_insert, load_insert, worst = failures(dense, dense_slews, dense_loads, rel, abs_ns)
+        tables = {name: values[::2, ::2].copy() for name, values in dense.items()}
 
         if not slew_insert and not load_insert:
-            return slews.tolist(), loads.tolist(), {name: values[::2, ::2].copy() for name, values in dense.items()}
+            return slews.tolist(), loads.tolist(), tables, None
 
+        chosen = {}
         for axis, size, insert in (("slew", len(slews), slew_insert), ("load", len(loads), load_insert)):
-            if size + len(insert) > max_points:
+            room = max_points - size
+            if len(insert) > room and not keep:
                 name, slew, load, error, limit = worst[axis]
                 raise RefineError(name, slew, load, error, limit, (len(slews), len(loads)), max_points)
-        slews = np.sort(np.concatenate([slews, dense_slews[sorted(slew_insert)]]))
-        loads = np.sort(np.concatenate([loads, dense_loads[sorted(load_insert)]]))
+            chosen[axis] = sorted(insert, key=lambda position: -insert[position])[: max(room, 0)]
+        if not chosen["slew"] and not chosen["load"]:
+            axis = max(worst, key=lambda name: worst[name][3] / worst[name][4])
+            name, slew, load, error, limit = worst[axis]
+            return slews.tolist(), loads.tolist(), tables, RefineError(name, slew, load, error, limit, (len(slews), len(loads)), max_points)
+        slews = np.sort(np.concatenate([slews, dense_slews[sorted(chosen["slew"])]]))
+        loads = np.sort(np.concatenate([loads, dense_loads[sorted(chosen["load"])]]))
 
     raise RuntimeError(f"grid refinement did not settle in {2 * max_points} passes")
 
@@ -73,8 +91,8 @@ def checked(tables, slews, loads):
 
 def failures(dense, slews, loads, rel, abs_ns):
     """Dense-grid positions of the slews and loads to insert, and the worst failure (error over limit) for each axis."""
-    slew_insert = set()
-    load_insert = set()
+    slew_insert = {}
+    load_insert = {}
     worst = {}
     worst_ratio = {"slew": 0.0, "load": 0.0}
     rows, columns = next(iter(dense.values())).shape
@@ -107,10 +125,10 @@ def failures(dense, slews, loads, rel, abs_ns):
                     continue
                 if on_load or (not on_slew and along_slew[row, column] >= along_load[row, column]):
                     axis = "slew"
-                    slew_insert.add(row)
+                    slew_insert[row] = max(slew_insert.get(row, 0.0), ratio)
                 else:
                     axis = "load"
-                    load_insert.add(column)
+                    load_insert[column] = max(load_insert.get(column, 0.0), ratio)
                 if ratio > worst_ratio[axis]:
                     worst_ratio[axis] = ratio
                     worst[axis] = (name, slews[row], loads[column], error, limit[row, column])

@@ -153,6 +153,7 @@ class _Average:
     current: np.ndarray  # A, Idstop or Idssw
     threshold: np.ndarray  # V
     source_low: np.ndarray  # V, Vsmin
+    source_high: np.ndarray  # V, Vsmax
     knee: np.ndarray  # V, output voltage where the top device leaves saturation
 
 
@@ -163,7 +164,7 @@ def _averaged(top, conductance, vdd, vmax):
     current = 0.5 * (top.saturation(vdd - vs_max, vmax, vs_max) + top.saturation(vdd - vs_min, vmin, vs_min))
     threshold = 0.5 * (top.threshold(vmax - vs_max, vs_max) + top.threshold(vmin - vs_min, vs_min))
     knee = vs_min + top.vdsat(vdd - vs_min, vmin, vs_min)
-    return _Average(current, threshold, vs_min, knee)
+    return _Average(current, threshold, vs_min, vs_max, knee)
 
 
 # CHARGE WAVEFORM
@@ -315,14 +316,17 @@ class _Arc:
         if self.position == "top":
             return charge, np.broadcast_to(self.stack.current, np.shape(charge))
 
-        # Every capacitance discharges with the output, and Vsmax is zero.
+        # Every capacitance discharges with the output. Section III.E sets Vsmax to zero here,
+        # but then the slow form stays below the fast one at most loads and the two never meet,
+        # so the top device keeps the Vsmax of equation 16 at the overshoot.
         vdd = self.vdd
         v_end = self.v_end_slow(tin)
         scale = (v_end / self.v_half)[..., None]
         end = np.minimum(scale * self.crossing, self.initial)
         internal = np.sum(self.capacitances * (self.initial - end), axis=-1)
         charge = charge + internal * (1.0 - level) / 0.5
-        current = 0.5 * (self.top.saturation(vdd, self.vmax, 0.0)
+        vs_max = self.stack.source_high
+        current = 0.5 * (self.top.saturation(vdd - vs_max, self.vmax, vs_max)
                          + self.top.saturation(vdd - v_end, vdd / 2.0, v_end))
         return charge, current
 

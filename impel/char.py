@@ -1,0 +1,149 @@
+import hashlib
+import json
+from pathlib import Path
+
+import numpy as np
+
+from impel import kit as kits
+from impel.cell.netlist import read_spice
+from impel.cell.network import analyse
+from impel.device import model as device_model
+from impel.liberty import grid
+from impel.liberty.shipped import read_cell_grids, read_header, read_lef_area
+from impel.liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGroup, write_cell_library
+from impel.solver.capacitance import pin_capacitance
+from impel.solver.evaluate import integrated_points
+from impel.solver.reduce import build_arc
+
+EDGES = ("rise", "fall")
+
+
+class CharError(Exception):
+    pass
+
+
+def netlist_digest(subckts):
+    return hashlib.sha256("".join(subckt.text for subckt in subckts).encode()).hexdigest()
+
+
+def fit_path(fit_dir, corner, variant):
+    return Path(fit_dir) / corner / variant / "devices.json"
+
+
+def load_fit(fit_dir, corner, variant, subckts):
+    path = fit_path(fit_dir, corner, variant)
+    fit = device_model.load(path)
+    if fit.variant != variant or fit.corner != corner:
+        raise CharError(f"{path} was fitted for {fit.corner} {fit.variant}, not {corner} {variant}; run impel fit for it")
+    digest = netlist_digest(subckts)
+    if fit.netlist_digest != digest:
+        names = ", ".join(subckt.name for subckt in subckts)
+        raise CharError(f"{path} was fitted for other netlists than {names} ({variant}); run impel fit --netlist {variant} with these cells")
+    return fit
+
+
+def slowest(tables):
+    """Entry-wise slowest of the tables of every vector, for the timing group without a condition."""
+    stacked = np.stack([np.asarray(table, dtype=float) for table in tables])
+    if stacked.ndim != 3:
+        raise CharError("vector tables must be two-dimensional and of one shape")
+    return stacked.max(axis=0)
+
+
+# ONE PIN
+class ArcEvaluator:
+    """Integrated delay and transition of one arc, each grid point evaluated once across refinement passes."""
+
+    def __init__(self, arc, header):
+        self.arc = arc
+        self.header = header
+        self.known = {}
+
+    def tables(self, slews, loads):
+        wanted = [(slew, load) for slew in slews for load in loads if (slew, load) not in self.known]
+        if wanted:
+            points = np.array(wanted)
+            delay, transition = integrated_points(self.arc, self.header, points[:, 0], points[:, 1])
+            for point, pair in zip(wanted, zip(delay, transition)):
+                self.known[point] = pair
+        values = np.array([[self.known[slew, load] for load in loads] for slew in slews])
+        return values[..., 0], values[..., 1]
+
+
+def pin_tables(cell, fit, header, pin, vdd, index_1, index_2):
+    vectors = cell.vectors(pin)
+    arcs = {}
+    for number, vector in enumerate(vectors):
+        for edge in EDGES:
+            arcs[number, edge] = build_arc(cell, fit, pin, vector.side, edge, vdd)
+    evaluators = {key: ArcEvaluator(arc, header) for key, arc in arcs.items()}
+
+    def evaluate(slews, loads):
+        tables = {}
+        for (number, edge), evaluator in evaluators.items():
+            delay, transition = evaluator.tables(slews, loads)
+            tables[f"{number}:cell_{edge}"] = delay
+            tables[f"{number}:{edge}_transition"] = transition
+        return tables
+
+    index_1, index_2, tables, miss = grid.refine_capped(evaluate, index_1, index_2)
+    return vectors, arcs, index_1, index_2, tables, miss
+
+
+def timing_groups(cell, pin, vectors, index_1, index_2, tables):
+    groups = []
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    for number, vector in enumerate(vectors):
+        values = {name: Table(list(index_1), list(index_2), tables[f"{number}:{name}"].tolist()) for name in names}
+        groups.append(TimingGroup(pin, vector.sense, "combinational", vector.when, vector.sdf_cond, values))
+    if len(vectors) > 1 or vectors[0].when:
+        values = {}
+        for name in names:
+            worst = slowest([tables[f"{number}:{name}"] for number in range(len(vectors))])
+            values[name] = Table(list(index_1), list(index_2), worst.tolist())
+        groups.append(TimingGroup(pin, cell.timing_sense(pin), "combinational", "", "", values))
+    return groups
+
+
+# ONE CELL
+def characterise(cell_name, kit, corner, variant, header, fit, subckt, out_dir):
+    cell = analyse(subckt)
+    vdd = kits.parse_corner(corner).vdd
+    liberty = kit.liberty(corner)
+    grids = read_cell_grids(liberty, cell_name)
+    inputs, timing, summary = [], [], {}
+    for pin in cell.inputs:
+        vectors, arcs, index_1, index_2, tables, miss = pin_tables(cell, fit, header, pin, vdd, grids["index_1"], grids["index_2"])
+        timing.extend(timing_groups(cell, pin, vectors, index_1, index_2, tables))
+        rise, fall = pin_capacitance(cell, fit, pin, vectors[0].side, vdd)
+        inputs.append(InputPin(pin, (rise + fall) / 2.0 * 1e12, rise * 1e12, fall * 1e12))
+        summary[pin] = {"vectors": len(vectors), "slews": len(index_1), "loads": len(index_2),
+                        "positions": {f"{vector.when or '-'}:{edge}": arcs[number, edge].position
+                                      for number, vector in enumerate(vectors) for edge in EDGES}}
+        if miss is not None:
+            summary[pin]["grid_miss"] = {"table": miss.table, "slew": miss.slew, "load": miss.load,
+                                         "error_ps": miss.error * 1e3, "limit_ps": miss.limit * 1e3}
+            print(f"impel char: {cell_name} {pin}: {miss}")
+    output = OutputPin(cell.output, cell.function, timing, None)
+    model = CellModel(cell_name, read_lef_area(kit.lef, cell_name), inputs, output)
+    path = Path(out_dir) / f"{cell_name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_cell_library(path, header, model, f"impel_{cell_name}__{corner}")
+    return path, summary
+
+
+def run_char(cells, out_dir, corner, variant, pdk, fit_dir):
+    kit = kits.kit(pdk)
+    names = [kit.full_name(cell) for cell in kits.read_cell_list(cells)]
+    if variant != "plain":
+        raise CharError(f"netlist variant {variant} is not built yet; only plain is")
+    subckts = [read_spice(kit.spice, name) for name in names]
+    fit = load_fit(fit_dir, corner, variant, subckts)
+    header = read_header(kit.liberty(corner))
+    folder = Path(out_dir) / corner
+    report = {}
+    for name, subckt in zip(names, subckts):
+        path, summary = characterise(name, kit, corner, variant, header, fit, subckt, folder)
+        report[name] = summary
+        print(f"impel char: wrote {path}")
+    (folder / "char.json").write_text(json.dumps(report, indent=1, sort_keys=True))

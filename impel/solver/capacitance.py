@@ -1,0 +1,33 @@
+import numpy as np
+
+from impel.solver.reduce import _rails, initial_state
+from impel.solver.terminals import terminal_matrix
+
+STEPS = 36
+
+
+def pin_capacitance(cell, fit, pin, side, vdd):
+    """Gate charge over the swing of every device on the pin, along the DC transfer of one sensitising vector.
+
+    The charge is summed from the gate row of each transistor's capacitance matrix,
+    so the Miller charge of the output swinging against the gate is included. A quasi-static
+    swing has no hysteresis, so the rising and falling values are equal.
+    """
+    rails = _rails(cell, vdd)
+    for name, value in side.items():
+        rails[name] = vdd * value
+    levels = np.linspace(0.0, vdd, STEPS + 1)
+    states = [initial_state(cell, fit, rails, pin, side, level, vdd) for level in levels]
+    charge = 0.0
+    for device in cell.subckt.transistors:
+        if device.gate != pin:
+            continue
+        instance = fit.instance(device.signature)
+        for before, after in zip(states[:-1], states[1:]):
+            names = (device.drain, device.gate, device.source, device.bulk)
+            middle = [np.array((before[name] + after[name]) / 2.0) for name in names]
+            steps = np.array([after[name] - before[name] for name in names])
+            matrix = terminal_matrix(instance, *middle)
+            charge += float(matrix[1] @ steps)
+    capacitance = charge / vdd
+    return capacitance, capacitance

@@ -1,0 +1,232 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from impel.cell.network import Leaf, Parallel, Series
+from impel.solver.circuit import INPUT, Element, Physical, Projection, ReducedCircuit, SolverError
+from impel.solver.offstack import solve_dc
+from impel.solver.stack import MergedStack, parallel_width, series_width
+
+OPPOSITE = {"fall": "rise", "rise": "fall"}
+
+
+@dataclass
+class Arc:
+    cell: str
+    pin: str
+    side: dict
+    edge: str  # output edge
+    position: str
+    vdd: float
+    circuit: ReducedCircuit
+    initial: np.ndarray  # reduced node voltages before the input moves
+    dc: dict  # every node of the cell before the input moves
+    vin_start: float
+    vin_end: float
+    conducting: object  # ConductingPath of the conducting network
+    parasitic: object  # ConductingPath of the parasitic network
+    groups: dict  # reduced element name -> (device, width, leaves)
+
+
+def element_width(element):
+    """Equivalent width of an on part by equations 10 and 11."""
+    if isinstance(element, Leaf):
+        return element.width
+    widths = [element_width(child) for child in element.children]
+    if isinstance(element, Series):
+        return series_width(widths)
+    return parallel_width(widths)
+
+
+def _leaves(element):
+    if isinstance(element, Leaf):
+        return [element]
+    return [leaf for child in element.children for leaf in _leaves(child)]
+
+
+def _law(fit, leaves):
+    models = {(device.model, device.l) for leaf in leaves for device in leaf.devices}
+    if len(models) != 1:
+        raise SolverError(f"merged devices mix models or lengths: {sorted(models)}")
+    first = leaves[0].devices[0]
+    return fit.device(first.model, first.w, first.l)
+
+
+def _rails(cell, vdd):
+    return {cell.power: vdd, cell.ground: 0.0, "VPB": vdd, "VNB": 0.0}
+
+
+class _Builder:
+    def __init__(self, cell, fit, vdd, pin, side):
+        self.cell = cell
+        self.fit = fit
+        self.vdd = vdd
+        self.pin = pin
+        self.side = side
+        self.nodes = [cell.output]
+        self.elements = []
+        self.projections = {}
+        self.groups = {}
+        self.rails = _rails(cell, vdd)
+
+    def add_path(self, path, label):
+        polarity = path.elements[path.switching].polarity
+        on_gate = self.cell.power if polarity == "n" else self.cell.ground
+        body = "VNB" if polarity == "n" else "VPB"
+        rail = self.cell.ground if polarity == "n" else self.cell.power
+        switching = path.elements[path.switching]
+        above = path.elements[: path.switching]
+        below = path.elements[path.switching + 1 :]
+        top = self.cell.output
+        if above:
+            top = switching.top
+            self._node(top)
+            self._group(f"{label}_above", above, path.nodes[: path.switching - 1], self.cell.output, top, on_gate, body)
+            self._alias(path.nodes[path.switching - 1])
+        bottom = rail
+        if below:
+            bottom = switching.bottom
+            self._node(bottom)
+            self._group(f"{label}_below", below, path.nodes[path.switching + 1 :], bottom, rail, on_gate, body)
+            self._alias(path.nodes[path.switching])
+        device = _law(self.fit, [switching])
+        self.elements.append(Element(device, switching.width, top, INPUT, bottom, body, f"{label}_switching"))
+        self.groups[f"{label}_switching"] = (device, switching.width, [switching])
+
+    def _alias(self, group):
+        for node in group[1:]:
+            self.projections[node] = Projection(0.0, {group[0]: 1.0})
+
+    def _node(self, name):
+        if name not in self.nodes:
+            self.nodes.append(name)
+
+    def _group(self, name, parts, junctions, top, bottom, gate, body):
+        widths = [element_width(part) for part in parts]
+        width = series_width(widths)
+        leaves = [leaf for part in parts for leaf in _leaves(part)]
+        device = _law(self.fit, leaves)
+        if len(parts) > 1:
+            device = MergedStack(device, len(parts), self.vdd)
+        self.elements.append(Element(device, width, top, gate, bottom, body, name))
+        self.groups[name] = (device, width, leaves)
+
+        # voltage divider for the junctions inside the merged group
+        resistance = np.cumsum([1.0 / value for value in widths])
+        fractions = [resistance[index] / resistance[-1] for index in range(len(junctions))]
+        if isinstance(device, MergedStack):
+            fractions = device.fractions
+        for index, group in enumerate(junctions):
+            fraction = fractions[index]
+            constant = (1.0 - fraction) * self.rails.get(top, 0.0) + fraction * self.rails.get(bottom, 0.0)
+            for node in group:
+                self.projections[node] = Projection(constant, _weights(top, bottom, fraction, self.nodes))
+
+
+def _weights(top, bottom, fraction, nodes):
+    weights = {}
+    if top in nodes:
+        weights[top] = weights.get(top, 0.0) + (1.0 - fraction)
+    if bottom in nodes:
+        weights[bottom] = weights.get(bottom, 0.0) + fraction
+    return weights
+
+
+def build_arc(cell, fit, pin, side, edge, vdd):
+    """The reduced circuit of one arc: the merged conducting and parasitic paths and every device's capacitance."""
+    conducting = cell.conducting_path(pin, side, edge)
+    parasitic = cell.conducting_path(pin, side, OPPOSITE[edge])
+    builder = _Builder(cell, fit, vdd, pin, side)
+    builder.add_path(conducting, "conducting")
+    builder.add_path(parasitic, "parasitic")
+
+    rails = _rails(cell, vdd)
+    for name, value in side.items():
+        rails[name] = vdd * value
+    polarity = conducting.elements[conducting.switching].polarity
+    vin_start, vin_end = (0.0, vdd) if polarity == "n" else (vdd, 0.0)
+
+    # INITIAL STATE
+    dc = initial_state(cell, fit, rails, pin, side, vin_start, vdd)
+
+    # NODES OFF THE TWO PATHS
+    reduced = set(builder.nodes)
+    for node in _all_nodes(cell):
+        if node in reduced or node in builder.projections or node in rails or node == pin:
+            continue
+        anchor = _anchor(cell, node, rails, side, pin, reduced)
+        if anchor in reduced:
+            builder.projections[node] = Projection(0.0, {anchor: 1.0})
+        elif anchor in rails:
+            builder.projections[node] = Projection(rails[anchor])
+        else:
+            builder.projections[node] = Projection(dc[node])
+
+    physicals = _physicals(cell, fit, pin)
+    circuit = ReducedCircuit(builder.nodes, rails, builder.elements, physicals, builder.projections, cell.output, cell.output)
+    initial = np.array([dc[node] for node in builder.nodes])
+    return Arc(cell.name, pin, dict(side), edge, conducting.position, vdd, circuit, initial, dc,
+               vin_start, vin_end, conducting, parasitic, builder.groups)
+
+
+def _physicals(cell, fit, pin):
+    """One capacitance entry per signature and terminal nodes; equal fingers share an entry with a scale."""
+    merged = {}
+    for device in cell.subckt.transistors:
+        drain, source = sorted((device.drain, device.source))
+        key = (device.signature, drain, device.gate, source, device.bulk)
+        if key in merged:
+            merged[key].scale += 1.0
+            continue
+        merged[key] = Physical(fit.instance(device.signature), _name(drain, pin), _name(device.gate, pin),
+                               _name(source, pin), device.bulk, 1.0, device.name)
+    return list(merged.values())
+
+
+def _name(node, pin):
+    return INPUT if node == pin else node
+
+
+def _all_nodes(cell):
+    names = []
+    for device in cell.subckt.transistors:
+        for node in (device.drain, device.source):
+            if node not in names:
+                names.append(node)
+    return names
+
+
+def _anchor(cell, node, rails, side, pin, reduced):
+    """The reduced node or rail that a node is joined to through on devices, else None."""
+    seen = {node}
+    frontier = [node]
+    while frontier:
+        current = frontier.pop()
+        for device in cell.subckt.transistors:
+            if current not in (device.drain, device.source) or device.gate == pin:
+                continue
+            value = side.get(device.gate)
+            on = value is not None and bool(value) == (device.polarity == "n")
+            if not on:
+                continue
+            other = device.source if device.drain == current else device.drain
+            if other in reduced or other in (cell.power, cell.ground):
+                return other
+            if other not in seen:
+                seen.add(other)
+                frontier.append(other)
+    return None
+
+
+def initial_state(cell, fit, rails, pin, side, vin, vdd):
+    """Every node of the cell at DC with the input at its starting value."""
+    fixed = dict(rails)
+    fixed[pin] = vin
+    channels = []
+    for device in cell.subckt.transistors:
+        law = fit.device(device.model, device.w, device.l)
+        channels.append((law, device.w, device.drain, device.gate, device.source, device.bulk))
+    output_high = cell.evaluate({**side, pin: int(vin > vdd / 2)})
+    guess = {node: vdd / 2 for node in _all_nodes(cell) if node not in fixed}
+    guess[cell.output] = vdd if output_high else 0.0
+    return {**solve_dc(channels, fixed, guess), **fixed}
