@@ -69,8 +69,8 @@ def miss(reason):
     return pytest.mark.xfail(strict=True, raises=ClosedFormError, reason=f"miss: {reason}")
 
 
-NOT_MONOTONIC = ("the bottom position's transition does not rise with the load everywhere on the grid, "
-                 "because the slow and fast domains chosen at the 50 % crossing differ between loads")
+NOT_MONOTONIC = ("the bottom position's closed-form transition falls with the load somewhere on this 24 x 7 grid, "
+                 "while Tout50 rises with both the input time and the load")
 
 
 # DOMAIN JOIN
