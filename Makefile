@@ -32,7 +32,7 @@ fit: $(STAMP)
 	$(IMPEL) fit --pdk $(PDK) --lib $(PROCESS) --temp $(TEMP) --vdd $(VDD) --netlist plain --cells $(CELLS)
 
 char: fit
-	$(IMPEL) char $(CELLS) -o build/lib --corner $(CORNER) --netlist plain
+	$(IMPEL) char $(CELLS) -o build/lib --corner $(CORNER) --netlist plain $(foreach cell,$(ONLY),--only $(cell))
 
 lib: char
 	$(BIN)/python -m impel.liberty.merge --pending signoff/pending --config impel --corner $(PROCESS) \

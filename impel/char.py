@@ -1,10 +1,12 @@
 import hashlib
 import json
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from impel import kit as kits
+from impel import ngspice
 from impel.cell.netlist import read_spice
 from impel.cell.network import analyse
 from impel.device import model as device_model
@@ -106,44 +108,75 @@ def timing_groups(cell, pin, vectors, index_1, index_2, tables):
 
 
 # ONE CELL
-def characterise(cell_name, kit, corner, variant, header, fit, subckt, out_dir):
-    cell = analyse(subckt)
-    vdd = kits.parse_corner(corner).vdd
-    liberty = kit.liberty(corner)
-    grids = read_cell_grids(liberty, cell_name)
-    inputs, timing, summary = [], [], {}
-    for pin in cell.inputs:
-        vectors, arcs, index_1, index_2, tables, miss = pin_tables(cell, fit, header, pin, vdd, grids["index_1"], grids["index_2"])
-        timing.extend(timing_groups(cell, pin, vectors, index_1, index_2, tables))
-        rise, fall = pin_capacitance(cell, fit, pin, vectors[0].side, vdd)
-        inputs.append(InputPin(pin, (rise + fall) / 2.0 * 1e12, rise * 1e12, fall * 1e12))
-        summary[pin] = {"vectors": len(vectors), "slews": len(index_1), "loads": len(index_2),
-                        "positions": {f"{vector.when or '-'}:{edge}": arcs[number, edge].position
-                                      for number, vector in enumerate(vectors) for edge in EDGES}}
-        if miss is not None:
-            summary[pin]["grid_miss"] = {"table": miss.table, "slew": miss.slew, "load": miss.load,
-                                         "error_ps": miss.error * 1e3, "limit_ps": miss.limit * 1e3}
-            print(f"impel char: {cell_name} {pin}: {miss}")
-    output = OutputPin(cell.output, cell.function, timing, None)
-    model = CellModel(cell_name, read_lef_area(kit.lef, cell_name), inputs, output)
-    path = Path(out_dir) / f"{cell_name}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    write_cell_library(path, header, model, f"impel_{cell_name}__{corner}")
-    return path, summary
+@dataclass
+class PinJob:
+    cell: str
+    pin: str
+    corner: str
+    variant: str
+    pdk: str
+    fit_path: str
 
 
-def run_char(cells, out_dir, corner, variant, pdk, fit_dir):
+def characterise_pin(job):
+    """Tables of every vector and edge of one input, run in its own worker process."""
+    kit = kits.kit(job.pdk)
+    cell = analyse(read_spice(kit.spice, job.cell))
+    fit = device_model.load(job.fit_path)
+    header = read_header(kit.liberty(job.corner))
+    grids = read_cell_grids(kit.liberty(job.corner), job.cell)
+    vdd = kits.parse_corner(job.corner).vdd
+    vectors, arcs, index_1, index_2, tables, miss = pin_tables(cell, fit, header, job.pin, vdd, grids["index_1"], grids["index_2"])
+    rise, fall = pin_capacitance(cell, fit, job.pin, vectors[0].side, vdd)
+    summary = {"vectors": len(vectors), "slews": len(index_1), "loads": len(index_2),
+               "positions": {f"{vector.when or '-'}:{edge}": arcs[number, edge].position
+                             for number, vector in enumerate(vectors) for edge in EDGES}}
+    if miss is not None:
+        summary["grid_miss"] = {"table": miss.table, "slew": miss.slew, "load": miss.load,
+                                "error_ps": miss.error * 1e3, "limit_ps": miss.limit * 1e3, "text": str(miss)}
+    groups = timing_groups(cell, job.pin, vectors, index_1, index_2, tables)
+    return job, groups, InputPin(job.pin, (rise + fall) / 2.0 * 1e12, rise * 1e12, fall * 1e12), summary
+
+
+def run_char(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
     kit = kits.kit(pdk)
     names = [kit.full_name(cell) for cell in kits.read_cell_list(cells)]
     if variant != "plain":
         raise CharError(f"netlist variant {variant} is not built yet; only plain is")
     subckts = [read_spice(kit.spice, name) for name in names]
-    fit = load_fit(fit_dir, corner, variant, subckts)
+    load_fit(fit_dir, corner, variant, subckts)
     header = read_header(kit.liberty(corner))
+    chosen = names
+    if only:
+        chosen = [kit.full_name(name) for name in only]
+        unknown = sorted(set(chosen) - set(names))
+        if unknown:
+            raise CharError(f"{', '.join(unknown)} not in {cells}, so not in the fit")
+
+    # ONE WORKER PER INPUT
+    cells_by_name = {subckt.name: analyse(subckt) for subckt in subckts}
+    path = str(fit_path(fit_dir, corner, variant))
+    jobs = [PinJob(name, pin, corner, variant, pdk, path) for name in chosen for pin in cells_by_name[name].inputs]
+    results = ngspice.run_many(characterise_pin, jobs)
+
     folder = Path(out_dir) / corner
+    folder.mkdir(parents=True, exist_ok=True)
     report = {}
-    for name, subckt in zip(names, subckts):
-        path, summary = characterise(name, kit, corner, variant, header, fit, subckt, folder)
+    for name in chosen:
+        cell = cells_by_name[name]
+        timing, inputs, summary = [], [], {}
+        for job, groups, pin, pin_summary in results:
+            if job.cell != name:
+                continue
+            timing.extend(groups)
+            inputs.append(pin)
+            summary[job.pin] = pin_summary
+            if "grid_miss" in pin_summary:
+                print(f"impel char: {name} {job.pin}: {pin_summary['grid_miss']['text']}")
+        output = OutputPin(cell.output, cell.function, timing, None)
+        model = CellModel(name, read_lef_area(kit.lef, name), inputs, output)
+        target = folder / f"{name}.lib"
+        write_cell_library(target, header, model, f"impel_{name}__{corner}")
         report[name] = summary
-        print(f"impel char: wrote {path}")
+        print(f"impel char: wrote {target}")
     (folder / "char.json").write_text(json.dumps(report, indent=1, sort_keys=True))

@@ -27,6 +27,7 @@ def command_char(args):
         variant=args.netlist,
         pdk=args.pdk,
         fit_dir=Path(args.fit),
+        only=args.only,
     )
 
 
@@ -57,6 +58,7 @@ def build_parser():
     char.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
     char.add_argument("--pdk", default="sky130A")
     char.add_argument("--fit", default="build/fit")
+    char.add_argument("--only", action="append", metavar="CELL", help="characterise only this cell of the list")
     char.set_defaults(handler=command_char)
 
     verify = commands.add_parser("verify", help="compare a written per-cell Liberty with ngspice")

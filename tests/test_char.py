@@ -1,0 +1,79 @@
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from impel import char, kit
+from impel.cell.netlist import read_kit_cell
+from impel.device.model import FitError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# SLOWEST VECTOR
+def test_slowest_takes_each_larger_entry_in_both_orders():
+    first = np.array([[1.0, 5.0], [3.0, 2.0]])
+    second = np.array([[2.0, 4.0], [3.5, 1.0]])
+    expected = np.array([[2.0, 5.0], [3.5, 2.0]])
+    assert np.array_equal(char.slowest([first, second]), expected)
+    assert np.array_equal(char.slowest([second, first]), expected)
+
+
+def test_slowest_keeps_negative_delays():
+    assert np.array_equal(char.slowest([np.array([[-0.09]]), np.array([[-0.07]])]), np.array([[-0.07]]))
+
+
+def test_slowest_refuses_unequal_shapes():
+    with pytest.raises((char.CharError, ValueError)):
+        char.slowest([np.zeros((2, 2)), np.zeros((3, 2))])
+
+
+# FIT MATCHING
+def _fit_copy(tmp_path, corner="tt_025C_1v80", variant="plain", digest=None):
+    document = json.loads((CASES / "device_fit_small.json").read_text())
+    document["corner"] = corner
+    document["variant"] = variant
+    if digest is not None:
+        document["netlist_digest"] = digest
+    folder = tmp_path / corner / variant
+    folder.mkdir(parents=True)
+    (folder / "devices.json").write_text(json.dumps(document))
+    return tmp_path
+
+
+def test_char_refuses_other_netlists(tmp_path):
+    subckts = [read_kit_cell("sky130_fd_sc_hd__inv_8")]
+    fit_dir = _fit_copy(tmp_path, digest="0" * 64)
+    with pytest.raises(char.CharError, match="fitted for other netlists"):
+        char.load_fit(fit_dir, "tt_025C_1v80", "plain", subckts)
+
+
+def test_char_refuses_other_variant(tmp_path):
+    subckts = [read_kit_cell("sky130_fd_sc_hd__inv_8")]
+    fit_dir = _fit_copy(tmp_path, variant="extracted")
+    shutil.copytree(fit_dir / "tt_025C_1v80" / "extracted", fit_dir / "tt_025C_1v80" / "plain")
+    with pytest.raises(char.CharError, match="not tt_025C_1v80 plain"):
+        char.load_fit(fit_dir, "tt_025C_1v80", "plain", subckts)
+
+
+def test_char_accepts_matching_digest(tmp_path):
+    subckts = [read_kit_cell("sky130_fd_sc_hd__inv_8")]
+    fit_dir = _fit_copy(tmp_path, digest=char.netlist_digest(subckts))
+    assert char.load_fit(fit_dir, "tt_025C_1v80", "plain", subckts).variant == "plain"
+
+
+def test_char_without_fit_fails(tmp_path):
+    with pytest.raises(FitError, match="run `impel fit`"):
+        char.load_fit(tmp_path, "tt_025C_1v80", "plain", [read_kit_cell("sky130_fd_sc_hd__inv_8")])
+
+
+def test_unknown_kit_is_named():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'.*sky130A"):
+        kit.kit("nokit")
+
+
+def test_unknown_corner_lists_shipped():
+    with pytest.raises(kit.KitError, match="available: .*tt_025C_1v80"):
+        kit.kit().liberty("tt_099C_1v80")

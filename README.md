@@ -1,0 +1,67 @@
+# IMPEL
+
+IMPEL writes Liberty timing for static CMOS gates of sky130_fd_sc_hd without
+simulating the cells. A compact device law is fitted once per corner to ngspice
+DC sweeps of the transistors that the cells use. Each cell's transistor netlist
+is read and reduced to its series-parallel pull-up and pull-down networks, and
+the charge-based delay model of "Delay Model for Static CMOS Complex Gates" is
+evaluated for every input, sensitising side-input vector, slew and load. The
+written tables are checked against fresh ngspice runs and against the kit's own
+tables by the sign-off command.
+
+## Build and test
+
+Two commands set everything up on a fresh machine, from the repository's root:
+
+```
+make lib      # creates .venv, installs the package, fits the devices, writes build/lib/
+make check    # unit tests, the library, signoff/pending, then signoff run signoff/impel.toml
+```
+
+`make lib` writes one Liberty file per cell in build/lib/tt_025C_1v80/ and the
+merged library build/lib/impel_sky130_fd_sc_hd__tt_025C_1v80.lib. The merge
+leaves out every cell and arc that signoff/pending lists. `make check` fails when
+a unit test fails or when `signoff run` fails. CI runs `.ci/run`, which installs
+what it uses and then runs `make check`.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 | device sweeps, reference transients |
+| `signoff` | the project's sign-off: reading, kit median, delay and slew against ngspice, faults |
+| OpenSTA (`sta`), Yosys | reading the written Liberty (through `signoff`) |
+| Python 3.11 | the package, with numpy, scipy, lmfit, liberty-parser, jinja2 and pytest from PyPI |
+| the sky130A PDK under `$PDK_ROOT` | models (libs.tech/combined), cell netlists, Liberty headers and grids, LEF |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands on signoff/pending, which lists every
+unmet figure and every part of the specification not built yet.
+
+## Commands
+
+| command | writes |
+|---|---|
+| `impel fit --pdk sky130A --lib tt --temp 25 --vdd 1.80 --netlist plain --cells cells.txt` | build/fit/tt_025C_1v80/plain/devices.json, fit-report.txt, devices.sp |
+| `impel char cells.txt -o build/lib --corner tt_025C_1v80` | build/lib/tt_025C_1v80/CELL.lib, char.json |
+| `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | prints the Liberty value against one ngspice transient, exits 1 on a miss |
+| `make reports` | reports/first-cells.md |
+
+The make targets run the package as `python -m impel.cli` from the repository, so a
+patched copy of the project (signoff's faults check) runs its own code. The
+console script `impel` does the same thing from an installed package.
+
+## Layout
+
+| path | contents |
+|---|---|
+| impel/device/ | device laws, the fit, terminal capacitance matrices |
+| impel/cell/ | netlist readers, series-parallel networks, functions and vectors |
+| impel/solver/ | stack reduction, off-stack current balance, integrated charge balance, closed forms |
+| impel/liberty/ | shipped header and grids, writer, merge, grid refinement |
+| impel/verify/ | reference transients and the point check |
+| impel/decks/ | jinja2 SPICE deck templates |
+| signoff/ | impel.toml, the locked limits files, pending |
+| tests/ | pytest; tests/cases/ holds inputs we wrote, tests/faults/ the planted faults |
+| reports/ | short reports, each naming the command and date that made it |
+| doc/ | design_review.rst |
