@@ -101,19 +101,26 @@ class ReducedCircuit:
         return total
 
     # CAPACITANCE MATRIX
+    def _terminal_weights(self):
+        if getattr(self, "_weights", None) is None:
+            self._weights = []
+            for physical in self.physicals:
+                names = (physical.drain, physical.gate, physical.source, physical.bulk)
+                weights = np.array([self._coefficients(name)[0] for name in names])
+                inputs = np.array([self._coefficients(name)[1] for name in names])
+                self._weights.append((names, weights, inputs))
+        return self._weights
+
     def capacitance(self, state, vin, load):
         """Mass matrix and input coupling of the reduced nodes, projected from every transistor's terminals."""
         points, count = state.shape
         matrix = np.zeros((points, count, count))
         coupling = np.zeros((points, count))
-        for physical in self.physicals:
-            names = (physical.drain, physical.gate, physical.source, physical.bulk)
+        for physical, (names, weights, inputs) in zip(self.physicals, self._terminal_weights()):
             voltages = [self.voltage(name, state, vin) for name in names]
             terminals = terminal_matrix(physical.instance, *voltages) * physical.scale
-            weights = np.array([self._coefficients(name)[0] for name in names])
-            inputs = np.array([self._coefficients(name)[1] for name in names])
-            matrix += np.einsum("ik,pij,jl->pkl", weights, terminals, weights)
-            coupling += np.einsum("ik,pij,j->pk", weights, terminals, inputs)
+            matrix += weights.T @ terminals @ weights
+            coupling += (weights.T @ (terminals @ inputs)[..., None])[..., 0]
         load_weights, _ = self._coefficients(self.load_node)
         matrix += load[:, None, None] * np.outer(load_weights, load_weights)[None, :, :]
         return matrix, coupling
