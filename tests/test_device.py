@@ -34,12 +34,30 @@ def test_garbled_file_fails():
         model.load(CASES / "device_fit_garbled.json")
 
 
+def test_earlier_format_fails(tmp_path):
+    document = json.loads(SMALL.read_text())
+    document["format"] = 1
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps(document))
+    with pytest.raises(FitError, match="format 1 where 2"):
+        model.load(path)
+
+
 def test_missing_parameter_fails(tmp_path):
     document = json.loads(SMALL.read_text())
     del document["devices"][0]["params"]["eta"]
     path = tmp_path / "devices.json"
     path.write_text(json.dumps(document))
     with pytest.raises(FitError, match="parameter eta"):
+        model.load(path)
+
+
+def test_missing_moderate_parameter_fails(tmp_path):
+    document = json.loads(SMALL.read_text())
+    document["devices"][0]["params"]["second_bend"] = None
+    path = tmp_path / "devices.json"
+    path.write_text(json.dumps(document))
+    with pytest.raises(FitError, match="parameter second_bend"):
         model.load(path)
 
 
@@ -74,7 +92,7 @@ def test_threshold_terms(fit):
 
 def test_width_scales_current(fit):
     device = fit.device(NFET, 0.65, 0.15)
-    for law in (device.ids, device.isub, device.current):
+    for law in (device.ids, device.isub, device.moderate, device.current):
         assert law(1.0, 0.9, 0.3, w=1.95) == pytest.approx(3 * law(1.0, 0.9, 0.3), rel=1e-12)
 
 
@@ -83,6 +101,8 @@ def test_reverse_drain_swaps_terminals(fit):
     assert device.ids(1.2, -0.3, 0.2) == pytest.approx(-device.ids(1.5, 0.3, -0.1), rel=1e-12)
     assert device.current(0.3, -0.2, 0.0) == pytest.approx(-device.current(0.5, 0.2, -0.2), rel=1e-12)
     assert device.ids(1.2, 0.0, 0.0) == 0.0
+    assert device.moderate(0.6, 0.0, 0.0) == 0.0
+    assert device.current(0.6, 0.0, 0.0) == 0.0
 
 
 def test_vectorised(fit):
@@ -97,7 +117,46 @@ def test_vectorised(fit):
 def test_joined_law_follows_each_law_in_its_region(fit):
     device = fit.device(NFET, 0.65, 0.15)
     assert device.current(1.8, 0.9, 0.0) == pytest.approx(device.ids(1.8, 0.9, 0.0), rel=1e-3)
+    assert device.current(0.6, 0.9, 0.0) == pytest.approx(device.moderate(0.6, 0.9, 0.0), rel=1e-3)
     assert device.current(0.1, 0.9, 0.0) == pytest.approx(device.isub(0.1, 0.9, 0.0), rel=1e-3)
+
+
+@pytest.mark.parametrize("vsb", [0.0, 0.9, 1.5])
+def test_joined_law_rises_smoothly_with_gate_and_drain(fit, vsb):
+    device = fit.device(NFET, 0.65, 0.15)
+    gate, drain = np.meshgrid(np.arange(0.0, 1.8 - vsb + 1e-9, 0.001), np.linspace(0.002, 1.8 - vsb, 40), indexing="ij")
+    log_current = np.log(device.current(gate, drain, vsb))
+    assert np.all(np.diff(log_current, axis=0) > 0) and np.all(np.diff(log_current, axis=1) > 0)
+    # no step steeper than a slope factor of 1 in weak inversion
+    assert np.max(np.diff(log_current, axis=0)) < 0.001 / device.ut
+
+
+def test_hand_over_is_half_way_at_its_centre():
+    assert laws.handoff(np.log(2e-11), np.log(2e-11), 0.5) == pytest.approx(0.5)
+    assert laws.handoff(np.log(2e-11) - 20, np.log(2e-11), 0.5) < 1e-15
+    assert laws.handoff(np.log(2e-11) + 20, np.log(2e-11), 0.5) > 1 - 1e-15
+
+
+def test_moderate_by_hand(fit):
+    device = fit.device(NFET, 0.65, 0.15)
+    p, ut = device.params, laws.thermal_voltage(25.0)
+    vgs, vds, vsb, w = 0.6, 0.9, 0.3, 0.65
+
+    upper = p["vt0_mod"] + 2 * p["delta_mod"] * p["phi_mod"] * (math.sqrt(1 + vsb / p["phi_mod"]) - 1) - p["eta_mod"] * vds / (1 + vds / p["vdibl_mod"])
+    lower = p["vt0_mod"] + p["gamma_weak"] * (math.sqrt(p["phi_weak"] + vsb) - math.sqrt(p["phi_weak"])) - p["eta_weak"] * vds / (1 + vds / p["vdibl_weak"])
+    onset = 1 / (1 + math.exp(-(vgs - upper - p["onset"]) / p["onset_width"]))
+    drive = vgs - upper - (lower - upper) * (1 - onset)
+    factor = ut * (1 + p["slope_body"] / math.sqrt(p["phi_mod"] + vsb) + p["slope_drain"] * vds) / (1 + p["slope_body"] / math.sqrt(p["phi_mod"]))
+    width = 2 * p["slope_mod"] * factor
+    overdrive = width * math.log(1 + math.exp(drive / width))
+    overdrive /= 1 + math.exp(p["bend_offset"] - drive / (p["bend"] * factor))
+    overdrive /= 1 + math.exp(p["second_bend_offset"] - drive / (p["second_bend"] * factor))
+    saturation = p["ks_mod"] * w * overdrive ** p["alpha_mod"] * (1 + p["lam_mod"] * vds * onset)
+    knee = math.hypot(p["pv_mod"] * overdrive ** (p["alpha_mod"] / 2), p["vdsat_floor"] * ut)
+    linear = saturation / (1 + p["lam_mod"] * vds * onset) * vds / knee
+    by_hand = linear * (1 + (linear / saturation) ** p["join_mod"]) ** (-1 / p["join_mod"])
+
+    assert device.moderate(vgs, vds, vsb) == pytest.approx(by_hand, rel=1e-9)
 
 
 def test_subthreshold_by_hand(fit):

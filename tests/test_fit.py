@@ -27,6 +27,7 @@ def passing_report():
         "model": NFET,
         "strong": copy.deepcopy(law),
         "current": copy.deepcopy(law),
+        "band": {"rail": figures(0.0399, 0.1199), "all": figures(0.08, 0.3), "by_vsb": {}},
         "subthreshold": {"0.00": figures(0.00999, 0.03), "1.80": figures(0.00999, 0.03)},
     }
 
@@ -45,6 +46,8 @@ def test_report_just_inside_passes():
         (("current", "window", "worst"), 0.0501, "joined law in the switching window: worst"),
         (("current", "elsewhere", "rms"), 0.0501, "joined law in strong inversion: RMS"),
         (("subthreshold", "1.80", "rms"), 0.01001, "Vsb 1.80 V: RMS"),
+        (("band", "rail", "rms"), 0.0401, "1 nA to strong inversion: RMS"),
+        (("band", "rail", "worst"), 0.1201, "1 nA to strong inversion: worst"),
     ],
 )
 def test_report_just_past_fails(path, value, text):
@@ -57,11 +60,23 @@ def test_report_just_past_fails(path, value, text):
     assert len(failures) == 1 and text in failures[0]
 
 
-@pytest.mark.parametrize("section", ["strong", "current", "subthreshold"])
+@pytest.mark.parametrize("section", ["strong", "current", "band", "subthreshold"])
 def test_missing_section_fails(section):
     report = passing_report()
     del report[section]
     assert bounds.check([report])
+
+
+def test_garbled_band_figure_fails():
+    report = passing_report()
+    report["band"]["rail"]["worst"] = "0.05"
+    assert bounds.check([report]) == [f"{NFET} joined law, 1 nA to strong inversion: no worst"]
+
+
+def test_band_without_rail_figures_fails():
+    report = passing_report()
+    del report["band"]["rail"]
+    assert bounds.check([report]) == [f"{NFET} joined law, 1 nA to strong inversion: missing"]
 
 
 @pytest.mark.parametrize("value", [None, float("nan"), "0.01"])
@@ -93,6 +108,33 @@ def test_summary_without_figures_fails_the_check(errors):
     report = passing_report()
     report["strong"]["window"] = fit.summary(errors)
     assert bounds.check([report])
+
+
+class Result:
+    def __init__(self, chisqr):
+        self.chisqr = chisqr
+
+
+@pytest.mark.parametrize("costs", [[2.0, 1.0], [1.0, 2.0]])
+def test_cheapest_start_is_kept_in_either_order(costs):
+    assert fit.cheapest([Result(cost) for cost in costs]).chisqr == 1.0
+
+
+# BAND POINTS
+def sweep(channel, drain):
+    count = len(channel)
+    channel, drain = np.asarray(channel), np.asarray(drain)
+    return sweeps.Sweep(np.full(count, 0.5), np.full(count, 0.9), np.zeros(count), drain, np.zeros(count), np.zeros(count), -channel)
+
+
+def test_band_takes_1na_up_to_the_strong_floor():
+    floor = bounds.STRONG_FLOOR * 0.65 / 0.15
+    channel = [0.99e-9, 1.01e-9, floor * 0.99, floor * 1.01]
+    gate = sweep(channel, channel)
+    empty = sweep([], [])
+    device = sweeps.DeviceData(NFET, 0.65, 0.15, "n", gate, empty, empty, empty)
+    points = fit.band_points(device, 1.8)
+    assert points.current.tolist() == pytest.approx([1.01e-9, floor * 0.99])
 
 
 # SWEEP FILES
@@ -153,6 +195,13 @@ vsp sp 0 1.8
 vgp gp 0 0.6
 vdp dp 0 0.9
 xp dp gp sp sp sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+* nfet and pfet in moderate inversion
+vdm dm 0 0.9
+vgm gm 0 0.6
+xm dm gm 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+vgq gq 0 1.1
+vdq dq 0 0.9
+xq dq gq sp sp sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 * nfet with its source 1.5 V above the bulk
 vsb sb 0 1.5
 vgb gb sb 0
@@ -160,7 +209,7 @@ vdb db sb 0.1
 xb db gb sb 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .control
 op
-print i(vdn) i(vdp)
+print i(vdn) i(vdp) i(vdm) i(vdq)
 dc vgb 0.3 0.9 0.002
 wrdata body.txt i(vsb) i(vgb) i(vdb)
 .endc
@@ -180,7 +229,7 @@ def fitted(tmp_path_factory):
 @pytest.fixture(scope="module")
 def reference():
     deck = REFERENCE_DECK.format(models=kits.kit("sky130A").models)
-    result = ngspice.run(deck, "device-test-reference", expect=("i(vdn)", "i(vdp)"), outputs=("body.txt",))
+    result = ngspice.run(deck, "device-test-reference", expect=("i(vdn)", "i(vdp)", "i(vdm)", "i(vdq)"), outputs=("body.txt",))
     return result
 
 
@@ -210,6 +259,27 @@ def test_pfet_magnitudes(fitted, reference):
     assert simulated > 0
     assert abs(device.ids(1.2, 0.9, 0.0) / simulated - 1) <= bounds.WINDOW_WORST
     assert device.ids(1.2, -0.9, 0.0) < 0
+
+
+@pytest.mark.ngspice
+def test_moderate_inversion_against_ngspice(fitted, reference):
+    nfet = fitted.device(NFET, 0.65, 0.15)
+    pfet = fitted.device(PFET, 1.0, 0.15)
+    simulated = {"n": -reference.values["i(vdm)"], "p": reference.values["i(vdq)"]}
+    assert 1e-8 < simulated["n"] < 1e-6 and 1e-8 < simulated["p"] < 1e-6
+    assert abs(nfet.current(0.6, 0.9, 0.0) / simulated["n"] - 1) <= bounds.BAND_WORST
+    assert abs(pfet.current(0.7, 0.9, 0.0) / simulated["p"] - 1) <= bounds.BAND_WORST
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name, width", [(NFET, 0.65), (PFET, 1.0)])
+def test_fitted_joined_law_rises_smoothly(fitted, name, width):
+    device = fitted.device(name, width, 0.15)
+    for vsb in (0.0, 0.9):
+        gate, drain = np.meshgrid(np.arange(0.0, 1.8 - vsb + 1e-9, 0.001), np.linspace(0.002, 1.8 - vsb, 40), indexing="ij")
+        log_current = np.log(device.current(gate, drain, vsb))
+        assert np.all(np.diff(log_current, axis=0) > 0) and np.all(np.diff(log_current, axis=1) > 0)
+        assert np.max(np.diff(log_current, axis=0)) < 0.001 / device.ut
 
 
 @pytest.mark.ngspice

@@ -4,6 +4,8 @@ import math
 WINDOW_RMS = 0.02  # of current
 WINDOW_WORST = 0.05
 STRONG_RMS = 0.05
+BAND_RMS = 0.04  # joined law from 1 nA to strong inversion, at Vsb = 0
+BAND_WORST = 0.12
 SUBTHRESHOLD_RMS = 0.010  # V of gate voltage, at every Vsb swept
 
 # REGIONS
@@ -12,6 +14,7 @@ WINDOW_DRAIN = (1 / 3, 2 / 3)
 # Strong inversion starts at ten times the constant-current threshold of 0.1 uA x W/L.
 STRONG_FLOOR = 1e-6  # A per W/L
 SUBTHRESHOLD_BAND = (1e-12, 1e-10)  # A
+BAND_FLOOR = 1e-9  # A
 
 
 def _figure(section, key, where, failures):
@@ -65,6 +68,17 @@ def check_device(report):
         rms, _ = _region(current.get("elsewhere"), f"{name} joined law in strong inversion", failures)
         if rms is not None and rms > STRONG_RMS:
             failures.append(f"{name} joined law in strong inversion: RMS {rms:.2%} over {STRONG_RMS:.0%}")
+
+    band = report.get("band")
+    where = f"{name} joined law, 1 nA to strong inversion"
+    if not isinstance(band, dict):
+        failures.append(f"{where}: missing")
+    else:
+        rms, worst = _region(band.get("rail"), where, failures)
+        if rms is not None and rms > BAND_RMS:
+            failures.append(f"{where}: RMS {rms:.2%} over {BAND_RMS:.0%}")
+        if worst is not None and worst > BAND_WORST:
+            failures.append(f"{where}: worst {worst:.2%} over {BAND_WORST:.0%}")
 
     subthreshold = report.get("subthreshold")
     if not isinstance(subthreshold, dict) or not subthreshold:

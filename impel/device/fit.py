@@ -16,10 +16,20 @@ from impel.device.model import FORMAT, FitError
 
 # FIT SETTINGS
 MAX_EVALUATIONS = 4000
+MODERATE_EVALUATIONS = 10000
 WINDOW_WEIGHT = 10.0
 FULL_GATE_WEIGHT = 3.0  # Vgs = Vdd at Vsb = 0, where fast inputs switch
-TRANSITION_WEIGHT = 0.1  # the join must not trade the switching window for the nA range
 SUBTHRESHOLD_FIT_BAND = (1e-13, 1e-9)  # A, a decade past the bound's band on each side
+MODERATE_FLOOR = 1e-11  # A
+MODERATE_CEILING = 20.0  # times the strong floor
+RAIL_WEIGHT = 3.0  # Vsb = 0, where single devices and the bottom of stacks sit
+MODERATE_WINDOW_WEIGHT = 3.0
+THERMAL_DRAIN_WEIGHT = 3.0  # the few drain-sweep points below the gate sweeps' lowest Vds
+SECOND_BEND_STARTS = ((10.0, -8.0), (20.0, -8.0), (10.0, 0.0))  # width (Ut), offset
+# HAND-OVERS
+WEAK_JOIN = 2e-11  # A/um
+STRONG_JOIN = 8.0  # times the strong floor, per um
+JOIN_WIDTH = 0.5  # e-folds of current
 THRESHOLD_CURRENT = 1e-7  # A per W/L, for the starting threshold
 LOW_DRAIN = 0.1  # V, reported on its own because it sets the output tail
 TOLERANCE = 1e-6  # V
@@ -86,14 +96,18 @@ def channel_points(device, low, high, vdd):
     return concatenate(parts)
 
 
-def transition_points(device, vdd):
-    floor = bounds.STRONG_FLOOR * device.w / device.l
+def channel_band(device, vdd, low, high):
+    """Channel current of every sweep between low and high, both in A, with high taken on the drain current."""
     parts = []
     for sweep in (device.gate, device.drain, device.sub):
         channel = -sweep.source
-        keep = (sweep.vsb + sweep.vds <= vdd + TOLERANCE) & (channel > SUBTHRESHOLD_FIT_BAND[1]) & (sweep.drain < floor) & (sweep.vds > TOLERANCE)
+        keep = (sweep.vsb + sweep.vds <= vdd + TOLERANCE) & (channel >= low) & (sweep.drain < high) & (sweep.vds > TOLERANCE)
         parts.append(Points(sweep.vgs, sweep.vds, sweep.vsb, channel).select(keep))
     return concatenate(parts)
+
+
+def band_points(device, vdd):
+    return channel_band(device, vdd, bounds.BAND_FLOOR, bounds.STRONG_FLOOR * device.w / device.l)
 
 
 def converged(result, device, stage):
@@ -181,20 +195,78 @@ def fit_subthreshold(device, points, vt0, ut):
     return values(result.params), result.nfev
 
 
-def fit_blend(device, transition, strong, law_parameters, vdd, ut):
+# MODERATE INVERSION
+def moderate_parameters(strong, sub, vdd):
     parameters = lmfit.Parameters()
-    parameters.add("blend", value=4.0, min=1.0, max=20.0)
-    weight = strong_weights(strong, vdd)
+    parameters.add("vt0_mod", value=strong["vt0"], min=0.0, max=vdd)
+    parameters.add("delta_mod", value=strong["delta"], min=0.0, max=1.0)
+    parameters.add("phi_mod", value=strong["phi"], min=0.05, max=5.0)
+    parameters.add("eta_mod", value=strong["eta"], min=0.0, max=0.5)
+    parameters.add("vdibl_mod", value=strong["vdibl"], min=0.1, max=100.0)
+    parameters.add("gamma_weak", value=sub["gamma"], min=0.0, max=2.0)
+    parameters.add("phi_weak", value=sub["phi_sub"], min=0.05, max=3.0)
+    parameters.add("eta_weak", value=sub["eta_sub"], min=0.0, max=0.5)
+    parameters.add("vdibl_weak", value=sub["vdibl_sub"], min=0.1, max=100.0)
+    parameters.add("onset", value=0.0, min=-0.5, max=0.5)
+    parameters.add("onset_width", value=0.05, min=0.01, max=0.3)
+    parameters.add("slope_body", value=0.0, min=0.0, max=10.0)
+    parameters.add("slope_drain", value=0.0, min=-0.5, max=0.5)
+    parameters.add("slope_mod", value=strong["slope"], min=0.25, max=10.0)
+    parameters.add("bend", value=3.0, min=0.5, max=20.0)
+    parameters.add("bend_offset", value=-3.0, min=-20.0, max=10.0)
+    parameters.add("second_bend", value=10.0, min=0.5, max=40.0)
+    parameters.add("second_bend_offset", value=-8.0, min=-30.0, max=10.0)
+    parameters.add("alpha_mod", value=strong["alpha"], min=0.5, max=3.0)
+    parameters.add("ks_mod", value=strong["ks"], min=1e-7, max=1e-1)
+    parameters.add("lam_mod", value=strong["lam"], min=0.0, max=2.0)
+    parameters.add("pv_mod", value=strong["pv"], min=0.01, max=5.0)
+    parameters.add("vdsat_floor", value=2.0, min=0.0, max=10.0)
+    parameters.add("join_mod", value=strong["join"], min=0.5, max=10.0)
+    return parameters
+
+
+def moderate_weights(points, vdd):
+    lowest = min(sweeps.gate_drains(vdd))
+    weight = np.where(np.abs(points.vsb) < TOLERANCE, RAIL_WEIGHT, 1.0)
+    weight = weight * np.where(in_window(points.vgs, points.vds, points.vsb, vdd), MODERATE_WINDOW_WEIGHT, 1.0)
+    return weight * np.where(points.vds < lowest - TOLERANCE, THERMAL_DRAIN_WEIGHT, 1.0)
+
+
+def fit_moderate(device, points, strong, sub, vdd, ut):
+    weight = moderate_weights(points, vdd)
 
     def residual(parameters):
-        trial = dict(law_parameters, blend=float(parameters["blend"].value))
-        above = weight * relative_errors(laws.log_joined, trial, strong, device.w, ut)
-        below = TRANSITION_WEIGHT * (laws.log_joined(trial, transition.vgs, transition.vds, transition.vsb, device.w, ut) - np.log(transition.current))
-        return np.concatenate([above, below])
+        law = laws.log_moderate(parameters.valuesdict(), points.vgs, points.vds, points.vsb, device.w, ut)
+        return weight * (law - np.log(points.current))
 
-    result = lmfit.minimize(residual, parameters, method="least_squares", max_nfev=MAX_EVALUATIONS)
-    converged(result, device, "join")
-    return float(result.params["blend"].value), result.nfev
+    # The fit has more than one minimum, so it starts from each second bend and keeps the cheapest
+    # start that converges. Steps are scaled by the Jacobian because the gains and widths differ by
+    # orders of magnitude. The iterative solver (lsmr) is used because the dense one spends most of
+    # its CPU time in threaded OpenBLAS SVDs.
+    results = []
+    for width, offset in SECOND_BEND_STARTS:
+        parameters = moderate_parameters(strong, sub, vdd)
+        parameters["second_bend"].value = width
+        parameters["second_bend_offset"].value = offset
+        results.append(lmfit.minimize(residual, parameters, method="least_squares", max_nfev=MODERATE_EVALUATIONS, x_scale="jac", tr_solver="lsmr"))
+    evaluations = sum(result.nfev for result in results)
+    finished = [result for result in results if result.success]
+    if not finished:
+        converged(results[-1], device, "moderate-inversion")
+    best = cheapest(finished)
+    return {name: float(value) for name, value in best.params.valuesdict().items()}, evaluations
+
+
+def cheapest(results):
+    return min(results, key=lambda result: result.chisqr)
+
+
+def joins(device):
+    return {
+        "weak_join": WEAK_JOIN,
+        "strong_join": STRONG_JOIN * bounds.STRONG_FLOOR / device.l,
+        "join_width": JOIN_WIDTH,
+    }
 
 
 # REPORT FIGURES
@@ -227,6 +299,12 @@ def current_report(log_law, parameters, points, w, ut, vdd):
     }
 
 
+def band_report(parameters, points, w, ut):
+    errors = relative_errors(laws.log_joined, parameters, points, w, ut)
+    by_vsb = {f"{vsb:.2f}": summary(errors[np.abs(points.vsb - vsb) < TOLERANCE]) for vsb in np.unique(np.round(points.vsb, 6))}
+    return {"rail": summary(errors[np.abs(points.vsb) < TOLERANCE]), "all": summary(errors), "by_vsb": by_vsb}
+
+
 def subthreshold_report(parameters, points, swept, w, ut):
     errors = (laws.log_subthreshold(parameters, points.vgs, points.vds, points.vsb, w, ut) - np.log(points.current)) * points.slope
     return {f"{vsb:.2f}": summary(errors[np.abs(points.vsb - vsb) < TOLERANCE]) for vsb in swept}
@@ -240,11 +318,13 @@ def fit_device(device, vdd, ut):
     weak = channel_points(device, *SUBTHRESHOLD_FIT_BAND, vdd)
     sub_law, sub_evaluations = fit_subthreshold(device, weak, strong_law["vt0"], ut)
 
-    parameters = dict(strong_law, **sub_law)
-    transition = transition_points(device, vdd)
-    parameters["blend"], blend_evaluations = fit_blend(device, transition, strong, parameters, vdd, ut)
+    floor = bounds.STRONG_FLOOR * device.w / device.l
+    moderate = channel_band(device, vdd, MODERATE_FLOOR, MODERATE_CEILING * floor)
+    moderate_law, moderate_evaluations = fit_moderate(device, moderate, strong_law, sub_law, vdd, ut)
 
-    band = weak.select((weak.current >= bounds.SUBTHRESHOLD_BAND[0]) & (weak.current <= bounds.SUBTHRESHOLD_BAND[1]))
+    parameters = dict(strong_law, **sub_law, **moderate_law, **joins(device))
+
+    leakage = weak.select((weak.current >= bounds.SUBTHRESHOLD_BAND[0]) & (weak.current <= bounds.SUBTHRESHOLD_BAND[1]))
     report = {
         "model": device.model,
         "w": device.w,
@@ -252,9 +332,9 @@ def fit_device(device, vdd, ut):
         "polarity": device.polarity,
         "strong": current_report(laws.log_strong, parameters, strong, device.w, ut, vdd),
         "current": current_report(laws.log_joined, parameters, strong, device.w, ut, vdd),
-        "transition": summary(relative_errors(laws.log_joined, parameters, transition, device.w, ut)),
-        "subthreshold": subthreshold_report(parameters, band, sweeps.body_values(vdd), device.w, ut),
-        "evaluations": {"strong": strong_evaluations, "subthreshold": sub_evaluations, "blend": blend_evaluations},
+        "band": band_report(parameters, band_points(device, vdd), device.w, ut),
+        "subthreshold": subthreshold_report(parameters, leakage, sweeps.body_values(vdd), device.w, ut),
+        "evaluations": {"strong": strong_evaluations, "subthreshold": sub_evaluations, "moderate": moderate_evaluations},
     }
     return parameters, report
 
@@ -322,14 +402,14 @@ def report_text(document, failures, cpu_seconds):
     for device in document["devices"]:
         report = device["report"]
         lines.append(f"{device['model']} w={device['w']:g} l={device['l']:g} ({device['polarity']})")
-        lines.append(f"  {'region':<34}{'points':>8}{'rms':>11}{'worst':>11}{'bound':>14}")
+        lines.append(f"  {'region':<46}{'points':>8}{'rms':>11}{'worst':>11}{'bound':>14}")
 
         def row(label, figures, scale, unit, bound):
             if figures["rms"] is None:
                 rms = worst = "none"
             else:
                 rms, worst = (f"{figures[key] * scale:.2f} {unit}" for key in ("rms", "worst"))
-            lines.append(f"  {label:<34}{figures['points']:>8}{rms:>11}{worst:>11}{bound:>14}")
+            lines.append(f"  {label:<46}{figures['points']:>8}{rms:>11}{worst:>11}{bound:>14}")
 
         for law, title in (("strong", "strong law"), ("current", "joined law")):
             section = report[law]
@@ -339,7 +419,11 @@ def report_text(document, failures, cpu_seconds):
             row(f"{title}, Vds <= {LOW_DRAIN:g} V, Vsb = 0", section["low_drain"], 100, "%", "")
             for vsb, figures in section["by_vsb"].items():
                 row(f"{title}, Vsb = {vsb} V", figures, 100, "%", "")
-        row("joined law, transition", report["transition"], 100, "%", "")
+        band = report["band"]
+        row("joined law, 1 nA to strong inversion, Vsb = 0", band["rail"], 100, "%", f"{bounds.BAND_RMS:.0%} / {bounds.BAND_WORST:.0%}")
+        row("joined law, 1 nA to strong inversion", band["all"], 100, "%", "")
+        for vsb, figures in band["by_vsb"].items():
+            row(f"joined law, 1 nA to strong, Vsb = {vsb} V", figures, 100, "%", "")
         for vsb, figures in report["subthreshold"].items():
             row(f"subthreshold, Vsb = {vsb} V", figures, 1e3, "mV", f"{bounds.SUBTHRESHOLD_RMS * 1e3:.0f} mV rms")
         parameters = ", ".join(f"{name}={value:.5g}" for name, value in device["params"].items())

@@ -28,8 +28,36 @@ SUBTHRESHOLD = {
     "eta_sub": "DIBL slope at Vds = 0",
     "vdibl_sub": "bend of the DIBL term (V)",
 }
+MODERATE = {
+    "vt0_mod": "threshold at Vds = Vsb = 0 (V)",
+    "delta_mod": "body effect of the threshold above the onset, as delta",
+    "phi_mod": "bend of that body term (V)",
+    "eta_mod": "DIBL of the threshold above the onset, as eta",
+    "vdibl_mod": "bend of that DIBL term (V)",
+    "gamma_weak": "body coefficient of the threshold below the onset (V^0.5)",
+    "phi_weak": "surface potential of that body term (V)",
+    "eta_weak": "DIBL of the threshold below the onset",
+    "vdibl_weak": "bend of that DIBL term (V)",
+    "onset": "overdrive where the two thresholds trade places (V)",
+    "onset_width": "width of that trade (V)",
+    "slope_mod": "slope factor of the smooth overdrive, as slope",
+    "slope_body": "body term k of the slope factors, which scale as 1 + k / sqrt(phi_mod + Vsb) (V^0.5)",
+    "slope_drain": "drain term of the slope factors (1/V)",
+    "bend": "width of the first bend that steepens the overdrive below the onset (Ut)",
+    "bend_offset": "log of that bend's depth at zero overdrive",
+    "second_bend": "width of the second bend (Ut)",
+    "second_bend_offset": "log of the second bend's depth at zero overdrive",
+    "alpha_mod": "velocity saturation index",
+    "ks_mod": "saturation gain per um of width (A/V^alpha/um)",
+    "lam_mod": "channel-length modulation above the onset (1/V)",
+    "pv_mod": "Vdsat factor (V^(1-alpha/2))",
+    "join_mod": "exponent of the power-mean join of the linear and saturation branches",
+    "vdsat_floor": "least Vdsat, reached in weak inversion (Ut)",
+}
 JOINED = {
-    "blend": "exponent of the join that takes the lesser of the strong and subthreshold laws",
+    "weak_join": "subthreshold current per um of width where the moderate law takes over (A/um)",
+    "strong_join": "moderate-law current per um of width where the strong law takes over (A/um)",
+    "join_width": "width of both hand-overs, in e-folds of current",
 }
 
 
@@ -79,10 +107,47 @@ def log_subthreshold(p, vgs, vds, vsb, w, ut):
     return np.log(p["i0"] * w) + (vgs - vts) / (p["n"] * ut) + drain
 
 
+def log_moderate(p, vgs, vds, vsb, w, ut):
+    phi = p["phi_mod"]
+    upper = p["vt0_mod"] + body(2.0 * p["delta_mod"] * np.sqrt(phi), phi, vsb) - dibl(p["eta_mod"], p["vdibl_mod"], vds)
+    lower = p["vt0_mod"] + body(p["gamma_weak"], p["phi_weak"], vsb) - dibl(p["eta_weak"], p["vdibl_weak"], vds)
+    onset = handoff(vgs - upper, p["onset"], p["onset_width"])
+    drive = vgs - upper - (lower - upper) * (1.0 - onset)
+
+    # slope factors
+    root = np.sqrt(phi + np.maximum(vsb, -0.5 * phi))
+    factor = ut * (1.0 + p["slope_body"] / root + p["slope_drain"] * vds) / (1.0 + p["slope_body"] / np.sqrt(phi))
+    width = 2.0 * p["slope_mod"] * factor
+    log_overdrive = (
+        np.log(width) + np.log(np.logaddexp(0.0, drive / width))
+        - np.logaddexp(0.0, p["bend_offset"] - drive / (p["bend"] * factor))
+        - np.logaddexp(0.0, p["second_bend_offset"] - drive / (p["second_bend"] * factor))
+    )
+
+    # branches
+    modulation = np.log1p(p["lam_mod"] * vds * onset)
+    saturation = np.log(p["ks_mod"] * w) + p["alpha_mod"] * log_overdrive + modulation
+    knee = np.hypot(p["pv_mod"] * np.exp(0.5 * p["alpha_mod"] * log_overdrive), p["vdsat_floor"] * ut)
+    with np.errstate(divide="ignore"):
+        linear = saturation - modulation + np.log(vds) - np.log(knee)
+    with np.errstate(invalid="ignore"):
+        joined = linear - np.logaddexp(0.0, p["join_mod"] * (linear - saturation)) / p["join_mod"]
+    return np.where(np.isneginf(linear), -np.inf, joined)
+
+
+def handoff(level, centre, width):
+    return 0.5 * (1.0 + np.tanh(0.5 * (level - centre) / width))
+
+
 def log_joined(p, vgs, vds, vsb, w, ut):
-    strong = log_strong(p, vgs, vds, vsb, w, ut)
-    weak = log_subthreshold(p, vgs, vds, vsb, w, ut)
-    return -np.logaddexp(-p["blend"] * strong, -p["blend"] * weak) / p["blend"]
+    # Each hand-over is a weighted mean of log currents, keyed on the lower law's own current per um.
+    with np.errstate(divide="ignore", invalid="ignore"):
+        weak = log_subthreshold(p, vgs, vds, vsb, w, ut)
+        moderate = log_moderate(p, vgs, vds, vsb, w, ut)
+        strong = log_strong(p, vgs, vds, vsb, w, ut)
+        below = weak + handoff(weak - np.log(w), np.log(p["weak_join"]), p["join_width"]) * (moderate - weak)
+        joined = below + handoff(moderate - np.log(w), np.log(p["strong_join"]), p["join_width"]) * (strong - below)
+    return np.where(vds > 0, joined, -np.inf)
 
 
 # BOTH SIGNS OF VDS

@@ -7,8 +7,8 @@ import numpy as np
 from impel.device import laws
 from impel.device.capmatrix import CapacitanceError, CapacitanceMatrix
 
-FORMAT = 1
-PARAMETERS = tuple(laws.STRONG) + tuple(laws.SUBTHRESHOLD) + tuple(laws.JOINED)
+FORMAT = 2
+PARAMETERS = tuple(laws.STRONG) + tuple(laws.SUBTHRESHOLD) + tuple(laws.MODERATE) + tuple(laws.JOINED)
 CAPACITANCES = ("cgg", "cgd", "cgs", "cdb", "csb")
 
 
@@ -44,6 +44,9 @@ class Device:
 
     def isub(self, vgs, vds, vsb, w=None):
         return laws.symmetric(laws.log_subthreshold, self.params, vgs, vds, vsb, self._width(w), self.ut)
+
+    def moderate(self, vgs, vds, vsb, w=None):
+        return laws.symmetric(laws.log_moderate, self.params, vgs, vds, vsb, self._width(w), self.ut)
 
     def current(self, vgs, vds, vsb, w=None):
         return laws.symmetric(laws.log_joined, self.params, vgs, vds, vsb, self._width(w), self.ut)
