@@ -1,4 +1,7 @@
 PYTHON ?= python3
+# one thread per process: the workers already fill the cores
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 VENV := .venv
 BIN := $(VENV)/bin
 # python -m runs the package from this folder, so a patched copy of the project runs its own code

@@ -27,9 +27,11 @@ signoff/pending until it lands.
      - The tables come from the charge balance integrated over the real ramp
        with the fitted currents of both networks. The closed forms stay and are
        reported beside it. The fit holds the current in the switching window.
-     - reports/first-cells.md (20 slews at both end loads, both evaluations);
-       the dense verification points across the zero crossing are not built
-       yet (``todo:verify-spice``)
+     - ``make reports`` (First cells against ngspice: 20 slews at both end
+       loads, the zero crossing and Tinref, both evaluations, every arc of
+       inv_8 and nand4_1); tests/test_solver.py::test_rc_discharge_matches_hand_calculation;
+       the dense verification is not built yet (``todo:verify-spice``), and the
+       no_short_circuit fault is not added yet (``todo:fault/no_short_circuit``)
    * - 2
      - Bottom and intermediate positions used equation 23 below Tinref and
        equation 20 above it, which differ at Tinref, so Tout50 stepped along a
@@ -37,7 +39,9 @@ signoff/pending until it lands.
      - high
      - The closed-form domains are joined where they are equal, found by a
        root search. The integrated evaluation has no domain split.
-     - tests/test_closed.py::test_no_step_at_join
+     - tests/test_closed.py::test_no_step_at_join (every position, two loads).
+       Section III.E's slow form with Vsmax = 0 never meets the fast form at
+       most loads, so the slow form keeps the Vsmax of equation 16
    * - 3
      - Extracted nand4_1 has 8 instance signatures with ad, as, pd and ps that
        the plain netlist lacks, so one plain devices.json either stops char or
@@ -62,15 +66,15 @@ signoff/pending until it lands.
      - high (next release)
      - Tin = slew x derate / (upper - lower), and the written transition is
        the measured time divided by the derate.
-     - tests/test_liberty.py (header with derate 0.75); the hdll configuration
-       is not built yet
+     - tests/test_liberty.py::test_derate_075; the hdll configuration is not
+       built yet
    * - 6
      - Off-stack nodes sit at Vsb of 1.45 to 1.53 V, and a linear body term
        fitted to 0.9 V is 56 mV off at 1.5 V.
      - high
      - Vsb is swept from 0 to Vdd, and the subthreshold law has its own
        non-linear body term, bounded to 10 mV of gate voltage.
-     - tests/test_device.py (body term at Vsb = 1.5 V); node voltages against
+     - tests/test_fit.py::test_subthreshold_body_at_1v5; node voltages against
        .op are not built yet (``todo:node-voltages``)
    * - 7
      - With only the six cells, Yosys cannot map any design.
@@ -84,14 +88,19 @@ signoff/pending until it lands.
      - medium
      - No ``wider``. Such a cell is left out with a 'tool:' reason, and the
        faults are caught by our own commands on the per-cell Liberty.
-     - signoff/impel.toml (no ``wider``); the stack_width_sum fault entry
+     - signoff/impel.toml sets no ``wider``; arcs that miss are left out by
+       ``arc:`` rows; the stack_width_sum fault is caught by
+       ``impel verify ... --point`` on the per-cell Liberty
    * - 9
      - Refinement within 1 % cannot converge where the delay crosses zero, and
        a cap of 15 points leaves the error unbounded.
      - medium
      - The rule is 1 % or 0.4 ps at interval midpoints and cell centres, and a
        table that misses it at 15 points is an error.
-     - tests/test_grid.py (zero crossing, 0.4 ps and 1 % edges, the cap)
+     - tests/test_grid.py (zero crossing, 0.4 ps and 1 % edges, the cap).
+       At 15 points an axis the rule is still missed on inv_8 and nand4_1, so
+       the tables keep their 15 best points and the residual stands on
+       signoff/pending as ``miss:grid/`` rows
    * - 10
      - Every leakage state is under 8.3 pW, so a swapped pair that differs by
        only a little over 1 pW can pass.
@@ -111,5 +120,7 @@ signoff/pending until it lands.
      - high
      - A smooth overdrive and a smooth linear-to-saturation join, with bounds
        of 2 % RMS and 5 % worst in the switching window.
-     - the fit report of every ``impel fit`` run in CI; tests/test_fit.py; the
-       device playback is not built yet (``todo:playback``)
+     - the fit report of every ``impel fit`` run in CI;
+       tests/test_fit.py::test_alpha_power_by_hand and
+       test_moderate_inversion_against_ngspice; the device playback is not
+       built yet (``todo:playback``)
