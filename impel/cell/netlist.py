@@ -77,6 +77,10 @@ class Transistor:
         return polarity_of(self.model)
 
     @property
+    def geometry(self):
+        return (self.model, _significant(self.w), _significant(self.l))
+
+    @property
     def signature(self):
         return (self.model,) + tuple(_significant(value) for value in (self.w, self.l, self.ad, self.as_, self.pd, self.ps))
 

@@ -7,7 +7,7 @@ from impel.liberty.table import interpolate
 from impel.verify.transient import Thresholds, measure_arc
 
 RELATIVE = 0.05  # of |ngspice|
-FLOOR_NS = 0.002  # 2 ps
+FLOOR = 0.002  # ns
 
 
 class CheckError(Exception):
@@ -34,7 +34,7 @@ class Verdict:
 
     @property
     def limit(self):
-        return max(RELATIVE * abs(self.reference), FLOOR_NS)
+        return max(RELATIVE * abs(self.reference), FLOOR)
 
     @property
     def passed(self):

@@ -25,10 +25,10 @@ from impel.solver.closedarc import closed_inputs, closed_points
 from impel.solver.evaluate import integrated_points
 from impel.solver.reduce import build_arc
 from impel.verify import transient
+from impel.verify.check import FLOOR, RELATIVE
+from impel.verify.check import input_edge as edge_of_input
 from impel.verify.transient import measure_arc, shipped_thresholds
 
-RELATIVE = 0.05  # of |ngspice|
-FLOOR = 0.002  # ns
 SWEEP_SLEWS = 20
 TINREF_SIDE = 0.02  # closed-form points 2 % either side of Tinref
 VARIANT = "plain"
@@ -241,14 +241,6 @@ class ArcResult:
         return figures
 
 
-def input_edge_of(sense, output_edge):
-    if sense == "negative_unate":
-        return "rise" if output_edge == "fall" else "fall"
-    if sense == "positive_unate":
-        return output_edge
-    raise FirstCellsError(f"vector sense {sense} has no single input edge")
-
-
 def measured(cell, pin, side, input_edge, output_edge, points, corner, thresholds, kit_name, tag, cache=True):
     results = measure_arc(cell, pin, side, input_edge, points, corner=corner, variant=VARIANT, thresholds=thresholds,
                           tag=tag, sessions=1, output_edge=output_edge, cache=cache, kit_name=kit_name)
@@ -258,7 +250,7 @@ def measured(cell, pin, side, input_edge, output_edge, points, corner, threshold
 
 
 def measure_first_arc(subckt, fit, header, thresholds, corner, kit_name, pin, output_edge, vector, grids):
-    input_edge = input_edge_of(vector.sense, output_edge)
+    input_edge = edge_of_input(vector.sense, output_edge)
     short = subckt.name.split("__")[-1]
     tag = f"firstcells-{short}-{pin}-{output_edge}"
     slews, loads = grids["index_1"], grids["index_2"]
@@ -332,7 +324,7 @@ def grid_cpu(subckt, fit, header, thresholds, corner, kit_name, pin, output_edge
 
     start = children_cpu()
     short = subckt.name.split("__")[-1]
-    measured(subckt.name, pin, vector.side, input_edge_of(vector.sense, output_edge), output_edge, points, corner,
+    measured(subckt.name, pin, vector.side, input_edge(vector.sense, output_edge), output_edge, points, corner,
              thresholds, kit_name, f"firstcells-{short}-{pin}-{output_edge}-grid", cache=False)
     ngspice_seconds = children_cpu() - start
     return {"points": len(points), "sessions": 1, "model_seconds": model_seconds, "ngspice_seconds": ngspice_seconds}
