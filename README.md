@@ -31,7 +31,7 @@ what it uses and then runs `make check`.
 | ngspice 45 | device sweeps, reference transients |
 | `signoff` | the project's sign-off: reading, kit median, delay and slew against ngspice, faults |
 | OpenSTA (`sta`), Yosys | reading the written Liberty (through `signoff`) |
-| Python 3.11 | the package, with numpy, scipy, lmfit, liberty-parser, jinja2 and pytest from PyPI |
+| Python 3.11 | the package, with numpy, scipy, lmfit, liberty-parser, jinja2 and pytest, all served by PyPI |
 | the sky130A PDK under `$PDK_ROOT` | models (libs.tech/combined), cell netlists, Liberty headers and grids, LEF |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
