@@ -124,3 +124,92 @@ signoff/pending until it lands.
        tests/test_fit.py::test_alpha_power_by_hand and
        test_moderate_inversion_against_ngspice; the device playback is not
        built yet (``todo:playback``)
+
+Review of the changes made in the first slice
+---------------------------------------------
+
+Building the first slice changed the architecture in six places: a terminal
+capacitance matrix per instance signature in place of two-terminal
+capacitances, a stack factor on the equation 10 width of merged stacks, the
+placement of the junction nodes inside merged stacks, a moderate-inversion law
+between the subthreshold and alpha-power laws, the handling of the 15-point cap
+of grid refinement, and the closed forms' slow domain. A reviewer that had no
+part in these changes read the specification, the architecture and the changes,
+worked cases through the code, and reported the five faults below. No fault was
+found in the capacitance matrix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - nand4_1 D fall at 1500 ps and 0.5 fF: with the output at its 80 %
+       crossing the merged stack's ends sit at 1.44 V and 0.65 V, and junctions
+       placed at fixed fractions measured at half supply sit at 0.999 V and
+       0.805 V where the current balance gives 0.806 V and 0.713 V. The extra
+       swing falls inside the slew window (transition +21.98 ps at 1500 ps), and
+       the same placement gives the D rise and C fall misses.
+     - high
+     - The stack's own current balance, solved on the stack factor's grid,
+       places every junction at the stack's present end voltages, and the
+       junction capacitance is projected with the slopes of that placement.
+       The transitions of the three arcs then meet the bound, but nand4_1 D
+       fall is -9.61 ps (-13.7 %) in delay at 1500 ps and 0.5 fF, C fall
+       -3.81 ps at one point and D rise -2.42 ps (-6.2 %) in transition at
+       10 ps, so the three arcs stay out of the library. The reviewer measured
+       that solving every junction as a node of its own brings them within
+       the bound; that takes the stack out of equation 10, where the
+       stack_width_sum fault is planted, and is left for the dense
+       verification issue.
+     - tests/test_solver.py::test_junctions_follow_the_current_balance; the
+       first-cells run of nand4_1 D fall, C fall and D rise
+   * - 14
+     - The 10 mV step limit was taken from the output's rate only. nand4_1 D
+       fall at 1500 ps and 0.5 fF moved an internal node by 262 mV in one
+       Tin/40 step while the output moved 7 mV, and the delay was 1.14 ps low
+       against a run with a twentieth of the step.
+     - medium
+     - Every reduced node is held to the limit, and a step that moves any node
+       more than twice the limit is taken again at half the size, at most 8
+       times. The ramp is crossed in 80 steps or more.
+     - tests/test_solver.py::test_halving_the_step_moves_the_delay_little
+   * - 15
+     - The band and window bounds of the device law are checked at Vsb = 0
+       only. At Vsb = 0.9 V the joined nfet law is 8.79 % RMS and 11.56 %
+       worst from 1 nA up, and on the nand4_1 D fall path device B carries
+       21.01 uA in ngspice against 22.19 uA in the law (+5.6 %). A 5 % change
+       of the stack's current moves the delay by 1.31 ps at 0.5 fF.
+     - medium
+     - Not fixed in this slice. The bounds should hold at every swept Vsb up
+       to 0.9 V, which the present fit misses, so the law's body terms need a
+       refit. It stands on signoff/pending as ``miss:law/band-vsb``.
+     - not built yet
+   * - 16
+     - At 15 points an axis, 67 of 196 cell centres of inv_8 cell_fall miss
+       the interpolation rule, and inv_8 rise_transition at 1288 ps and 476 fF
+       is 2.07 % off the solver. The claim that the tables meet 5 % or 2 ps
+       rested on the solver, not on the written tables.
+     - medium
+     - The cap stays at 15 points as the issue states, and the residual of
+       each table stands on signoff/pending as a ``miss:grid/`` row.
+       signoff's arcs check reads the written tables on and between the grid
+       points. Reading the written tables at the worst centres belongs to the
+       dense verification, which is not built yet.
+     - tests/test_grid.py::test_capped_refinement_keeps_the_worst_and_reports;
+       signoff's arcs check
+   * - 17
+     - Keeping Vsmax in the slow closed form moved it further from ngspice at
+       every slow point of nand4_1 at 0.5 fF (B fall at 1152 ps: +304.2 ps
+       against +111.1 ps with Vsmax = 0), and the join lies at 0.41 Tinref.
+     - low (the closed forms are reported only)
+     - Not fixed in this slice. With Vsmax = 0 the two forms do not meet at
+       most loads, so a blend over a fixed interval around Tinref is the
+       proposed fix. It stands on signoff/pending as
+       ``miss:closed/slow-vsmax``.
+     - tests/test_closed.py::test_no_step_at_join; the closed-form columns of
+       the first-cells report

@@ -101,3 +101,56 @@ def test_balance_without_a_starting_voltage_fails():
     device = Resistive(1e-4)
     with pytest.raises(SolverError, match="no starting voltage"):
         solve_dc([(device, 1.0, "top", "gate", "middle", "bulk")], {"top": 1.8, "gate": 1.8, "bulk": 0.0}, {})
+
+
+# JUNCTIONS OF A MERGED STACK
+@pytest.mark.parametrize("top, bottom", [(1.44, 0.65), (1.80, 0.0)])
+def test_junctions_follow_the_current_balance(top, bottom):
+    from impel.solver.circuit import Junction
+
+    device = Saturating()
+    merged = stack.MergedStack(device, 3, 1.8)
+    fixed = {"top": top, "bottom": bottom, "gate": 1.8, "bulk": 0.0}
+    channels = [(device, 1.0, a, "gate", b, "bulk") for a, b in (("top", "n0"), ("n0", "n1"), ("n1", "bottom"))]
+    nodes = solve_dc(channels, fixed, {"n0": (2 * top + bottom) / 3, "n1": (top + 2 * bottom) / 3})
+    for index, name in enumerate(("n0", "n1")):
+        placed = Junction(merged, index, "Y", "a", 0.0).value(np.array([top]), np.array([bottom]))[0]
+        assert placed == pytest.approx(nodes[name], abs=0.01)
+
+
+# STEP RULE
+def _stacked():
+    device = Saturating()
+    elements = [Element(device, 1.0, "Y", "VPWR", "a", "VNB"), Element(device, 1.0, "a", "in", "VGND", "VNB")]
+    circuit = ReducedCircuit(["Y", "a"], {"VPWR": 1.8, "VGND": 0.0, "VNB": 0.0}, elements, [], {}, "Y", "Y")
+    return circuit
+
+
+class Fixed:
+    """A constant capacitance on each terminal to the bulk."""
+
+    polarity = "n"
+
+    def matrix(self, vgs, vds, vsb):
+        shape = np.shape(vgs)
+        matrix = np.zeros(shape + (4, 4))
+        for terminal in (0, 2):
+            matrix[..., terminal, terminal] += 1e-15
+            matrix[..., terminal, 3] -= 1e-15
+            matrix[..., 3, terminal] -= 1e-15
+            matrix[..., 3, 3] += 1e-15
+        return matrix
+
+
+def test_halving_the_step_moves_the_delay_little(monkeypatch):
+    from impel.solver.circuit import Physical
+
+    circuit = _stacked()
+    circuit.physicals = [Physical(Fixed(), "a", "in", "VGND", "VNB")]
+    tin = np.array([2.5e-9])
+    arguments = (np.array([[1.8, 1.2]]), tin, np.array([0.5e-15]), 0.0, 1.8, [1.44, 0.9, 0.36], True)
+    coarse = integrated.integrate(circuit, *arguments).times[0, 1]
+    monkeypatch.setattr(integrated, "STEP_VOLTAGE", integrated.STEP_VOLTAGE / 2)
+    monkeypatch.setattr(integrated, "RAMP_STEPS", integrated.RAMP_STEPS * 2)
+    fine = integrated.integrate(circuit, *arguments).times[0, 1]
+    assert abs(fine - coarse) < 0.1e-12

@@ -88,11 +88,9 @@ def _half_swing(arc, fit):
     guess = {node: arc.vdd / 4.0 for node in circuit.nodes if node != circuit.output}
     nodes = solve_dc(channels, fixed, guess)
     result = dict(nodes)
-    for name, projection in circuit.projections.items():
-        value = projection.constant
-        for node, weight in projection.weights.items():
-            value += weight * (result.get(node, fixed.get(node, 0.0)))
-        result[name] = value
+    state = np.array([[result.get(node, fixed.get(node, 0.0)) for node in circuit.nodes]])
+    for name in circuit.projections:
+        result[name] = float(circuit.voltage(name, state, np.array([arc.vin_end]))[0])
     return result
 
 

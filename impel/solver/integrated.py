@@ -14,7 +14,8 @@ NEWTON_ITERATIONS = 12
 NEWTON_TOLERANCE = 1e-7  # V
 PROBE = 1e-6  # V, finite-difference step of the Jacobian
 STEP_VOLTAGE = 0.01  # V, most the output may move in one step
-RAMP_STEPS = 40  # least number of steps across the input ramp
+RAMP_STEPS = 80  # least number of steps across the input ramp
+HALVINGS = 8  # most retries of one step with half the size
 
 
 @dataclass
@@ -57,7 +58,7 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
     """Step the charge balance over the input ramp until the output passes every level.
 
     Uses TR-BDF2, whose damping keeps the stiff internal nodes from ringing, with the
-    step limited by the output's movement and by the ramp's corner.
+    step limited by the movement of every reduced node and by the ramp's corner.
     """
     tin = np.asarray(tin, dtype=float)
     loads = np.asarray(loads, dtype=float)
@@ -68,6 +69,8 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
     crossings = np.full((points, len(levels)), np.nan)
     time = np.zeros(points)
     rate = np.zeros(points)
+    retry = np.full(points, np.inf)
+    retries = np.zeros(points, dtype=int)
     done = np.zeros(points, dtype=bool)
     minimum_step = tin / 2000.0
 
@@ -82,7 +85,7 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
         ramp_cap = np.where(sub_time < sub_tin, sub_tin / RAMP_STEPS, np.inf)
         move_cap = STEP_VOLTAGE / np.maximum(np.abs(rate[index]), 1e-3)
         growth_cap = np.maximum(sub_time, sub_tin) / 20.0
-        step = np.minimum(np.minimum(ramp_cap, move_cap), growth_cap)
+        step = np.minimum(np.minimum(np.minimum(ramp_cap, move_cap), growth_cap), retry[index])
         step = np.maximum(step, minimum_step[index])
         to_corner = sub_tin - sub_time
         step = np.where((to_corner > 0) & (step > to_corner), to_corner, step)
@@ -109,6 +112,19 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
         constant = np.einsum("pij,pj->pi", mass, history) - coupling * input_history[:, None]
         new_state = _newton(circuit, middle_state, vin_finish, mass, constant, BDF_C * step)
 
+        # STEP CHECK
+        # Every reduced node is held to the movement limit, not only the output, because an
+        # internal node can swing far within one step while the output barely moves.
+        moved = np.abs(new_state - sub_state).max(axis=1)
+        rejected = (moved > 2.0 * STEP_VOLTAGE) & (step > minimum_step[index]) & (retries[index] < HALVINGS)
+        retry[index] = np.where(rejected, step / 2.0, np.inf)
+        retries[index] = np.where(rejected, retries[index] + 1, 0)
+        keep = ~rejected
+        index, sub_state, sub_time, sub_tin = index[keep], sub_state[keep], sub_time[keep], sub_tin[keep]
+        new_state, step, end_time = new_state[keep], step[keep], end_time[keep]
+        if not len(index):
+            continue
+
         # OUTPUT CROSSINGS
         before = sub_state[:, output]
         after = new_state[:, output]
@@ -120,7 +136,7 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
                 fraction = (level - before[fresh]) / (after[fresh] - before[fresh])
                 crossings[index[fresh], column] = sub_time[fresh] + fraction * step[fresh]
 
-        rate[index] = (after - before) / step
+        rate[index] = np.abs(new_state - sub_state).max(axis=1) / step
         state[index] = new_state
         time[index] = end_time
         passed = ~np.isnan(crossings[index]).any(axis=1) & (end_time >= sub_tin)

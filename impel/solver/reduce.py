@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from impel.cell.network import Leaf, Parallel, Series
-from impel.solver.circuit import INPUT, Element, Physical, Projection, ReducedCircuit, SolverError
+from impel.solver.circuit import INPUT, Element, Junction, Physical, Projection, ReducedCircuit, SolverError
 from impel.solver.offstack import solve_dc
 from impel.solver.stack import MergedStack, parallel_width, series_width
 
@@ -111,25 +111,10 @@ class _Builder:
         self.elements.append(Element(device, width, top, gate, bottom, body, name))
         self.groups[name] = (device, width, leaves)
 
-        # voltage divider for the junctions inside the merged group
-        resistance = np.cumsum([1.0 / value for value in widths])
-        fractions = [resistance[index] / resistance[-1] for index in range(len(junctions))]
-        if isinstance(device, MergedStack):
-            fractions = device.fractions
+        # junctions inside the merged group, placed by the stack's current balance
         for index, group in enumerate(junctions):
-            fraction = fractions[index]
-            constant = (1.0 - fraction) * self.rails.get(top, 0.0) + fraction * self.rails.get(bottom, 0.0)
             for node in group:
-                self.projections[node] = Projection(constant, _weights(top, bottom, fraction, self.nodes))
-
-
-def _weights(top, bottom, fraction, nodes):
-    weights = {}
-    if top in nodes:
-        weights[top] = weights.get(top, 0.0) + (1.0 - fraction)
-    if bottom in nodes:
-        weights[bottom] = weights.get(bottom, 0.0) + fraction
-    return weights
+                self.projections[node] = Junction(device, index, top, bottom, self.rails[body])
 
 
 def build_arc(cell, fit, pin, side, edge, vdd):

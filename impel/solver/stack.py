@@ -37,17 +37,22 @@ class MergedStack:
         self.count = count
         self.vdd = vdd
         self.polarity = device.polarity
-        self.drain_axis, self.body_axis, self.table = stack_factor(device, count, vdd)
-        self.fractions = junction_fractions(device, count, vdd)
+        self.drain_axis, self.body_axis, self.table, self.junctions = stack_factor(device, count, vdd)
 
     def factor(self, vds, vsb):
+        return self._bilinear(self.table, vds, vsb)
+
+    def junction(self, index, vds, vsb):
+        """Where junction index (counted from the top) sits, as a fraction of the stack's Vds above its bottom."""
+        return self._bilinear(self.junctions[..., index], vds, vsb)
+
+    def _bilinear(self, table, vds, vsb):
         vds = np.clip(vds, self.drain_axis[0], self.drain_axis[-1])
         vsb = np.clip(vsb, self.body_axis[0], self.body_axis[-1])
         di = np.clip(np.searchsorted(self.drain_axis, vds) - 1, 0, len(self.drain_axis) - 2)
         bi = np.clip(np.searchsorted(self.body_axis, vsb) - 1, 0, len(self.body_axis) - 2)
         df = (vds - self.drain_axis[di]) / (self.drain_axis[di + 1] - self.drain_axis[di])
         bf = (vsb - self.body_axis[bi]) / (self.body_axis[bi + 1] - self.body_axis[bi])
-        table = self.table
         return ((1 - df) * (1 - bf) * table[di, bi] + df * (1 - bf) * table[di + 1, bi]
                 + (1 - df) * bf * table[di, bi + 1] + df * bf * table[di + 1, bi + 1])
 
@@ -56,33 +61,19 @@ class MergedStack:
 
 
 @lru_cache(maxsize=64)
-def junction_fractions(device, count, vdd):
-    """Where the junctions of an equal stack sit between its ends, from the top, with half the supply across it.
-
-    The top device saturates first and holds most of the voltage, so the junctions
-    sit far lower than the 1/W divider of equation 10 puts them.
-    """
-    if count == 1:
-        return []
-    device = _Magnitudes(device)
-    names = ["top"] + [f"n{index}" for index in range(count - 1)] + ["bottom"]
-    drain = vdd / 2.0
-    fixed = {"top": drain, "bottom": 0.0, "gate": vdd, "bulk": 0.0}
-    channels = [(device, 1.0, names[index], "gate", names[index + 1], "bulk") for index in range(count)]
-    guess = {name: drain * (count - 1 - index) / count for index, name in enumerate(names[1:-1])}
-    nodes = solve_dc(channels, fixed, guess)
-    return [1.0 - nodes[name] / drain for name in names[1:-1]]
-
-
-@lru_cache(maxsize=64)
 def stack_factor(device, count, vdd):
-    """Stack factor on a grid of the stack's Vds and its bottom's Vsb, gates at the on rail."""
+    """Stack factor and junction positions on a grid of the stack's Vds and its bottom's Vsb, gates at the on rail.
+
+    The junctions are solved here because the top device saturates first and holds
+    most of the voltage, so they sit far from the 1/W divider of equation 10.
+    """
     drains = np.linspace(0.0, vdd, FACTOR_DRAIN_STEPS)
     drains[0] = SMALLEST_DRAIN
     bodies = np.linspace(0.0, vdd, FACTOR_BODY_STEPS)
     table = np.ones((len(drains), len(bodies)))
+    junctions = np.zeros((len(drains), len(bodies), max(count - 1, 0)))
     if count == 1:
-        return drains, bodies, table
+        return drains, bodies, table, junctions
     width = 1.0
     device = _Magnitudes(device)
     names = ["top"] + [f"n{index}" for index in range(count - 1)] + ["bottom"]
@@ -91,6 +82,7 @@ def stack_factor(device, count, vdd):
         for di, drain in enumerate(drains):
             if drain > headroom:
                 table[di, bi] = table[di - 1, bi]
+                junctions[di, bi] = junctions[di - 1, bi]
                 continue
             fixed = {"top": body + drain, "bottom": body, "gate": vdd, "bulk": 0.0}
             channels = [(device, width, names[index], "gate", names[index + 1], "bulk") for index in range(count)]
@@ -100,7 +92,8 @@ def stack_factor(device, count, vdd):
             stack = float(np.ravel(device.current(vdd - body, below - body, body, w=width))[0])
             single = float(np.ravel(device.current(vdd - body, drain, body, w=width))[0]) / count
             table[di, bi] = stack / single
-    return drains, bodies, table
+            junctions[di, bi] = [(nodes[name] - body) / drain for name in names[1:-1]]
+    return drains, bodies, table, junctions
 
 
 class _Magnitudes:

@@ -324,7 +324,7 @@ def grid_cpu(subckt, fit, header, thresholds, corner, kit_name, pin, output_edge
 
     start = children_cpu()
     short = subckt.name.split("__")[-1]
-    measured(subckt.name, pin, vector.side, input_edge(vector.sense, output_edge), output_edge, points, corner,
+    measured(subckt.name, pin, vector.side, edge_of_input(vector.sense, output_edge), output_edge, points, corner,
              thresholds, kit_name, f"firstcells-{short}-{pin}-{output_edge}-grid", cache=False)
     ngspice_seconds = children_cpu() - start
     return {"points": len(points), "sessions": 1, "model_seconds": model_seconds, "ngspice_seconds": ngspice_seconds}
