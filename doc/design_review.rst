@@ -1,10 +1,10 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by three reviewers who had
-no part in it and read only the specification and the architecture. Each worked
-concrete cases through it and reported faults that it could show. Row 12 came
-from a probe made while the plan was fixed. The table keeps each finding, its
+Before any design work, three reviewers who had no part in the architecture
+read only the specification and the architecture. Each worked concrete cases
+through it and reported faults that it could show. Row 12 came from a probe
+made while the architecture was being fixed. The table keeps each finding, its
 fix and the test or run of this project that covers it. A part that comes in a
 later issue is marked "not built yet", and its ``todo:`` row stands in
 signoff/pending until it lands.
