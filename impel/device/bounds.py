@@ -43,31 +43,19 @@ def check_device(report):
     if not isinstance(report, dict):
         return [f"{name}: no fit report"]
 
-    strong = report.get("strong")
-    if not isinstance(strong, dict):
-        failures.append(f"{name}: no strong-inversion report")
-    else:
-        rms, worst = _region(strong.get("window"), f"{name} switching window", failures)
+    for key, label in (("strong", "strong law"), ("current", "joined law")):
+        section = report.get(key)
+        if not isinstance(section, dict):
+            failures.append(f"{name}: no report of the {label}")
+            continue
+        rms, worst = _region(section.get("window"), f"{name} {label} in the switching window", failures)
         if rms is not None and rms > WINDOW_RMS:
-            failures.append(f"{name} switching window: RMS {rms:.2%} over {WINDOW_RMS:.0%}")
+            failures.append(f"{name} {label} in the switching window: RMS {rms:.2%} over {WINDOW_RMS:.0%}")
         if worst is not None and worst > WINDOW_WORST:
-            failures.append(f"{name} switching window: worst {worst:.2%} over {WINDOW_WORST:.0%}")
-        rms, _ = _region(strong.get("elsewhere"), f"{name} strong inversion", failures)
+            failures.append(f"{name} {label} in the switching window: worst {worst:.2%} over {WINDOW_WORST:.0%}")
+        rms, _ = _region(section.get("elsewhere"), f"{name} {label} in strong inversion", failures)
         if rms is not None and rms > STRONG_RMS:
-            failures.append(f"{name} strong inversion: RMS {rms:.2%} over {STRONG_RMS:.0%}")
-
-    current = report.get("current")
-    if not isinstance(current, dict):
-        failures.append(f"{name}: no report of the joined law")
-    else:
-        rms, worst = _region(current.get("window"), f"{name} joined law in the switching window", failures)
-        if rms is not None and rms > WINDOW_RMS:
-            failures.append(f"{name} joined law in the switching window: RMS {rms:.2%} over {WINDOW_RMS:.0%}")
-        if worst is not None and worst > WINDOW_WORST:
-            failures.append(f"{name} joined law in the switching window: worst {worst:.2%} over {WINDOW_WORST:.0%}")
-        rms, _ = _region(current.get("elsewhere"), f"{name} joined law in strong inversion", failures)
-        if rms is not None and rms > STRONG_RMS:
-            failures.append(f"{name} joined law in strong inversion: RMS {rms:.2%} over {STRONG_RMS:.0%}")
+            failures.append(f"{name} {label} in strong inversion: RMS {rms:.2%} over {STRONG_RMS:.0%}")
 
     band = report.get("band")
     where = f"{name} joined law, 1 nA to strong inversion"

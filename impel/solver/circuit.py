@@ -97,6 +97,8 @@ class ReducedCircuit:
             return vector, 0.0
         if name in self.projections:
             projection = self.projections[name]
+            if isinstance(projection, Junction):
+                raise SolverError(f"junction {name} has no fixed weights; its slopes depend on the state")
             for node, weight in projection.weights.items():
                 vector[self.nodes.index(node)] += weight
             return vector, projection.input

@@ -29,22 +29,9 @@ class Thresholds:
             derate=header.slew_derate_from_library,
         )
 
-    def full_swing(self, slew, input_edge_lower, input_edge_upper):
-        return slew * self.derate / (input_edge_upper - input_edge_lower)
-
 
 def full_swing_time(header, slew_ns, input_edge):
     return header.full_swing_time(np.asarray(slew_ns, dtype=float), input_edge) * NS
-
-
-def integrated_tables(arc, header, slews_ns, loads_pf):
-    """Delay and transition in ns on the grid slews x loads, from the integrated charge balance."""
-    slews_ns = np.asarray(slews_ns, dtype=float)
-    loads_pf = np.asarray(loads_pf, dtype=float)
-    slew_grid, load_grid = np.meshgrid(slews_ns, loads_pf, indexing="ij")
-    delay, transition = integrated_points(arc, header, slew_grid.ravel(), load_grid.ravel())
-    shape = slew_grid.shape
-    return delay.reshape(shape), transition.reshape(shape)
 
 
 def integrated_points(arc, header, slews_ns, loads_pf):
