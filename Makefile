@@ -15,7 +15,7 @@ VDD := 1.80
 CELLS := cells.txt
 LIBRARY := build/lib/impel_sky130_fd_sc_hd__$(CORNER).lib
 
-.PHONY: all venv fit char lib check test signoff pending faults-check reports clean
+.PHONY: all venv fit char lib check test verify verify-cells signoff pending reports verify-report bench clean
 
 all: lib
 
@@ -45,19 +45,37 @@ lib: char
 test: $(STAMP)
 	$(BIN)/python -m pytest -q
 
+verify: lib
+	$(MAKE) --no-print-directory verify-cells
+
+# Every cell is verified, also one that misses, before the step fails.
+verify-cells:
+	@failed=""; \
+	for cell in $$(grep -v '^#' $(CELLS)); do \
+		$(IMPEL) verify $$cell --spice --corner $(CORNER) --pending signoff/pending || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "impel verify: an arc misses in$$failed"; exit 1; fi
+
 signoff: lib
 	signoff run signoff/impel.toml
 
 pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	$(BIN)/python -m impel.pending signoff/pending
 
 check: test lib
 	$(MAKE) --no-print-directory pending
+	$(MAKE) --no-print-directory verify-cells
 	signoff run signoff/impel.toml
 
-reports: lib
+# REPORTS
+reports: lib verify-report
 	$(BIN)/python -m impel.verify.firstcells --corner $(CORNER) -o reports/first-cells.md
+
+verify-report: verify
+	$(BIN)/python -m impel.verify.report --corner $(CORNER) --cells $(CELLS) -o reports/verify-tt.md
+
+bench: fit
+	$(BIN)/python -m impel.bench --corner $(CORNER) --cells $(CELLS) -o reports/performance.md
 
 clean:
 	rm -rf build

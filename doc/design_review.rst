@@ -27,11 +27,12 @@ signoff/pending until it lands.
      - The tables come from the charge balance integrated over the real ramp
        with the fitted currents of both networks. The closed forms stay and are
        reported beside it. The fit holds the current in the switching window.
-     - ``make reports`` (First cells against ngspice: 20 slews at both end
-       loads, the zero crossing and Tinref, both evaluations, every arc of
-       inv_8 and nand4_1); tests/test_solver.py::test_rc_discharge_matches_hand_calculation;
-       the dense verification is not built yet (``todo:verify-spice``), and the
-       no_short_circuit fault is not added yet (``todo:fault/no_short_circuit``)
+     - ``impel verify --spice`` on every cell in ``make check`` (the zero
+       crossing and Tinref at both end loads, the Liberty tables as the gate and
+       the closed forms reported); the no_short_circuit fault, whose clean
+       baseline passes inv_8 at 1500 ps and 0.5 fF; tests/test_points.py;
+       tests/test_solver.py::test_rc_discharge_matches_hand_calculation;
+       ``make reports`` (First cells against ngspice)
    * - 2
      - Bottom and intermediate positions used equation 23 below Tinref and
        equation 20 above it, which differ at Tinref, so Tout50 stepped along a
@@ -58,8 +59,12 @@ signoff/pending until it lands.
      - Each arc is checked at the table corners, 20 jittered slews with drawn
        loads, and the zero crossing and Tinref at both end loads. The step is
        held only while the input moves.
-     - not built yet (``todo:verify-spice``); the reference transients of
-       reports/first-cells.md already hold the step only during the ramp
+     - ``impel verify --spice`` in ``make check``; tests/test_points.py
+       (corners, one jittered slew and load in each of 20 log strata, off the
+       grid, zero crossing, Tinref); tests/test_transient.py::test_step_halving_and_hand_check;
+       the cost section of Dense verification against ngspice at tt
+       (``make verify-report``), which projects the plain first-release cells
+       against the budget
    * - 5
      - hdll headers have slew_derate_from_library 0.75, so a ramp of slew / 0.6
        is 33 % too slow and every written transition 25 % low.
@@ -86,11 +91,16 @@ signoff/pending until it lands.
      - signoff holds every arc to 5 %, and ``[models] wider`` widens a whole
        configuration, so a bottom arc within the 10 % class bound fails.
      - medium
-     - No ``wider``. Such a cell is left out with a 'tool:' reason, and the
-       faults are caught by our own commands on the per-cell Liberty.
-     - signoff/impel.toml sets no ``wider``; arcs that miss are left out by
-       ``arc:`` rows; the stack_width_sum fault is caught by
-       ``impel verify ... --point`` on the per-cell Liberty
+     - No ``wider``. Such an arc is left out by an ``arc:`` row with a 'tool:'
+       reason, and the faults are caught by our own commands on the per-cell
+       Liberty.
+     - signoff/impel.toml sets no ``wider``; the class bound of 10 % at bottom
+       and intermediate positions with its measured reason (Dense verification
+       against ngspice at tt); tests/test_judge.py::test_class_bound_edges;
+       the ``arc:`` row of nand4_1 C fall; both faults are caught by
+       ``impel verify CELL --spice`` on the per-cell Liberty, which also fails
+       a left-out arc that is worse than its row
+       (tests/test_spice.py::test_left_out_arc_past_its_row_fails)
    * - 9
      - Refinement within 1 % cannot converge where the delay crosses zero, and
        a cap of 15 points leaves the error unbounded.
@@ -198,8 +208,8 @@ found in the capacitance matrix.
      - The cap stays at 15 points as the issue states, and the residual of
        each table stands on signoff/pending as a ``miss:grid/`` row.
        signoff's arcs check reads the written tables on and between the grid
-       points. Reading the written tables at the worst centres belongs to the
-       dense verification, which is not built yet.
+       points, and the dense verification reads them at jittered points and
+       the table corners, not at the worst centres.
      - tests/test_grid.py::test_capped_refinement_keeps_the_worst_and_reports;
        signoff's arcs check
    * - 17
@@ -213,3 +223,63 @@ found in the capacitance matrix.
        ``miss:closed/slow-vsmax``.
      - tests/test_closed.py::test_no_step_at_join; the closed-form columns of
        the first-cells report
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second reading of the plan and the specification raised four cases. Each was
+run in the shortest simulation that shows it, on 2026-12-19, at tt with the
+kit's models and netlists. All four held for the plan as it was read; the table
+gives what holds today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 18
+     - A bottom arc inside the 10 % class bound but over signoff's 5 % would
+       remove its whole cell, which empties the two-cell extracted library and
+       drops required cells from the plain one.
+     - high
+     - Only the arc is left out, by an ``arc:`` row. A merge of today's
+       per-cell files keeps nand4_1 with its A, B and C rise and A and B fall
+       groups; pin D keeps no arc, so no path through D is timed.
+     - tests/test_merge.py::test_arc_row_drops_one_edge_of_one_pin and
+       test_both_edges_drop_timing_group; the ``arc:`` rows of nand4_1
+   * - 19
+     - The subthreshold bound of 10 mV of gate voltage is about 30 % of
+       current. In nand4_1 with A = B = 0 the upper off device sees
+       Vgs = -47.7 mV in ngspice .op, below the sweeps' Vgs = 0, and our law is
+       33 to 46 % low at the three off-state bias points measured (ngspice's
+       slope factor is 1.50 at Vds = 1.8 V, the law's 1.37).
+     - high
+     - The architecture gives leakage its own share, sweeps to negative Vgs
+       and bounds the current at the off-state bias points. Not built yet;
+       no written value uses the off-state current today.
+     - ``todo:law/off-state-bias`` and ``todo:leakage`` on signoff/pending
+   * - 20
+     - A smoothed alpha-power law has a weak-inversion slope of alpha / 2nUt,
+       about 35 % low, where the low-voltage corner switches.
+     - medium
+     - The joined law hands over to the subthreshold law below threshold and
+       stays within -2 to +7 % (nfet) and -3.4 to +4 % (pfet) of ngspice's log
+       slope from 0.1 to 0.5 V at tt; the strong law alone is 33 % low. A trial
+       fit at -40 C and 1.44 V with the ss models stops, because the pfet
+       moderate-inversion fit does not converge in 10000 evaluations.
+     - ``todo:fit/ss_n40C_1v44`` on signoff/pending; the corners are not
+       built yet
+   * - 21
+     - A fit accepted at 2 % RMS and 5 % worst would fail a playback gate of
+       1 % and 3 %.
+     - medium
+     - One set of bounds for the fit and playback. At 3240 window points the
+       fit never used, the joined law is 0.42 % RMS and 1.03 % worst (nfet) and
+       0.88 % and 2.02 % (pfet). devices.sp holds the strong law only, while
+       the tables use the joined law, so playback must be built on the joined
+       law.
+     - ``todo:playback`` on signoff/pending

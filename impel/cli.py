@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from impel.verify.points import DEFAULT_SEED
+
 
 def command_fit(args):
     from impel.device import fit
@@ -61,15 +63,30 @@ def build_parser():
     char.add_argument("--only", action="append", metavar="CELL", help="characterise only this cell of the list")
     char.set_defaults(handler=command_char)
 
-    verify = commands.add_parser("verify", help="compare a written per-cell Liberty with ngspice")
-    verify.add_argument("cell")
-    verify.add_argument("--spice", action="store_true", help="delay and slew against ngspice transients")
+    verify = commands.add_parser(
+        "verify", help="compare a written per-cell Liberty with ngspice transients",
+        description="Reads build/lib/CORNER/CELL.lib and compares its delay and transition tables with ngspice "
+                    "transients of the kit's netlist: every arc at its table corners, 20 jittered slews with drawn "
+                    "loads, and the zero crossing and Tinref at both end loads. Exits 1 when an arc misses its bound. "
+                    "Needs PDK_ROOT; IMPEL_JOBS sets the number of ngspice sessions run at once (default: the cores).",
+    )
+    verify.add_argument("cell", help="cell name, with or without the kit's prefix")
+    verify.add_argument("--spice", action="store_true", help="delay and transition against ngspice transients (required, as no other check is built yet)")
+    verify.add_argument("--seed", type=int, default=DEFAULT_SEED, help="seed of the jittered points (default: %(default)s, the one CI uses)")
+    verify.add_argument("--pin", action="append", default=[], metavar="PIN",
+                        help="verify only the arcs of this input (repeatable; default: every input)")
+    verify.add_argument("--pending", default=None, metavar="FILE",
+                        help="pending list whose arc: rows name arcs left out of the library; such an arc passes "
+                             "while it stays within the worst errors its row records (default: none, every arc is judged)")
     verify.add_argument("--point", action="append", default=[], metavar="PIN:EDGE:SLEW:LOAD",
-                        help="one off-grid point of one arc (output edge, slew in ns, load in pF)")
-    verify.add_argument("--corner", default="tt_025C_1v80")
-    verify.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
-    verify.add_argument("--lib-dir", default="build/lib")
-    verify.add_argument("--seed", type=int, default=1)
+                        help="one point of one arc instead of the dense set: output edge rise or fall, slew in ns, load in pF")
+    verify.add_argument("--corner", default="tt_025C_1v80", help="corner, named as the kit names its Liberty files (default: %(default)s)")
+    verify.add_argument("--lib-dir", default="build/lib", help="folder that holds CORNER/CELL.lib (default: %(default)s)")
+    verify.add_argument("--fit", default="build/fit", help="folder of the device fits, for the closed forms and Tinref (default: %(default)s)")
+    verify.add_argument("--json", default=None, metavar="FILE",
+                        help="record of every point (default: build/verify/CORNER/CELL.json for a full run with the "
+                             "default seed, none otherwise)")
+    verify.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
     verify.set_defaults(handler=command_verify)
     return parser
 

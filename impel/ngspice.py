@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
@@ -118,6 +119,7 @@ class Result:
     log: Path
     folder: Path
     files: dict = field(default_factory=dict)
+    cpu: float | None = None  # s of ngspice CPU, None where the result came from the cache
 
     def array(self, name):
         return read_wrdata(self.files[name])
@@ -162,8 +164,10 @@ def run(deck, tag, expect=(), outputs=()):
     binary = shutil.which("ngspice")
     if binary is None:
         raise NgspiceError("ngspice is not on PATH")
+    before = children_cpu()
     with open(log_path, "w") as log:
         process = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env, check=False)
+    cpu = children_cpu() - before
     text = log_path.read_text(errors="replace")
     if process.returncode != 0:
         raise NgspiceError(f"{log_path}: ngspice exited with {process.returncode}")
@@ -175,7 +179,7 @@ def run(deck, tag, expect=(), outputs=()):
         if not path.is_file() or path.stat().st_size == 0:
             raise NgspiceError(f"{log_path}: the run wrote no {name}")
         files[name] = path
-    return Result(values, log_path, folder, files)
+    return Result(values, log_path, folder, files, cpu)
 
 
 def cached_run(deck, tag, expect=(), outputs=(), base="."):
@@ -222,6 +226,11 @@ def read_wrdata(path):
 
 
 # WORKERS
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def workers():
     count = os.environ.get("IMPEL_JOBS")
     if count:

@@ -13,68 +13,12 @@ from impel.verify.firstcells import (
     ClosedValue,
     FirstCellsError,
     Point,
-    judge,
-    worst,
     zero_crossings,
 )
 from impel.verify.transient import Measurement
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
-
-
-# BOUND
-def test_just_past_five_percent_fails():
-    assert not judge(0.10501, 0.1).passed
-    assert not judge(0.09499, 0.1).passed
-    assert judge(0.10499, 0.1).passed
-
-
-def test_five_percent_of_a_negative_delay():
-    assert not judge(-0.0901 - 0.004506, -0.0901).passed
-    assert judge(-0.0901 + 0.004504, -0.0901).passed
-
-
-def test_just_past_two_ps_fails():
-    assert not judge(0.01201, 0.01).passed
-    assert not judge(0.00799, 0.01).passed
-    assert judge(0.01199, 0.01).passed
-    assert judge(0.00199, 0.0).passed
-
-
-def test_no_model_value_misses():
-    judgement = judge(None, 0.05)
-    assert not judgement.passed
-    assert judgement.error is None
-
-
-def test_missing_reference_fails():
-    for reference in (None, float("nan"), "garbled", True):
-        with pytest.raises(FirstCellsError):
-            judge(0.05, reference)
-
-
-def test_model_not_finite_fails():
-    with pytest.raises(FirstCellsError):
-        judge(float("inf"), 0.05)
-
-
-# WORST POINT
-def test_worst_in_both_orders():
-    inside = judge(0.103, 0.1)  # 3 ps of 5 ps allowed
-    outside = judge(0.0125, 0.01)  # 2.5 ps of 2 ps allowed
-    assert worst([inside, outside]) == 1
-    assert worst([outside, inside]) == 0
-
-
-def test_worst_skips_points_without_value():
-    assert worst([judge(None, 0.1), judge(0.101, 0.1)]) == 1
-    assert worst([judge(None, 0.1)]) is None
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(FirstCellsError):
-        worst([])
 
 
 # ZERO CROSSING

@@ -17,6 +17,7 @@ from impel.verify.transient import (
     point_measurement,
     session_deck,
     shipped_thresholds,
+    stimulus,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -103,7 +104,8 @@ def test_unknown_kit_and_variant_fail():
 
 def test_instance_nodes_of_nand4():
     netlist = cell_netlist(NAND4_1)
-    assert instance_nodes(netlist, "D", {"A": 1, "B": 1, "C": 0}) == ["vdd", "vdd", "0", "in", "0", "0", "vdd", "vdd", "out"]
+    assert instance_nodes(netlist, "D", {"A": 1, "B": 1, "C": 0}) == ["in_a", "in_b", "in_c", "in_d", "0", "0", "vdd", "vdd",
+                                                                       "out"]
 
 
 def test_instance_nodes_refuse_bad_sides():
@@ -132,25 +134,46 @@ def test_bad_edges_fail():
 # DECK
 def test_deck_ramp_and_window():
     netlist = cell_netlist(INV_8)
-    nodes = instance_nodes(netlist, "A", {})
-    deck = session_deck(netlist, nodes, "A", "rise", "fall", [(0.6, 0.01), (0.06, 0.5)], "tt_025C_1v80", HD_THRESHOLDS,
-                        "sky130A", predicted_end=[0.3, 2.0], divisions=10)
-    assert deck.startswith("* IMPEL transient of sky130_fd_sc_hd__inv_8, pin A rise\n")
+    points = [stimulus("A", {}, "rise", 0.6, 0.01, predicted_end=0.3), stimulus("A", {}, "rise", 0.06, 0.5, predicted_end=2.0)]
+    deck = session_deck(netlist, points, "tt_025C_1v80", HD_THRESHOLDS, "sky130A", divisions=10)
+    assert deck.startswith("* IMPEL transients of sky130_fd_sc_hd__inv_8, 2 points\n")
     assert "sky130.lib.spice\" tt\n" in deck
-    held = [line for line in deck.splitlines() if line.startswith("alter @vin[pwl]")]
-    corners = [float(value) for value in held[0].split("= [")[1].split("]")[0].split()]
-    assert len(corners) == 22
-    assert corners[0::2] == pytest.approx(np.linspace(0.0, 1e-9, 11))
-    assert corners[1::2] == pytest.approx(np.linspace(0.0, 1.8, 11))
+    corners = [line for line in deck.splitlines() if line.startswith("+ {tin*")]
+    assert len(corners) == 11
+    assert corners[3] == "+ {tin*3/10} {in_a_start+(in_a_end-in_a_start)*3/10}"
+    assert "alterparam tin=1e-09" in deck and "alterparam tin=1e-10" in deck
+    assert "alterparam cload=1e-14" in deck and "alterparam cload=5e-13" in deck
+    assert deck.count("alterparam in_a_start=0\n") == 2 and deck.count("alterparam in_a_end=1.8\n") == 2
+    assert deck.count("\nreset\n") == 2
     stops = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith("let stop =")]
     assert stops == pytest.approx([2e-9, 4e-9])
     assert "_estimate" not in deck
 
 
+def test_deck_holds_side_inputs_and_measures_the_switching_pin():
+    netlist = cell_netlist(NAND4_1)
+    points = [stimulus("D", {"A": 1, "B": 1, "C": 1}, "rise", 0.1, 0.01, predicted_end=0.3),
+              stimulus("A", {"B": 1, "C": 1, "D": 1}, "fall", 0.1, 0.01, predicted_end=0.3)]
+    deck = session_deck(netlist, points, "tt_025C_1v80", HD_THRESHOLDS, "sky130A", divisions=4)
+    first, second = deck.split("* POINT 1")
+    assert "alterparam in_a_start=1.8\nalterparam in_a_end=1.8" in first
+    assert "alterparam in_d_start=0\nalterparam in_d_end=1.8" in first
+    assert "meas tran p0_input when v(in_d)=0.9 rise=1" in first
+    assert "alterparam in_a_start=1.8\nalterparam in_a_end=0" in second
+    assert "meas tran p1_input when v(in_a)=0.9 fall=1" in second
+    assert "meas tran p1_output when v(out)=0.9 rise=1" in second
+
+
+def test_deck_refuses_points_that_drive_other_ports():
+    netlist = cell_netlist(NAND4_1)
+    points = [stimulus("D", {"A": 1, "B": 1, "C": 1}, "rise", 0.1, 0.01), stimulus("D", {"A": 1, "B": 1}, "rise", 0.1, 0.01)]
+    with pytest.raises(TransientError):
+        session_deck(netlist, points, "tt_025C_1v80", HD_THRESHOLDS, "sky130A")
+
+
 def test_deck_estimates_window_without_prediction():
     netlist = cell_netlist(INV_8)
-    deck = session_deck(netlist, instance_nodes(netlist, "A", {}), "A", "fall", "rise", [(0.6, 0.01)], "tt_025C_1v80",
-                        HD_THRESHOLDS, "sky130A")
+    deck = session_deck(netlist, [stimulus("A", {}, "fall", 0.6, 0.01)], "tt_025C_1v80", HD_THRESHOLDS, "sky130A")
     assert "meas tran p0_estimate when v(out)=1.44 rise=1" in deck
     assert "if v(out)[length(v(out))-1] < 1.44" in deck
 

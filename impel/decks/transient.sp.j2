@@ -1,35 +1,52 @@
-* IMPEL transient of {{ cell }}, pin {{ pin }} {{ input_edge }}
+* IMPEL transients of {{ cell }}, {{ points | length }} points
 .lib "{{ models }}" {{ process }}
 .temp {{ temp }}
 .options {{ options }}
+.param tin=1e-9 cload=1e-15
+{% for input in inputs %}
+.param {{ input.param }}_start=0 {{ input.param }}_end=0
+{% endfor %}
 
 {{ netlist }}
 
-* SUPPLY AND LOAD
+* SUPPLY, INPUTS AND LOAD
+* Every input ramps over the same corners, so a side input held at one level adds no breakpoint of its own.
 Vdd vdd 0 {{ vdd }}
-Vin in 0 pwl(0 {{ input_start }} 1 {{ input_start }})
+{% for input in inputs %}
+V{{ input.node }} {{ input.node }} 0 pwl(
+{% for step in range(divisions + 1) %}
++ {tin*{{ step }}/{{ divisions }}} {{ '{' }}{{ input.param }}_start+({{ input.param }}_end-{{ input.param }}_start)*{{ step }}/{{ divisions }}{{ '}' }}
+{% endfor %}
++ )
+{% endfor %}
 X1 {{ nodes }} {{ cell }}
-Cload out 0 1e-15
+Cload out 0 {cload}
 
 .control
 set numdgt=12
-save v(in) v(out)
+save v(out){% for input in inputs %} v({{ input.node }}){% endfor %}
+
 {% for point in points %}
 {% set name = "p%d" % loop.index0 %}
 
-* POINT {{ loop.index0 }}: slew {{ point.slew }} ns, load {{ point.load }} pF
-alter cload = {{ point.capacitance }}
+* POINT {{ loop.index0 }}: {{ point.pin }} {{ point.input_edge }}, output {{ point.output_edge }}, slew {{ point.slew }} ns, load {{ point.load }} pF
+alterparam tin={{ point.swing }}
+alterparam cload={{ point.capacitance }}
+{% for level in point.levels %}
+alterparam {{ level.param }}_start={{ level.start }}
+alterparam {{ level.param }}_end={{ level.end }}
+{% endfor %}
+reset
 {% if point.stop is none %}
-alter @vin[pwl] = [ {{ point.straight }} ]
 let window = {{ point.bound }}
 let tmax = window/50
 tran {{ point.step }} $&window 0 $&tmax
-if v(out)[length(v(out))-1] {{ unfinished }} {{ final_level }}
+if v(out)[length(v(out))-1] {{ point.unfinished }} {{ point.final_level }}
   let window = 2*window
   let tmax = window/50
   tran {{ point.step }} $&window 0 $&tmax
 end
-meas tran {{ name }}_estimate when v(out)={{ final_level }} {{ output_edge }}=1
+meas tran {{ name }}_estimate when v(out)={{ point.final_level }} {{ point.output_edge }}=1
 let stop = 2*{{ name }}_estimate
 if stop < {{ point.floor }}
   let stop = {{ point.floor }}
@@ -37,24 +54,23 @@ end
 {% else %}
 let stop = {{ point.stop }}
 {% endif %}
-alter @vin[pwl] = [ {{ point.held }} ]
 let tmax = stop/{{ divisions }}
 tran {{ point.step }} $&stop 0 $&tmax
-if v(out)[length(v(out))-1] {{ unfinished }} {{ final_level }}
+if v(out)[length(v(out))-1] {{ point.unfinished }} {{ point.final_level }}
   let stop = 2*stop
   let tmax = stop/{{ divisions }}
   tran {{ point.step }} $&stop 0 $&tmax
 end
-meas tran {{ name }}_input when v(in)={{ input_level }} {{ input_edge }}=1
-meas tran {{ name }}_output when v(out)={{ output_level }} {{ output_edge }}=1
-meas tran {{ name }}_lower when v(out)={{ lower_level }} {{ output_edge }}=1
-meas tran {{ name }}_upper when v(out)={{ upper_level }} {{ output_edge }}=1
+meas tran {{ name }}_input when v({{ point.node }})={{ point.input_level }} {{ point.input_edge }}=1
+meas tran {{ name }}_output when v(out)={{ point.output_level }} {{ point.output_edge }}=1
+meas tran {{ name }}_lower when v(out)={{ point.lower_level }} {{ point.output_edge }}=1
+meas tran {{ name }}_upper when v(out)={{ point.upper_level }} {{ point.output_edge }}=1
 let {{ name }}_start = v(out)[0]
 let {{ name }}_end = v(out)[length(v(out))-1]
 let {{ name }}_window = time[length(time)-1]
 print {{ name }}_input {{ name }}_output {{ name }}_lower {{ name }}_upper {{ name }}_start {{ name }}_end {{ name }}_window
 {% if waveform %}
-wrdata {{ name }}_wave.txt v(in) v(out)
+wrdata {{ name }}_wave.txt v({{ point.node }}) v(out)
 {% endif %}
 destroy all
 {% endfor %}

@@ -5,17 +5,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from impel.liberty.reader import read_library
-from impel.liberty.shipped import EDGES, LibertyError
+from impel.liberty.shipped import LibertyError
 from impel.liberty.writer import write_library
-
-ARC_KEY = re.compile(r"^arc:(?P<cell>[^/]+)/(?P<pin>[^/]+)/(?P<edge>[^/]+)$")
-
-
-@dataclass
-class PendingRow:
-    key: str
-    reason: str
-    line: int
+from impel.pending import PendingError, arc_rows, read_pending
 
 
 @dataclass
@@ -26,41 +18,18 @@ class MergeReport:
 
 
 # PENDING LIST
-def read_pending(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"pending list {path} does not exist")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("#"):
-            continue
-        parts = stripped.split(None, 1)
-        if len(parts) < 2:
-            raise LibertyError(f"{path}:{number}: row '{stripped}' has a key and no reason")
-        rows.append(PendingRow(parts[0], parts[1].strip(), number))
-    return rows
-
-
 def left_out(rows, config_name, corner_short, path):
     """Cells (name -> reason) and arcs ((cell, pin, edge) -> reason) that the pending rows leave out."""
     present = re.compile(rf"^{re.escape(config_name)}:liberty:(?P<cell>[^/]+)/{re.escape(corner_short)}/present$")
     cells = {}
-    arcs = {}
     for row in rows:
-        if "*" in row.key:
-            continue
         match = present.match(row.key)
-        if match:
+        if match and "*" not in row.key:
             cells[match.group("cell")] = row.reason
-            continue
-        if row.key.startswith("arc:"):
-            match = ARC_KEY.match(row.key)
-            if not match:
-                raise LibertyError(f"{path}:{row.line}: arc row '{row.key}' is not arc:CELL/PIN/EDGE")
-            if match.group("edge") not in EDGES:
-                raise LibertyError(f"{path}:{row.line}: arc row '{row.key}' has edge {match.group('edge')}, not rise or fall")
-            arcs[(match.group("cell"), match.group("pin"), match.group("edge"))] = row.reason
+    try:
+        arcs = {key: row.reason for key, row in arc_rows(rows, path).items()}
+    except PendingError as error:
+        raise LibertyError(str(error)) from None
     return cells, arcs
 
 
@@ -81,7 +50,10 @@ def drop_arc(cell, pin, edge):
 
 
 def merge(cell_files, pending_path, config_name, corner_short, out_path, library_name):
-    rows = read_pending(pending_path)
+    try:
+        rows = read_pending(pending_path)
+    except PendingError as error:
+        raise LibertyError(str(error)) from None
     cells_out, arcs_out = left_out(rows, config_name, corner_short, pending_path)
     report = MergeReport()
 

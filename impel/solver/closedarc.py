@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from impel.solver import closed
@@ -106,3 +108,39 @@ def closed_points(arc, fit, header, slews_ns, loads_pf):
         lower, upper = 1.0 - upper, 1.0 - lower
     result = closed.evaluate(inputs, tin, loads, lower, upper)
     return result.delay / NS, result.transition / thresholds.derate / NS, result
+
+
+# REPORTED VALUES
+@dataclass
+class ClosedValue:
+    delay: float | None  # ns
+    transition: float | None  # ns
+    domain: str
+    message: str
+
+
+def closed_values(arc, fit, header, slews, loads):
+    """Closed-form values point by point where the vector call fails, with the reason for each gap."""
+    slews = np.asarray(slews, dtype=float)
+    loads = np.asarray(loads, dtype=float)
+    try:
+        delay, transition, result = closed_points(arc, fit, header, slews, loads)
+        return [ClosedValue(float(delay[index]), float(transition[index]), str(result.domain[index]), "")
+                for index in range(len(slews))]
+    except closed.ClosedFormError:
+        pass
+
+    values = []
+    for slew, load in zip(slews, loads):
+        try:
+            delay, transition, result = closed_points(arc, fit, header, np.array([slew]), np.array([load]))
+            values.append(ClosedValue(float(delay[0]), float(transition[0]), str(result.domain[0]), ""))
+        except closed.ClosedFormError as error:
+            values.append(ClosedValue(None, None, "", str(error)))
+    return values
+
+
+def tinref_slew(arc, fit, header, input_edge, load):
+    """Input slew in ns whose full swing is the closed forms' Tinref at one load (pF)."""
+    tin = float(closed.tinref(closed_inputs(arc, fit), np.array([load * 1e-12]))[0])
+    return tin / 1e-9 / header.full_swing_time(1.0, input_edge)

@@ -2,16 +2,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from impel import kit as kits
-from impel.liberty.reader import read_library
 from impel.liberty.table import interpolate
-from impel.verify.transient import Thresholds, measure_arc
+from impel.ngspice import BUILD
+from impel.verify import spice
+from impel.verify.judge import judge
+from impel.verify.spice import VerifyError, input_edge, parse_when, read_cell
+from impel.verify.transient import measure_arc
 
-RELATIVE = 0.05  # of |ngspice|
-FLOOR = 0.002  # ns
-
-
-class CheckError(Exception):
-    pass
+CheckError = VerifyError
 
 
 @dataclass
@@ -20,25 +18,6 @@ class Point:
     edge: str  # output edge
     slew: float  # ns
     load: float  # pF
-
-
-@dataclass
-class Verdict:
-    figure: str  # delay or transition
-    model: float  # ns
-    reference: float  # ns
-
-    @property
-    def error(self):
-        return abs(self.model - self.reference)
-
-    @property
-    def limit(self):
-        return max(RELATIVE * abs(self.reference), FLOOR)
-
-    @property
-    def passed(self):
-        return self.error <= self.limit
 
 
 def parse_point(text):
@@ -57,16 +36,6 @@ def parse_point(text):
     return Point(pin, edge, slew, load)
 
 
-def parse_when(when, pin):
-    side = {}
-    for term in filter(None, (part.strip() for part in when.split("&"))):
-        name = term.lstrip("!")
-        if not name.isidentifier() or term.count("!") > 1:
-            raise CheckError(f"when '{when}' of pin {pin} is not a product of inputs")
-        side[name] = 0 if term.startswith("!") else 1
-    return side
-
-
 def conditional_groups(cell, point):
     groups = [group for group in cell.output.timing if group.related_pin == point.pin and group.when]
     if not groups:
@@ -77,52 +46,53 @@ def conditional_groups(cell, point):
     return usable
 
 
-def input_edge(sense, output_edge):
-    if sense == "negative_unate":
-        return "rise" if output_edge == "fall" else "fall"
-    if sense == "positive_unate":
-        return output_edge
-    raise CheckError(f"timing sense {sense} has no single input edge")
-
-
-def check_point(cell, header, point, corner, variant):
+def check_point(cell, header, point, corner):
+    """Liberty against one ngspice transient at one point of every vector of an arc, at the 5 % or 2 ps bound."""
     verdicts = []
     for group in conditional_groups(cell, point):
         side = parse_when(group.when, point.pin)
         model_delay = interpolate(group.tables[f"cell_{point.edge}"], point.slew, point.load)
         model_transition = interpolate(group.tables[f"{point.edge}_transition"], point.slew, point.load)
-        thresholds = Thresholds.from_header(header)
         measured = measure_arc(cell.name, point.pin, side, input_edge(group.timing_sense, point.edge),
-                               [(point.slew, point.load)], corner=corner, variant=variant, thresholds=thresholds,
+                               [(point.slew, point.load)], corner=corner, thresholds=header,
                                tag=f"check-{cell.name}-{point.pin}-{point.edge}")[0]
-        for verdict in (Verdict("delay", model_delay, measured.delay), Verdict("transition", model_transition, measured.transition)):
-            verdicts.append((group.when or "-", verdict))
+        for figure, model, reference in (("delay", model_delay, measured.delay),
+                                         ("transition", model_transition, measured.transition)):
+            verdicts.append((group.when or "-", figure, judge(model, reference)))
     return verdicts
+
+
+def check_points(args, cell_name):
+    path = Path(args.lib_dir) / args.corner / f"{cell_name}.lib"
+    header, cell = read_cell(path, cell_name)
+    failed = 0
+    for text in args.point:
+        point = parse_point(text)
+        for when, figure, verdict in check_point(cell, header, point, args.corner):
+            status = "PASS" if verdict.passed else "FAIL"
+            failed += not verdict.passed
+            print(f"{status} {cell_name} {point.pin} {point.edge} when {when} slew {point.slew:g} ns load {point.load:g} pF "
+                  f"{figure}: Liberty {verdict.model * 1e3:.2f} ps, ngspice {verdict.reference * 1e3:.2f} ps, "
+                  f"error {abs(verdict.error) * 1e3:.2f} ps against {verdict.limit * 1e3:.2f} ps")
+    return 1 if failed else 0
 
 
 def main(args):
     if not args.spice:
-        raise CheckError("only --spice is built")
-    if not args.point:
-        raise CheckError("give one or more --point PIN:EDGE:SLEW:LOAD; the dense point set is not built yet")
-    kit = kits.kit()
-    cell_name = kit.full_name(args.cell)
-    folder = args.corner if args.netlist == "plain" else f"{args.corner}_{args.netlist}"
-    path = Path(args.lib_dir) / folder / f"{cell_name}.lib"
-    if not path.is_file():
-        raise CheckError(f"no Liberty for {cell_name} at {path}; run impel char first")
-    library = read_library(path)
-    cells = [cell for cell in library.cells if cell.name == cell_name]
-    if len(cells) != 1:
-        raise CheckError(f"{path} holds {len(cells)} cells named {cell_name}")
+        raise CheckError("give --spice; leakage verification is not built yet")
+    cell_name = kits.kit(args.pdk).full_name(args.cell)
+    if args.point:
+        if args.pin:
+            raise CheckError("--pin selects arcs of the dense check; a --point already names its pin")
+        return check_points(args, cell_name)
 
-    failed = 0
-    for text in args.point:
-        point = parse_point(text)
-        for when, verdict in check_point(cells[0], library.header, point, args.corner, args.netlist):
-            status = "PASS" if verdict.passed else "FAIL"
-            failed += not verdict.passed
-            print(f"{status} {cell_name} {point.pin} {point.edge} when {when} slew {point.slew:g} ns load {point.load:g} pF "
-                  f"{verdict.figure}: Liberty {verdict.model * 1e3:.2f} ps, ngspice {verdict.reference * 1e3:.2f} ps, "
-                  f"error {verdict.error * 1e3:.2f} ps against {verdict.limit * 1e3:.2f} ps")
-    return 1 if failed else 0
+    pending = Path(args.pending) if args.pending else None
+    result = spice.verify_cell(cell_name, corner=args.corner, lib_dir=args.lib_dir, fit_dir=args.fit, seed=args.seed,
+                               pins=args.pin or None, pending=pending, kit_name=args.pdk)
+    print(spice.render_text(result))
+    target = Path(args.json) if args.json else BUILD / "verify" / args.corner / f"{cell_name}.json"
+    # a narrowed or reseeded run leaves the default record alone unless told where to write
+    if args.json or (not args.pin and args.seed == spice.DEFAULT_SEED):
+        spice.write_json(target, spice.document(result))
+        print(f"wrote {target}")
+    return 0 if result.passed else 1

@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import json
-import math
 import os
 import resource
 import sys
@@ -19,14 +18,13 @@ from impel.cell.network import analyse
 from impel.char import fit_path
 from impel.device import model as device_model
 from impel.liberty.shipped import read_cell_grids, read_header
-from impel.solver import closed
 from impel.solver.closed import ClosedFormError
-from impel.solver.closedarc import closed_inputs, closed_points
+from impel.solver.closedarc import ClosedValue, closed_values, tinref_slew
 from impel.solver.evaluate import integrated_points
 from impel.solver.reduce import build_arc
 from impel.verify import transient
-from impel.verify.check import FLOOR, RELATIVE
 from impel.verify.check import input_edge as edge_of_input
+from impel.verify.judge import FLOOR, RELATIVE, judge, worst
 from impel.verify.transient import measure_arc, shipped_thresholds
 
 SWEEP_SLEWS = 20
@@ -54,70 +52,7 @@ class FirstCellsError(Exception):
     pass
 
 
-# JUDGEMENT
-@dataclass(frozen=True)
-class Judgement:
-    model: float | None  # ns, None where the evaluation gave no value
-    reference: float  # ns
-
-    @property
-    def error(self):
-        return None if self.model is None else self.model - self.reference
-
-    @property
-    def limit(self):
-        return max(RELATIVE * abs(self.reference), FLOOR)
-
-    @property
-    def percent(self):
-        if self.model is None or self.reference == 0.0:
-            return None
-        return 100.0 * self.error / abs(self.reference)
-
-    @property
-    def passed(self):
-        return self.model is not None and abs(self.error) <= self.limit
-
-    @property
-    def ratio(self):
-        return math.inf if self.model is None else abs(self.error) / self.limit
-
-
-def judge(model, reference):
-    if reference is None or isinstance(reference, bool):
-        raise FirstCellsError("a point has no ngspice reference value")
-    try:
-        reference = float(reference)
-    except (TypeError, ValueError):
-        raise FirstCellsError(f"ngspice reference {reference!r} is not a number") from None
-    if not math.isfinite(reference):
-        raise FirstCellsError(f"ngspice reference {reference} is not finite")
-    if model is not None:
-        model = float(model)
-        if not math.isfinite(model):
-            raise FirstCellsError(f"model value {model} is not finite")
-    return Judgement(model, reference)
-
-
-def worst(judgements):
-    """Index of the valued judgement with the largest error over its limit, the first of equals."""
-    if not judgements:
-        raise FirstCellsError("no points to judge")
-    valued = [index for index, judgement in enumerate(judgements) if judgement.model is not None]
-    if not valued:
-        return None
-    return max(valued, key=lambda index: judgements[index].ratio)
-
-
 # POINTS
-@dataclass
-class ClosedValue:
-    delay: float | None  # ns
-    transition: float | None  # ns
-    domain: str
-    message: str
-
-
 @dataclass
 class Point:
     kind: str  # sweep, zero, tinref-, tinref+
@@ -163,33 +98,6 @@ def zero_crossings(slews, delays):
     if delays[-1] == 0.0:
         found.append(float(slews[-1]))
     return found
-
-
-def closed_values(arc, fit, header, slews, loads):
-    """Closed-form values point by point where the vector call fails, with the reason for each gap."""
-    slews = np.asarray(slews, dtype=float)
-    loads = np.asarray(loads, dtype=float)
-    try:
-        delay, transition, result = closed_points(arc, fit, header, slews, loads)
-        return [ClosedValue(float(delay[index]), float(transition[index]), str(result.domain[index]), "")
-                for index in range(len(slews))]
-    except ClosedFormError:
-        pass
-
-    values = []
-    for slew, load in zip(slews, loads):
-        try:
-            delay, transition, result = closed_points(arc, fit, header, np.array([slew]), np.array([load]))
-            values.append(ClosedValue(float(delay[0]), float(transition[0]), str(result.domain[0]), ""))
-        except ClosedFormError as error:
-            values.append(ClosedValue(None, None, "", str(error)))
-    return values
-
-
-def tinref_slew(arc, fit, header, input_edge, load):
-    """Input slew in ns whose full swing is the closed forms' Tinref at one load."""
-    tin = float(closed.tinref(closed_inputs(arc, fit), np.array([load * 1e-12]))[0])
-    return tin / 1e-9 / header.full_swing_time(1.0, input_edge)
 
 
 # ARCS

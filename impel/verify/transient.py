@@ -152,7 +152,7 @@ def cell_netlist(cell, variant="plain", kit_name="sky130A"):
 
 
 def instance_nodes(netlist, pin, side):
-    """Nodes of the cell instance in port order, with the output on node 'out'."""
+    """Nodes of the cell instance in port order: every input on its own source node, the output on 'out'."""
     ports = netlist.ports
     if pin not in ports:
         raise TransientError(f"cell {netlist.cell} has no pin {pin}; its ports are {' '.join(ports)}")
@@ -172,10 +172,8 @@ def instance_nodes(netlist, pin, side):
     for port in ports:
         if port in SUPPLY_NODES:
             nodes.append(SUPPLY_NODES[port])
-        elif port == pin:
-            nodes.append("in")
-        elif port in side:
-            nodes.append("vdd" if side[port] else "0")
+        elif port == pin or port in side:
+            nodes.append(input_node(port))
         else:
             outputs.append(port)
             nodes.append("out")
@@ -185,68 +183,99 @@ def instance_nodes(netlist, pin, side):
     return nodes
 
 
+def input_node(port):
+    return f"in_{port.lower()}"
+
+
+# STIMULI
+@dataclass(frozen=True)
+class Stimulus:
+    """One transient: a pin ramps with the other inputs held, into one load."""
+
+    pin: str
+    side: tuple  # (input, 0 or 1) pairs
+    input_edge: str
+    output_edge: str
+    slew: float  # ns, input_net_transition
+    load: float  # pF
+    predicted_end: float | None = None  # ns from the start of the ramp, None to estimate the window
+
+
+def stimulus(pin, side, input_edge, slew, load, output_edge=None, predicted_end=None):
+    if input_edge not in EDGES:
+        raise TransientError(f"input edge '{input_edge}' is neither rise nor fall")
+    if output_edge is None:
+        output_edge = "fall" if input_edge == "rise" else "rise"
+    if output_edge not in EDGES:
+        raise TransientError(f"output edge '{output_edge}' is neither rise nor fall")
+    ((slew, load),) = check_points([(slew, load)], None if predicted_end is None else [predicted_end])
+    return Stimulus(pin, tuple(sorted(dict(side).items())), input_edge, output_edge, slew, load,
+                    None if predicted_end is None else float(predicted_end))
+
+
 # DECK
 def number(value):
     return f"{value:.12g}"
 
 
-def ramp_corners(swing, start_level, end_level, count):
-    return " ".join(f"{number(swing * step / count)} {number(start_level + (end_level - start_level) * step / count)}"
-                    for step in range(count + 1))
+def deck_point(point, thresholds, vdd, divisions):
+    side = dict(point.side)
+    swing = thresholds.full_swing(point.slew, point.input_edge) * 1e-9
+    capacitance = point.load * 1e-12
+    falling = point.output_edge == "fall"
+    lower = vdd * thresholds.lower(point.output_edge) / 100.0
+    upper = vdd * thresholds.upper(point.output_edge) / 100.0
+    start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
+    levels = [{"param": input_node(point.pin), "start": number(start), "end": number(end)}]
+    levels += [{"param": input_node(name), "start": number(vdd * value), "end": number(vdd * value)}
+               for name, value in sorted(side.items())]
+    return {
+        "pin": point.pin,
+        "node": input_node(point.pin),
+        "input_edge": point.input_edge,
+        "output_edge": point.output_edge,
+        "slew": number(point.slew),
+        "load": number(point.load),
+        "swing": number(swing),
+        "capacitance": number(capacitance),
+        "levels": levels,
+        "step": number(swing / divisions),
+        "floor": number(2 * swing),
+        "bound": number(2 * (swing + DRIVE_BOUND * (capacitance + SELF_LOAD))),
+        "stop": None if point.predicted_end is None else number(2 * max(swing, point.predicted_end * 1e-9)),
+        "input_level": number(vdd * getattr(thresholds, f"input_{point.input_edge}") / 100.0),
+        "output_level": number(vdd * getattr(thresholds, f"output_{point.output_edge}") / 100.0),
+        "lower_level": number(lower),
+        "upper_level": number(upper),
+        "final_level": number(lower if falling else upper),
+        "unfinished": ">" if falling else "<",
+    }
 
 
-def deck_points(points, predicted_end, thresholds, input_edge, vdd, divisions):
-    rising = input_edge == "rise"
-    start_level, end_level = (0.0, vdd) if rising else (vdd, 0.0)
-    rendered = []
-    for index, (slew, load) in enumerate(points):
-        swing = thresholds.full_swing(slew, input_edge) * 1e-9
-        capacitance = load * 1e-12
-        end = None if predicted_end is None else predicted_end[index]
-        rendered.append({
-            "slew": number(slew),
-            "load": number(load),
-            "capacitance": number(capacitance),
-            "step": number(swing / divisions),
-            "floor": number(2 * swing),
-            "bound": number(2 * (swing + DRIVE_BOUND * (capacitance + SELF_LOAD))),
-            "stop": None if end is None else number(2 * max(swing, end * 1e-9)),
-            "straight": ramp_corners(swing, start_level, end_level, 1),
-            "held": ramp_corners(swing, start_level, end_level, divisions),
-        })
-    return rendered
-
-
-def session_deck(netlist, nodes, pin, input_edge, output_edge, points, corner, thresholds, kit_name,
-                 predicted_end=None, divisions=DIVISIONS, waveform=False, options=None):
+def session_deck(netlist, points, corner, thresholds, kit_name, divisions=DIVISIONS, waveform=False, options=None):
+    """One ngspice session over the points, each a Stimulus; all of them must leave the same port as the output."""
     settings = kits.parse_corner(corner)
-    vdd = settings.vdd
-    falling = output_edge == "fall"
-    lower = vdd * thresholds.lower(output_edge) / 100.0
-    upper = vdd * thresholds.upper(output_edge) / 100.0
+    nodes = None
+    for point in points:
+        found = instance_nodes(netlist, point.pin, dict(point.side))
+        if nodes is not None and found != nodes:
+            raise TransientError(f"points of one session of {netlist.cell} drive different ports")
+        nodes = found
+    inputs = [{"node": node, "param": node} for node in nodes if node.startswith("in_")]
     return render(
         "transient.sp.j2",
         cell=netlist.cell,
-        pin=pin,
-        input_edge=input_edge,
-        output_edge=output_edge,
         models=kits.kit(kit_name).models,
         process=settings.process,
         temp=number(settings.temp),
-        vdd=number(vdd),
+        vdd=number(settings.vdd),
         options=options or OPTIONS,
         netlist=netlist.text,
         nodes=" ".join(nodes),
-        input_start=number(0.0 if input_edge == "rise" else vdd),
-        input_level=number(vdd * getattr(thresholds, f"input_{input_edge}") / 100.0),
-        output_level=number(vdd * getattr(thresholds, f"output_{output_edge}") / 100.0),
-        lower_level=number(lower),
-        upper_level=number(upper),
-        final_level=number(lower if falling else upper),
-        unfinished=">" if falling else "<",
+        inputs=inputs,
         divisions=divisions,
         waveform=waveform,
-        points=deck_points(points, predicted_end, thresholds, input_edge, vdd, divisions),
+        points=[deck_point(point, thresholds, settings.vdd, divisions) for point in points],
     )
 
 
@@ -303,7 +332,7 @@ def run_session(job):
     deck, tag, names, outputs, cache = job
     runner = cached_run if cache else run
     result = runner(deck, tag, expect=names, outputs=outputs)
-    return result.values, result.log
+    return result.values, result.log, result.cpu
 
 
 def check_points(points, predicted_end):
@@ -326,46 +355,60 @@ def check_points(points, predicted_end):
     return checked
 
 
-def measure_arc(cell, pin, side, input_edge, points, corner="tt_025C_1v80", variant="plain", thresholds=None,
-                tag=None, sessions=None, predicted_end=None, output_edge=None, divisions=DIVISIONS,
-                waveform=False, cache=True, kit_name="sky130A"):
-    """ngspice delay and transition of one arc at every (slew ns, load pF) point, in the order given."""
-    if input_edge not in EDGES:
-        raise TransientError(f"input edge '{input_edge}' is neither rise nor fall")
-    if output_edge is None:
-        output_edge = "fall" if input_edge == "rise" else "rise"
-    if output_edge not in EDGES:
-        raise TransientError(f"output edge '{output_edge}' is neither rise nor fall")
+def measure_points(cell, points, corner="tt_025C_1v80", variant="plain", thresholds=None, tag=None, sessions=None,
+                   divisions=DIVISIONS, waveform=False, cache=True, kit_name="sky130A", sessions_cpu=None):
+    """ngspice delay and transition of every Stimulus of one cell, in the order given, over a few sessions."""
     if not isinstance(divisions, int) or divisions < 2:
         raise TransientError(f"divisions must be an integer of 2 or more, not {divisions!r}")
-    points = check_points(points, predicted_end)
+    points = list(points)
+    if not points:
+        raise TransientError("no points to measure")
+    if not all(isinstance(point, Stimulus) for point in points):
+        raise TransientError("every point must be a Stimulus")
     settings = kits.parse_corner(corner)
     thresholds = as_thresholds(thresholds, corner, kit_name)
     netlist = cell_netlist(cell, variant, kit_name)
-    nodes = instance_nodes(netlist, pin, dict(side))
 
     count = sessions or min(workers(), math.ceil(len(points) / POINTS_PER_SESSION))
     count = max(1, min(count, len(points)))
     short = netlist.cell.removeprefix(kits.kit(kit_name).prefix)
-    base = tag or f"{short}-{pin}-{input_edge}"
+    base = tag or short
     base = base if base.startswith("transient-") else f"transient-{base}"
 
+    # SESSIONS
+    # Points are dealt out in turn, so that every session gets a share of the slow ones.
     jobs = []
     members = []
     for session in range(count):
         indices = list(range(session, len(points), count))
         chosen = [points[index] for index in indices]
-        ends = None if predicted_end is None else [predicted_end[index] for index in indices]
-        deck = session_deck(netlist, nodes, pin, input_edge, output_edge, chosen, corner, thresholds, kit_name,
-                            predicted_end=ends, divisions=divisions, waveform=waveform)
+        deck = session_deck(netlist, chosen, corner, thresholds, kit_name, divisions=divisions, waveform=waveform)
         names = [name for local in range(len(chosen)) for name in value_names(local)]
         outputs = [f"p{local}_wave.txt" for local in range(len(chosen))] if waveform else []
         jobs.append((deck, f"{base}-{session}", names, outputs, cache))
         members.append(indices)
 
     results = [None] * len(points)
-    for indices, (values, log) in zip(members, run_many(run_session, jobs, count)):
+    for indices, (values, log, cpu) in zip(members, run_many(run_session, jobs, count)):
         for local, index in enumerate(indices):
-            slew, load = points[index]
-            results[index] = point_measurement(values, local, slew, load, output_edge, settings.vdd, thresholds, log)
+            point = points[index]
+            results[index] = point_measurement(values, local, point.slew, point.load, point.output_edge, settings.vdd,
+                                               thresholds, log)
+        if sessions_cpu is not None:
+            sessions_cpu.append({"log": str(log), "points": len(indices), "cpu_seconds": cpu})
     return results
+
+
+def measure_arc(cell, pin, side, input_edge, points, corner="tt_025C_1v80", variant="plain", thresholds=None,
+                tag=None, sessions=None, predicted_end=None, output_edge=None, divisions=DIVISIONS,
+                waveform=False, cache=True, kit_name="sky130A"):
+    """ngspice delay and transition of one arc at every (slew ns, load pF) point, in the order given."""
+    if input_edge not in EDGES:
+        raise TransientError(f"input edge '{input_edge}' is neither rise nor fall")
+    points = check_points(points, predicted_end)
+    ends = predicted_end or [None] * len(points)
+    stimuli = [stimulus(pin, side, input_edge, slew, load, output_edge, end) for (slew, load), end in zip(points, ends)]
+    short = kits.kit(kit_name).full_name(cell).removeprefix(kits.kit(kit_name).prefix)
+    return measure_points(cell, stimuli, corner=corner, variant=variant, thresholds=thresholds,
+                          tag=tag or f"{short}-{pin}-{input_edge}", sessions=sessions, divisions=divisions,
+                          waveform=waveform, cache=cache, kit_name=kit_name)

@@ -1,0 +1,212 @@
+import argparse
+import json
+import math
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+from impel import kit as kits
+from impel.ngspice import BUILD
+from impel.verify import transient
+from impel.verify.points import DEFAULT_SEED
+from impel.verify.spice import BINS, FIGURES, bin_labels
+from impel.verify.transient import measure_points, stimulus
+
+FIRST_RELEASE_TRANSIENTS = 3300  # eight plain first-release cells, about 27 points on each of 122 arcs
+BUDGET_MINUTES = 17  # CPU, the plain share of the architecture's verify line
+
+CLASS_REASON = """\
+Arcs switched at the bottom or an intermediate position of a stack carry a class bound of 10 % (with the
+2 ps floor). The method merges the devices between the output and the switching device into one element
+of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor).
+That element carries the stack's DC current, while in the real stack the internal nodes are still
+discharging, so each lower device carries more than the one above it and the merged element draws too
+much from the output. We measured this on 2026-12-19 on a copy of the solver in which every device of the
+stack was its own element and every junction a solved node (a change that is not part of the project),
+at the 42 points per arc of the first-cells report:
+
+| nand4_1 arc | position | merged, worst delay | every junction solved, worst delay |
+|---|---|---:|---:|
+| D fall | bottom | -9.61 ps (-13.7 %) at 1500 ps, 0.50 fF | +1.46 ps (+1.9 %) at 181.90 ps, 0.50 fF |
+| C fall | intermediate | -3.82 ps (-5.7 %) at 1500 ps, 0.50 fF | +0.92 ps (+1.4 %) at 107.34 ps, 0.50 fF |
+| B fall | intermediate | +0.87 ps (+1.2 %) at 181.90 ps, 0.50 fF | +0.94 ps (+1.2 %) at 236.80 ps, 0.50 fF |
+| A fall | top | +1.26 ps (+3.1 %) at 1500 ps, 0.50 fF | +1.21 ps (+3.0 %) at 1500 ps, 0.50 fF |
+
+At 10 ps and 0.50 fF the merged D fall stack drew 86.6 uA at the output's 50 % crossing, where the solved
+stack's four devices carried 82.3 to 91.5 uA. The merge below the switching device moves the delay by
+under 1 ps. signoff holds every arc to 5 % and has no class bound, so an arc inside the class bound but
+over 5 % stays out of the library by an arc row whose reason starts with 'tool:'."""
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_record(folder, cell):
+    path = Path(folder) / f"{cell}.json"
+    if not path.is_file():
+        raise ReportError(f"no verify record {path}; run impel verify {cell} --spice first")
+    try:
+        record = json.loads(path.read_text())
+        record["arcs"], record["transients"], record["cpu_seconds"], record["sessions"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{path} is not a verify record ({error})") from None
+    if record.get("seed") != DEFAULT_SEED:
+        raise ReportError(f"{path} was drawn with seed {record.get('seed')}, not the default {DEFAULT_SEED}")
+    if not record["arcs"] or record["transients"] <= 0:
+        raise ReportError(f"{path} holds no measured arc")
+    return record
+
+
+def one_point_session(record):
+    """ngspice CPU of a session with one fast point, which is mostly the model load."""
+    arc = record["arcs"][0]
+    point = min(arc["points"], key=lambda item: (item["slew_ps"], item["load_ff"]))
+    sessions = []
+    measure_points(record["cell"], [stimulus(arc["pin"], arc["side"], arc["input_edge"], point["slew_ps"] / 1e3,
+                                             point["load_ff"] / 1e3, arc["edge"])],
+                   corner=record["corner"], tag="report-one-point", sessions=1, cache=False, sessions_cpu=sessions)
+    return sessions[0]["cpu_seconds"]
+
+
+# TEXT
+def short(cell):
+    return cell.split("__")[-1]
+
+
+def worst_cell(entry):
+    worst = entry["worst"]
+    if worst is None:
+        return "no value", "-"
+    percent = "" if worst["error_pct"] is None else f" ({worst['error_pct']:+.1f} %)"
+    return f"{worst['error_ps']:+.2f} ps{percent}", f"{worst['slew_ps']:.2f} ps, {worst['load_ff']:.2f} fF ({worst['kind']})"
+
+
+def arc_label(record, arc):
+    return f"{short(record['cell'])} {arc['pin']} {arc['edge']} when {arc['when'] or '-'}"
+
+
+def render(records, load_seconds, command, date):
+    lines = [
+        "# Dense verification against ngspice at tt",
+        "",
+        f"Made by `{command}` on {date}, from the records that `impel verify CELL --spice --pending signoff/pending` "
+        f"wrote with the default seed ({DEFAULT_SEED}).",
+        "",
+        "Each arc of the written per-cell Liberty is compared with ngspice transients of the kit's netlist at its "
+        "four table corners, at 20 slews spread in log scale over the grid's slews and moved off the grid, each with "
+        "a load drawn the same way, and at the smallest and largest load where the table's delay crosses zero and "
+        "2 % either side of the closed forms' Tinref. The Liberty value between grid points is bilinear "
+        "interpolation, as OpenSTA does it. A point passes when |Liberty - ngspice| is at most 5 % of |ngspice| or "
+        "2 ps, whichever is larger, for the delay and the transition separately. The closed forms are reported "
+        "beside the tables and gate nothing.",
+        "",
+        f"ngspice options `{records[0]['options']}`, time step Tin/{records[0]['divisions']} while the input moves, "
+        f"{records[0]['ngspice']}.",
+        "",
+        "## Class bound",
+        "",
+        CLASS_REASON,
+        "",
+        "## Arcs",
+        "",
+        "Worst points are the ones with the largest error relative to their bound. An arc left out of the library "
+        "stands on signoff/pending with the figure given here.",
+        "",
+        "| arc | position | bound | points | worst delay | at | worst transition | at | points over | result |",
+        "|---|---|---:|---:|---:|---|---:|---|---:|---|",
+    ]
+    for record in records:
+        for arc in record["arcs"]:
+            summary = arc["summary"]["liberty"]
+            delay, delay_at = worst_cell(summary["delay"])
+            transition, transition_at = worst_cell(summary["transition"])
+            over = max(summary[figure]["misses"] for figure in FIGURES)
+            status = {"PASS": "pass", "FAIL": "miss", "LEFT OUT": "left out"}[arc["status"]]
+            if arc["status"] == "LEFT OUT" and over == 0:
+                status = "left out, within the class bound"
+            lines.append(f"| {arc_label(record, arc)} | {arc['position']} | {arc['relative'] * 100:g} % | "
+                         f"{len(arc['points'])} | {delay} | {delay_at} | {transition} | {transition_at} | {over} | {status} |")
+
+    lines += ["", "Signed error over its bound, counted per bin, for the written tables:", "",
+              "| arc | figure | " + " | ".join(bin_labels()) + " |",
+              "|---|---|" + "---:|" * (len(BINS) - 1)]
+    for record in records:
+        for arc in record["arcs"]:
+            for figure in FIGURES:
+                counts = arc["summary"]["liberty"][figure]["histogram"]
+                lines.append(f"| {arc_label(record, arc)} | {figure} | " + " | ".join(str(count) for count in counts) + " |")
+
+    lines += ["", "## Closed forms (reported only)", "",
+              "| arc | worst delay | at | worst transition | at | points over |", "|---|---:|---|---:|---|---:|"]
+    for record in records:
+        for arc in record["arcs"]:
+            summary = arc["summary"]["closed"]
+            delay, delay_at = worst_cell(summary["delay"])
+            transition, transition_at = worst_cell(summary["transition"])
+            over = max(summary[figure]["misses"] for figure in FIGURES)
+            lines.append(f"| {arc_label(record, arc)} | {delay} | {delay_at} | {transition} | {transition_at} | {over} |")
+
+    # COST
+    transients = sum(record["transients"] for record in records)
+    sessions = sum(len(record["sessions"]) for record in records)
+    cpu = sum(record["cpu_seconds"] for record in records)
+    per_transient = (cpu - sessions * load_seconds) / transients
+    projected_sessions = math.ceil(FIRST_RELEASE_TRANSIENTS / transient.POINTS_PER_SESSION)
+    projected = (FIRST_RELEASE_TRANSIENTS * per_transient + projected_sessions * load_seconds) / 60.0
+    lines += ["", "## Cost", "",
+              "CPU times are those of the ngspice processes, read from the operating system for each session. The "
+              "one-point session was run by this report, in the same run, to measure the model load.", "",
+              "| cell | arcs | transients | sessions | ngspice CPU (s) | mean per transient (s) |",
+              "|---|---:|---:|---:|---:|---:|"]
+    for record in records:
+        lines.append(f"| {short(record['cell'])} | {len(record['arcs'])} | {record['transients']} | "
+                     f"{len(record['sessions'])} | {record['cpu_seconds']:.1f} | "
+                     f"{record['cpu_seconds'] / record['transients']:.3f} |")
+    lines.append(f"| all | {sum(len(record['arcs']) for record in records)} | {transients} | {sessions} | {cpu:.1f} | "
+                 f"{cpu / transients:.3f} |")
+    verdict = "within" if projected <= BUDGET_MINUTES else "over"
+    lines += ["",
+              f"A session with one point took {load_seconds:.1f} s, so the model loads took about "
+              f"{sessions * load_seconds:.0f} s of the {cpu:.0f} s, and a transient took {per_transient:.3f} s on average "
+              "without them.",
+              "",
+              f"The eight plain first-release cells need about {FIRST_RELEASE_TRANSIENTS} transients. At "
+              f"{per_transient:.3f} s each in {projected_sessions} sessions of {transient.POINTS_PER_SESSION} points, with "
+              f"one model load per session, that is {projected:.1f} CPU minutes, {verdict} the architecture's budget of "
+              f"about {BUDGET_MINUTES} CPU minutes for plain netlists.",
+              ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python -m impel.verify.report",
+                                     description="reports/verify-tt.md from the records of impel verify --spice")
+    parser.add_argument("--corner", default="tt_025C_1v80", help="corner of the records (default: %(default)s)")
+    parser.add_argument("--cells", default="cells.txt", help="cell list (default: %(default)s)")
+    parser.add_argument("-o", "--output", default="reports/verify-tt.md", help="report (default: %(default)s)")
+    parser.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.kit(args.pdk)
+        folder = BUILD / "verify" / args.corner
+        records = [read_record(folder, kit.full_name(cell)) for cell in kits.read_cell_list(args.cells)]
+        load_seconds = one_point_session(records[0])
+        command = " ".join(["python -m impel.verify.report", *argv])
+        date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        text = render(records, load_seconds, command, date)
+    except Exception as error:  # names what failed and writes nothing
+        print(f"impel verify report: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(output.name + ".partial")
+    partial.write_text(text)
+    partial.replace(output)
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,432 @@
+import json
+import math
+import os
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+from impel import kit as kits
+from impel import ngspice
+from impel.cell.netlist import read_spice
+from impel.cell.network import analyse
+from impel.char import fit_path
+from impel.device import model as device_model
+from impel.liberty.reader import read_library
+from impel.liberty.table import interpolate
+from impel.pending import arc_rows, read_pending
+from impel.solver.closed import ClosedFormError
+from impel.solver.closedarc import ClosedValue, closed_values, tinref_slew
+from impel.solver.reduce import build_arc
+from impel.verify import transient
+from impel.verify.judge import CLASS_BOUND, CLASS_POSITIONS, FLOOR, RELATIVE, judge, relative_bound, worst
+from impel.verify.points import DEFAULT_SEED, ArcPoint, corner_points, swept_points, tinref_points, zero_slews
+from impel.verify.transient import measure_points, stimulus
+
+EVALUATIONS = ("liberty", "closed")  # the written tables (the gate) and the paper's closed forms (reported only)
+FIGURES = ("delay", "transition")
+BINS = (-math.inf, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0, math.inf)  # signed error over its bound
+ROW_DIGITS = 0.005  # ps, half the last digit of a figure on an arc row
+VARIANT = "plain"
+
+
+class VerifyError(Exception):
+    pass
+
+
+# ARCS OF THE WRITTEN LIBERTY
+@dataclass
+class Arc:
+    pin: str
+    when: str
+    side: dict
+    edge: str  # output edge
+    input_edge: str
+    sense: str
+    position: str
+    delay: object  # liberty.table.Table
+    transition: object
+
+    @property
+    def label(self):
+        return f"{self.pin} {self.edge} when {self.when or '-'}"
+
+
+def parse_when(when, pin):
+    side = {}
+    for term in filter(None, (part.strip() for part in when.split("&"))):
+        name = term.lstrip("!")
+        if not name.isidentifier() or term.count("!") > 1:
+            raise VerifyError(f"when '{when}' of pin {pin} is not a product of inputs")
+        if name in side:
+            raise VerifyError(f"when '{when}' of pin {pin} names {name} twice")
+        side[name] = 0 if term.startswith("!") else 1
+    return side
+
+
+def input_edge(sense, output_edge):
+    if sense == "negative_unate":
+        return "rise" if output_edge == "fall" else "fall"
+    if sense == "positive_unate":
+        return output_edge
+    raise VerifyError(f"timing sense {sense} has no single input edge")
+
+
+def liberty_arcs(cell, analysed, pins=None):
+    """Every conditional arc of the cell's Liberty, or each pin's only group where it has no condition."""
+    arcs = []
+    inputs = [pin.name for pin in cell.inputs]
+    for pin in pins or inputs:
+        if pin not in inputs:
+            raise VerifyError(f"{cell.name} has no input {pin}; its inputs are {' '.join(inputs)}")
+    for pin in pins or inputs:
+        groups = [group for group in cell.output.timing if group.related_pin == pin]
+        conditional = [group for group in groups if group.when]
+        if conditional:
+            groups = conditional
+        if not groups:
+            raise VerifyError(f"{cell.name}: input {pin} has no timing group in the Liberty")
+        for group in groups:
+            side = parse_when(group.when, pin)
+            for edge in ("rise", "fall"):
+                delay = group.tables.get(f"cell_{edge}")
+                transition = group.tables.get(f"{edge}_transition")
+                if delay is None and transition is None:
+                    continue
+                if delay is None or transition is None:
+                    raise VerifyError(f"{cell.name} {pin} when {group.when or '-'}: {edge} has one of cell_{edge} "
+                                      f"and {edge}_transition but not both")
+                if delay.index_1 != transition.index_1 or delay.index_2 != transition.index_2:
+                    raise VerifyError(f"{cell.name} {pin} {edge} when {group.when or '-'}: the delay and transition "
+                                      "tables have different indices")
+                position = analysed.conducting_path(pin, side, edge).position
+                arcs.append(Arc(pin, group.when, side, edge, input_edge(group.timing_sense, edge), group.timing_sense,
+                                position, delay, transition))
+    if not arcs:
+        raise VerifyError(f"{cell.name} has no delay table to verify")
+    return arcs
+
+
+# POINTS
+@dataclass
+class VerifyPoint:
+    kind: str
+    slew: float  # ns
+    load: float  # pF
+    liberty: tuple  # delay ns, transition ns
+    closed: ClosedValue
+    reference: object = None  # transient.Measurement
+
+    def judgement(self, evaluation, figure, relative):
+        model = self.liberty[FIGURES.index(figure)] if evaluation == "liberty" else getattr(self.closed, figure)
+        return judge(model, getattr(self.reference, figure, None), relative)
+
+
+def arc_points(cell_name, arc, solver_arc, fit, header, seed):
+    """Corners, the jittered sweep, and the zero crossing and Tinref at both end loads, with their Liberty values."""
+    slews, loads = arc.delay.index_1, arc.delay.index_2
+    found = corner_points(slews, loads)
+    found += swept_points(slews, loads, seed, f"{cell_name}/{arc.pin}/{arc.when}/{arc.edge}")
+    notes = []
+    for column in (0, len(loads) - 1):
+        load = loads[column]
+        row = [values[column] for values in arc.delay.values]
+        crossings = zero_slews(slews, row)
+        if not crossings:
+            notes.append(f"the Liberty delay does not cross zero at {load * 1e3:.2f} fF")
+        found += [ArcPoint("zero", slew, load) for slew in crossings]
+        try:
+            tinref = tinref_slew(solver_arc, fit, header, arc.input_edge, load)
+        except ClosedFormError as error:
+            notes.append(f"the closed forms give no Tinref at {load * 1e3:.2f} fF ({error})")
+            continue
+        sides = tinref_points(slews, load, tinref)
+        if not sides:
+            notes.append(f"Tinref at {load * 1e3:.2f} fF is {tinref * 1e3:.2f} ps of slew, outside the grid")
+        found += sides
+
+    slew_values = np.array([point.slew for point in found])
+    load_values = np.array([point.load for point in found])
+    closed_found = closed_values(solver_arc, fit, header, slew_values, load_values)
+    points = []
+    for point, closed_value in zip(found, closed_found):
+        liberty = (interpolate(arc.delay, point.slew, point.load), interpolate(arc.transition, point.slew, point.load))
+        points.append(VerifyPoint(point.kind, point.slew, point.load, liberty, closed_value))
+    return points, notes
+
+
+def predicted_end(arc, point, header):
+    """Last output crossing in ns from the start of the ramp, from the Liberty delay and transition."""
+    full_swing = header.full_swing_time(point.slew, arc.input_edge)
+    threshold = getattr(header, f"input_threshold_pct_{arc.input_edge}") / 100.0
+    input_time = full_swing * (threshold if arc.input_edge == "rise" else 1.0 - threshold)
+    delay, transition = point.liberty
+    return max(input_time + delay + abs(transition) * header.slew_derate_from_library, full_swing)
+
+
+# SUMMARY
+def histogram(judgements):
+    ratios = [judgement.error / judgement.limit for judgement in judgements if judgement.model is not None]
+    counts = np.histogram(ratios, bins=BINS)[0] if ratios else np.zeros(len(BINS) - 1, dtype=int)
+    return [int(count) for count in counts]
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    points: list
+    notes: list
+    relative: float
+    row: object = None  # pending.ArcRow where the arc is left out of the library
+    summaries: dict = field(default_factory=dict)
+
+    def summarise(self):
+        for evaluation in EVALUATIONS:
+            entry = {}
+            for figure in FIGURES:
+                judgements = [point.judgement(evaluation, figure, self.relative) for point in self.points]
+                index = worst(judgements)
+                worst_point = None
+                if index is not None:
+                    point, judgement = self.points[index], judgements[index]
+                    worst_point = {"error_ps": judgement.error * 1e3, "error_pct": judgement.percent,
+                                   "bound_ps": judgement.limit * 1e3, "model_ps": judgement.model * 1e3,
+                                   "ngspice_ps": judgement.reference * 1e3, "slew_ps": point.slew * 1e3,
+                                   "load_ff": point.load * 1e3, "kind": point.kind}
+                entry[figure] = {"points": len(judgements), "misses": sum(not item.passed for item in judgements),
+                                 "no_value": sum(item.model is None for item in judgements),
+                                 "histogram": histogram(judgements), "worst": worst_point}
+            self.summaries[evaluation] = entry
+        return self
+
+    @property
+    def passed(self):
+        return all(self.summaries["liberty"][figure]["misses"] == 0 for figure in FIGURES)
+
+    def within_row(self):
+        """For an arc left out of the library: each figure within the error its row records, or within the bound."""
+        failures = []
+        for figure in FIGURES:
+            entry = self.summaries["liberty"][figure]
+            recorded = self.row.figures.get(figure)
+            if recorded is None:
+                if entry["misses"]:
+                    failures.append(f"{figure} misses the bound and its arc row records no worst {figure}")
+                continue
+            measured = entry["worst"]["error_ps"]
+            if abs(measured) > abs(recorded) + ROW_DIGITS:
+                failures.append(f"worst {figure} {measured:+.2f} ps is over the {recorded:+.2f} ps its arc row records")
+        return failures
+
+
+# CELL
+def load_fit(fit_dir, corner, subckt):
+    path = fit_path(fit_dir, corner, VARIANT)
+    if not path.is_file():
+        raise VerifyError(f"no device fit at {path}; run impel fit first")
+    fit = device_model.load(path)
+    if fit.corner != corner or fit.variant != VARIANT:
+        raise VerifyError(f"{path} was fitted for {fit.corner} {fit.variant}, not {corner} {VARIANT}")
+    if fit.cell_digests.get(subckt.name) != subckt.digest:
+        raise VerifyError(f"{path} was not fitted for the kit's {subckt.name}; run impel fit with that cell")
+    return fit
+
+
+def read_cell(path, cell_name):
+    if not path.is_file():
+        raise VerifyError(f"no Liberty for {cell_name} at {path}; run impel char first")
+    library = read_library(path)
+    cells = [cell for cell in library.cells if cell.name == cell_name]
+    if len(cells) != 1:
+        raise VerifyError(f"{path} holds {len(cells)} cells named {cell_name}")
+    return library.header, cells[0]
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: str
+    seed: int
+    liberty: str
+    results: list
+    sessions: list  # {"log", "points", "cpu_seconds"}
+
+    @property
+    def transients(self):
+        return sum(len(result.points) for result in self.results)
+
+    @property
+    def cpu_seconds(self):
+        return sum(session["cpu_seconds"] for session in self.sessions)
+
+    def verdicts(self):
+        """(status, result, reasons) per arc: PASS, FAIL, or LEFT OUT for an arc within its row's figures."""
+        found = []
+        for result in self.results:
+            if result.row is None:
+                found.append(("PASS" if result.passed else "FAIL", result, []))
+                continue
+            failures = result.within_row()
+            found.append(("FAIL" if failures else "LEFT OUT", result, failures))
+        return found
+
+    @property
+    def passed(self):
+        return all(status != "FAIL" for status, _, _ in self.verdicts())
+
+
+def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build/fit", seed=DEFAULT_SEED, pins=None,
+                pending=None, kit_name="sky130A"):
+    kit = kits.kit(kit_name)
+    cell_name = kit.full_name(cell)
+    settings = kits.parse_corner(corner)
+    path = Path(lib_dir) / corner / f"{cell_name}.lib"
+    header, liberty_cell = read_cell(path, cell_name)
+    subckt = read_spice(kit.spice, cell_name)
+    analysed = analyse(subckt)
+    fit = load_fit(fit_dir, corner, subckt)
+    rows = {}
+    if pending is not None:
+        rows = arc_rows(read_pending(pending), pending)
+
+    # POINTS
+    arcs = liberty_arcs(liberty_cell, analysed, pins)
+    results = []
+    stimuli = []
+    for arc in arcs:
+        solver_arc = build_arc(analysed, fit, arc.pin, arc.side, arc.edge, settings.vdd)
+        points, notes = arc_points(cell_name, arc, solver_arc, fit, header, seed)
+        results.append(ArcResult(arc, points, notes, relative_bound(arc.position), rows.get((cell_name, arc.pin, arc.edge))))
+        stimuli += [stimulus(arc.pin, arc.side, arc.input_edge, point.slew, point.load, arc.edge,
+                             predicted_end(arc, point, header)) for point in points]
+
+    # NGSPICE
+    sessions = []
+    short = cell_name.removeprefix(kit.prefix)
+    measured = measure_points(cell_name, stimuli, corner=corner, variant=VARIANT, thresholds=header,
+                              tag=f"verify-{short}", cache=False, kit_name=kit_name, sessions_cpu=sessions)
+    flat = [point for result in results for point in result.points]
+    for point, measurement in zip(flat, measured):
+        point.reference = measurement
+    return CellResult(cell_name, corner, seed, str(path), [result.summarise() for result in results], sessions)
+
+
+# TEXT
+def signed(value, digits=2):
+    text = f"{value:+.{digits}f}"
+    return text[1:] if float(text) == 0.0 else text
+
+
+def worst_text(entry):
+    point = entry["worst"]
+    if point is None:
+        return f"no value at {entry['no_value']} points"
+    percent = "" if point["error_pct"] is None else f" ({signed(point['error_pct'], 1)} %)"
+    return (f"at slew {point['slew_ps']:.2f} ps and load {point['load_ff']:.2f} fF ({point['kind']}) "
+            f"{signed(point['error_ps'])} ps{percent} where {point['bound_ps']:.2f} ps is allowed")
+
+
+def bin_labels():
+    labels = []
+    for low, high in zip(BINS[:-1], BINS[1:]):
+        if math.isinf(low):
+            labels.append(f"< {high:g}")
+        elif math.isinf(high):
+            labels.append(f"> {low:g}")
+        else:
+            labels.append(f"{low:g}..{high:g}")
+    return labels
+
+
+def render_text(result):
+    lines = [f"impel verify {result.cell} --spice: {result.corner}, seed {result.seed}, {result.transients} transients "
+             f"in {len(result.sessions)} ngspice sessions, {result.cpu_seconds:.1f} s of ngspice CPU",
+             f"Liberty: {result.liberty}",
+             f"bound: {RELATIVE * 100:g} % of |ngspice| or {FLOOR * 1e3:g} ps, whichever is larger; "
+             f"{CLASS_BOUND * 100:g} % at {' and '.join(CLASS_POSITIONS)} positions", ""]
+    labels = bin_labels()
+    width = max(len(label) for label in labels) + 1
+    for arc_result in result.results:
+        arc = arc_result.arc
+        lines.append(f"{arc.label} ({arc.position}, input {arc.input_edge}, bound {arc_result.relative * 100:g} % or "
+                     f"{FLOOR * 1e3:g} ps), {len(arc_result.points)} points")
+        lines.append("  error / bound".ljust(43) + "".join(label.rjust(width) for label in labels))
+        for evaluation in EVALUATIONS:
+            name = "Liberty" if evaluation == "liberty" else "closed forms (reported only)"
+            for figure in FIGURES:
+                counts = arc_result.summaries[evaluation][figure]["histogram"]
+                lines.append(f"  {figure:<11}{name:<30}" + "".join(str(count).rjust(width) for count in counts))
+        for evaluation in EVALUATIONS:
+            name = "Liberty" if evaluation == "liberty" else "closed forms"
+            for figure in FIGURES:
+                entry = arc_result.summaries[evaluation][figure]
+                lines.append(f"  worst {figure} ({name}): {worst_text(entry)}, {entry['misses']} of {entry['points']} "
+                             "points over the bound")
+        for note in arc_result.notes:
+            lines.append(f"  note: {note}")
+        lines.append("")
+
+    for status, arc_result, reasons in result.verdicts():
+        arc = arc_result.arc
+        figures = "; ".join(f"{figure} {worst_text(arc_result.summaries['liberty'][figure])}" for figure in FIGURES)
+        line = f"{status} {result.cell} {arc.pin} {arc.edge} when {arc.when or '-'}: {figures}"
+        if status == "LEFT OUT":
+            line += "; within the figures of its arc row"
+        elif reasons:
+            line += "; left out, but " + "; ".join(reasons)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+# JSON
+def document(result):
+    return {
+        "cell": result.cell,
+        "corner": result.corner,
+        "seed": result.seed,
+        "liberty": result.liberty,
+        "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+        "ngspice": ngspice.version(),
+        "options": transient.OPTIONS,
+        "divisions": transient.DIVISIONS,
+        "bound": {"relative": RELATIVE, "floor_ps": FLOOR * 1e3, "class": CLASS_BOUND, "class_positions": list(CLASS_POSITIONS)},
+        "transients": result.transients,
+        "sessions": result.sessions,
+        "cpu_seconds": result.cpu_seconds,
+        "passed": result.passed,
+        "arcs": [{
+            "pin": item.arc.pin,
+            "when": item.arc.when,
+            "side": item.arc.side,
+            "edge": item.arc.edge,
+            "input_edge": item.arc.input_edge,
+            "position": item.arc.position,
+            "relative": item.relative,
+            "status": status,
+            "row": None if item.row is None else item.row.reason,
+            "reasons": reasons,
+            "summary": item.summaries,
+            "notes": item.notes,
+            "points": [{
+                "kind": point.kind,
+                "slew_ps": point.slew * 1e3,
+                "load_ff": point.load * 1e3,
+                "ngspice_delay_ps": point.reference.delay * 1e3,
+                "ngspice_transition_ps": point.reference.transition * 1e3,
+                "liberty_delay_ps": point.liberty[0] * 1e3,
+                "liberty_transition_ps": point.liberty[1] * 1e3,
+                "closed_delay_ps": None if point.closed.delay is None else point.closed.delay * 1e3,
+                "closed_transition_ps": None if point.closed.transition is None else point.closed.transition * 1e3,
+                "closed_message": point.closed.message,
+            } for point in item.points],
+        } for status, item, reasons in result.verdicts()],
+    }
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=1) + "\n")
+    os.replace(partial, path)

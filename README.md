@@ -15,14 +15,17 @@ Two commands set everything up on a fresh machine, from the repository's root:
 
 ```
 make lib      # creates .venv, installs the package, fits the devices, writes build/lib/
-make check    # unit tests, the library, signoff/pending, then signoff run signoff/impel.toml
+make check    # unit tests, the library, signoff/pending, impel verify --spice on every cell, then signoff run
 ```
 
 `make lib` writes one Liberty file per cell in build/lib/tt_025C_1v80/ and the
 merged library build/lib/impel_sky130_fd_sc_hd__tt_025C_1v80.lib. The merge
 leaves out every cell and arc that signoff/pending lists. `make check` fails when
-a unit test fails or when `signoff run` fails. CI runs `.ci/run`, which installs
-what it uses and then runs `make check`.
+a unit test fails, when a `miss:` row of signoff/pending names one of our accuracy
+gates, when `impel verify --spice` finds an arc of a cell in cells.txt that misses
+its bound, or when `signoff run` fails. An arc that an `arc:` row leaves out is
+still verified, and fails when it is worse than the figure its row records. CI
+runs `.ci/run`, which installs what it uses and then runs `make check`.
 
 ## Tools the project needs
 
@@ -44,8 +47,14 @@ unmet figure and every part of the specification not built yet.
 |---|---|
 | `impel fit --pdk sky130A --lib tt --temp 25 --vdd 1.80 --netlist plain --cells cells.txt` | build/fit/tt_025C_1v80/plain/devices.json, fit-report.txt, devices.sp |
 | `impel char cells.txt -o build/lib --corner tt_025C_1v80` | build/lib/tt_025C_1v80/CELL.lib, char.json |
-| `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | prints the Liberty value against one ngspice transient, exits 1 on a miss |
-| `make reports` | reports/first-cells.md |
+| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 1 when an arc misses |
+| `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
+| `make reports` | reports/first-cells.md and reports/verify-tt.md |
+| `make bench` | reports/performance.md, the CPU of `impel char` against ngspice on the same table points |
+
+Every command needs `PDK_ROOT`. `IMPEL_JOBS` sets the number of worker processes
+and ngspice sessions run at once (default: the number of cores), and each ngspice
+runs with one thread.
 
 The make targets run the package as `python -m impel.cli` from the repository, so a
 patched copy of the project (signoff's faults check) runs its own code. The
@@ -59,8 +68,9 @@ console script `impel` does the same thing from an installed package.
 | impel/cell/ | netlist readers, series-parallel networks, functions and vectors |
 | impel/solver/ | stack reduction, off-stack current balance, integrated charge balance, closed forms |
 | impel/liberty/ | shipped header and grids, writer, merge, grid refinement |
-| impel/verify/ | reference transients and the point check |
+| impel/verify/ | transients, the points of each arc, the judgement and the reports of `impel verify` |
 | impel/decks/ | jinja2 SPICE deck templates |
+| impel/pending.py | reading signoff/pending, and the check that no `miss:` row names an accuracy gate |
 | signoff/ | impel.toml, the locked limits files, pending |
 | tests/ | pytest; tests/cases/ holds inputs we wrote, tests/faults/ the planted faults |
 | reports/ | short reports, each naming the command and date that made it |
