@@ -224,13 +224,13 @@ found in the capacitance matrix.
      - tests/test_closed.py::test_no_step_at_join; the closed-form columns of
        the first-cells report
 
-Cases from a second review of the plan
---------------------------------------
+Cases from a second reading of the architecture
+-----------------------------------------------
 
-A second reading of the plan and the specification raised four cases. Each was
-run in the shortest simulation that shows it, on 2026-12-19, at tt with the
-kit's models and netlists. All four held for the plan as it was read; the table
-gives what holds today.
+A second reading of the architecture and the specification raised four cases.
+Each was run in the shortest simulation that shows it, on 2026-12-19, at tt
+with the kit's models and netlists. All four held for the architecture as it
+was read then; the table gives what holds today.
 
 .. list-table::
    :header-rows: 1

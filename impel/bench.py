@@ -3,9 +3,9 @@ import shutil
 import subprocess
 import sys
 from datetime import datetime, timezone
-from pathlib import Path
 
 from impel import kit as kits
+from impel.files import write_atomic
 from impel.cell.netlist import read_spice
 from impel.cell.network import analyse
 from impel.ngspice import BUILD, children_cpu, workers
@@ -118,12 +118,8 @@ def main(argv=None):
     except Exception as error:  # names what failed and writes nothing
         print(f"impel bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".partial")
-    partial.write_text(text)
-    partial.replace(output)
-    print(f"wrote {output}")
+    write_atomic(args.output, text)
+    print(f"wrote {args.output}")
     return 0
 
 

@@ -117,6 +117,8 @@ def kit(name="sky130A"):
 
 
 def read_cell_list(path):
+    if not Path(path).is_file():
+        raise KitError(f"cell list {path} does not exist")
     cells = []
     for line in Path(path).read_text().splitlines():
         line = line.split("#", 1)[0].strip()

@@ -89,6 +89,16 @@ def test_unknown_kit_and_corner(sky130):
         sky130.liberty("nokit")
 
 
+def test_cell_list_missing_empty_and_read(tmp_path):
+    with pytest.raises(kit.KitError, match="does not exist"):
+        kit.read_cell_list(tmp_path / "absent.txt")
+    (tmp_path / "empty.txt").write_text("# nothing\n\n")
+    with pytest.raises(kit.KitError, match="names no cell"):
+        kit.read_cell_list(tmp_path / "empty.txt")
+    (tmp_path / "cells.txt").write_text("inv_8  # first\nsky130_fd_sc_hd__nand4_1\n")
+    assert kit.read_cell_list(tmp_path / "cells.txt") == ["inv_8", "sky130_fd_sc_hd__nand4_1"]
+
+
 # GRIDS AND AREA
 def test_tt_grids(sky130):
     grids = read_cell_grids(sky130.liberty(TT), sky130.full_name("nand4_1"))

@@ -10,6 +10,7 @@ import numpy as np
 
 from impel import kit as kits
 from impel import ngspice
+from impel.files import write_atomic
 from impel.device import bounds, capmatrix, laws, playback, sweeps
 from impel.device import cells as netlists
 from impel.device.model import FORMAT, FitError
@@ -386,12 +387,6 @@ def read_netlists(kit, cells, variant):
 
 
 # OUTPUT
-def write_atomic(path, text):
-    staging = path.with_name(path.name + ".partial")
-    staging.write_text(text)
-    os.replace(staging, path)
-
-
 def report_text(document, failures, cpu_seconds):
     lines = [
         f"impel fit {document['corner']} {document['variant']} ({document['ngspice']})",

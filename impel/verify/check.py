@@ -2,14 +2,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from impel import kit as kits
+from impel.files import write_json
 from impel.liberty.table import interpolate
 from impel.ngspice import BUILD
 from impel.verify import spice
 from impel.verify.judge import judge
 from impel.verify.spice import VerifyError, input_edge, parse_when, read_cell
 from impel.verify.transient import measure_arc
-
-CheckError = VerifyError
 
 
 @dataclass
@@ -23,16 +22,16 @@ class Point:
 def parse_point(text):
     parts = text.split(":")
     if len(parts) != 4:
-        raise CheckError(f"point '{text}' is not PIN:EDGE:SLEW:LOAD")
+        raise VerifyError(f"point '{text}' is not PIN:EDGE:SLEW:LOAD")
     pin, edge, slew, load = parts
     if edge not in ("rise", "fall"):
-        raise CheckError(f"point '{text}': the output edge must be rise or fall")
+        raise VerifyError(f"point '{text}': the output edge must be rise or fall")
     try:
         slew, load = float(slew), float(load)
     except ValueError:
-        raise CheckError(f"point '{text}': slew and load must be numbers (ns, pF)") from None
+        raise VerifyError(f"point '{text}': slew and load must be numbers (ns, pF)") from None
     if slew <= 0.0 or load <= 0.0:
-        raise CheckError(f"point '{text}': slew and load must be positive")
+        raise VerifyError(f"point '{text}': slew and load must be positive")
     return Point(pin, edge, slew, load)
 
 
@@ -42,7 +41,7 @@ def conditional_groups(cell, point):
         groups = [group for group in cell.output.timing if group.related_pin == point.pin]
     usable = [group for group in groups if f"cell_{point.edge}" in group.tables and f"{point.edge}_transition" in group.tables]
     if not usable:
-        raise CheckError(f"{cell.name}: no {point.edge} arc from {point.pin} in the Liberty")
+        raise VerifyError(f"{cell.name}: no {point.edge} arc from {point.pin} in the Liberty")
     return usable
 
 
@@ -79,11 +78,11 @@ def check_points(args, cell_name):
 
 def main(args):
     if not args.spice:
-        raise CheckError("give --spice; leakage verification is not built yet")
+        raise VerifyError("give --spice; leakage verification is not built yet")
     cell_name = kits.kit(args.pdk).full_name(args.cell)
     if args.point:
         if args.pin:
-            raise CheckError("--pin selects arcs of the dense check; a --point already names its pin")
+            raise VerifyError("--pin selects arcs of the dense check; a --point already names its pin")
         return check_points(args, cell_name)
 
     pending = Path(args.pending) if args.pending else None
@@ -93,6 +92,6 @@ def main(args):
     target = Path(args.json) if args.json else BUILD / "verify" / args.corner / f"{cell_name}.json"
     # a narrowed or reseeded run leaves the default record alone unless told where to write
     if args.json or (not args.pin and args.seed == spice.DEFAULT_SEED):
-        spice.write_json(target, spice.document(result))
+        write_json(target, spice.document(result))
         print(f"wrote {target}")
     return 0 if result.passed else 1

@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import json
-import os
 import resource
 import sys
 import time
@@ -17,14 +16,15 @@ from impel.cell.netlist import read_kit_cell
 from impel.cell.network import analyse
 from impel.char import fit_path
 from impel.device import model as device_model
+from impel.files import write_atomic
 from impel.liberty.shipped import read_cell_grids, read_header
 from impel.solver.closed import ClosedFormError
 from impel.solver.closedarc import ClosedValue, closed_values, tinref_slew
 from impel.solver.evaluate import integrated_points
 from impel.solver.reduce import build_arc
 from impel.verify import transient
-from impel.verify.check import input_edge as edge_of_input
 from impel.verify.judge import FLOOR, RELATIVE, judge, worst
+from impel.verify.spice import input_edge as edge_of_input
 from impel.verify.transient import measure_arc, shipped_thresholds
 
 SWEEP_SLEWS = 20
@@ -461,14 +461,6 @@ def json_entry(result, summaries):
             "closed_message": point.closed.message,
         } for point in result.points],
     }
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
 
 
 # MAIN

@@ -1,11 +1,10 @@
-import json
-import os
 import resource
 from pathlib import Path
 
 import numpy as np
 
 from impel import kit as kits
+from impel.files import write_json
 from impel.liberty.shipped import read_cell_grids
 from impel.ngspice import BUILD, workers
 from impel.verify import transient
@@ -77,14 +76,6 @@ def records(arc, measurements, group):
         "transition": measurement.transition,
         "points": group,
     } for measurement in measurements]
-
-
-def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(json.dumps(data, indent=1) + "\n")
-    os.replace(partial, path)
 
 
 def children_cpu():

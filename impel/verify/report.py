@@ -6,6 +6,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from impel import kit as kits
+from impel.files import write_atomic
 from impel.ngspice import BUILD
 from impel.verify import transient
 from impel.verify.points import DEFAULT_SEED
@@ -86,6 +87,15 @@ def arc_label(record, arc):
     return f"{short(record['cell'])} {arc['pin']} {arc['edge']} when {arc['when'] or '-'}"
 
 
+def worst_cells(arc, evaluation):
+    """Worst delay and transition with where they lie, and the points over the bound of either."""
+    summary = arc["summary"][evaluation]
+    delay, delay_at = worst_cell(summary["delay"])
+    transition, transition_at = worst_cell(summary["transition"])
+    over = max(summary[figure]["misses"] for figure in FIGURES)
+    return f"{delay} | {delay_at} | {transition} | {transition_at} | {over}", over
+
+
 def render(records, load_seconds, command, date):
     lines = [
         "# Dense verification against ngspice at tt",
@@ -118,15 +128,12 @@ def render(records, load_seconds, command, date):
     ]
     for record in records:
         for arc in record["arcs"]:
-            summary = arc["summary"]["liberty"]
-            delay, delay_at = worst_cell(summary["delay"])
-            transition, transition_at = worst_cell(summary["transition"])
-            over = max(summary[figure]["misses"] for figure in FIGURES)
+            cells, over = worst_cells(arc, "liberty")
             status = {"PASS": "pass", "FAIL": "miss", "LEFT OUT": "left out"}[arc["status"]]
             if arc["status"] == "LEFT OUT" and over == 0:
-                status = "left out, within the class bound"
+                status = "left out, within its bound"
             lines.append(f"| {arc_label(record, arc)} | {arc['position']} | {arc['relative'] * 100:g} % | "
-                         f"{len(arc['points'])} | {delay} | {delay_at} | {transition} | {transition_at} | {over} | {status} |")
+                         f"{len(arc['points'])} | {cells} | {status} |")
 
     lines += ["", "Signed error over its bound, counted per bin, for the written tables:", "",
               "| arc | figure | " + " | ".join(bin_labels()) + " |",
@@ -141,11 +148,8 @@ def render(records, load_seconds, command, date):
               "| arc | worst delay | at | worst transition | at | points over |", "|---|---:|---|---:|---|---:|"]
     for record in records:
         for arc in record["arcs"]:
-            summary = arc["summary"]["closed"]
-            delay, delay_at = worst_cell(summary["delay"])
-            transition, transition_at = worst_cell(summary["transition"])
-            over = max(summary[figure]["misses"] for figure in FIGURES)
-            lines.append(f"| {arc_label(record, arc)} | {delay} | {delay_at} | {transition} | {transition_at} | {over} |")
+            cells, _ = worst_cells(arc, "closed")
+            lines.append(f"| {arc_label(record, arc)} | {cells} |")
 
     # COST
     transients = sum(record["transients"] for record in records)
@@ -199,12 +203,8 @@ def main(argv=None):
     except Exception as error:  # names what failed and writes nothing
         print(f"impel verify report: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    partial = output.with_name(output.name + ".partial")
-    partial.write_text(text)
-    partial.replace(output)
-    print(f"wrote {output}")
+    write_atomic(args.output, text)
+    print(f"wrote {args.output}")
     return 0
 
 

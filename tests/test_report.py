@@ -1,0 +1,63 @@
+import json
+
+import pytest
+
+from impel.verify import report
+from impel.verify.report import ReportError, read_record, render
+
+CELL = "sky130_fd_sc_hd__inv_8"
+
+
+def entry(error_ps, misses=0):
+    worst = {"error_ps": error_ps, "error_pct": 1.0, "bound_ps": 2.0, "model_ps": 10.0, "ngspice_ps": 10.0 - error_ps,
+             "slew_ps": 1500.0, "load_ff": 0.5, "kind": "corner"}
+    return {"points": 26, "misses": misses, "no_value": 0, "histogram": [0, 0, 0, 13, 13, 0, 0, 0], "worst": worst}
+
+
+def record(seed=1, cpu=100.0, transients=100, sessions=2):
+    summary = {evaluation: {"delay": entry(0.5), "transition": entry(-0.25)} for evaluation in ("liberty", "closed")}
+    arc = {"pin": "A", "when": "", "side": {}, "edge": "fall", "input_edge": "rise", "position": "top", "relative": 0.05,
+           "status": "PASS", "row": None, "reasons": [], "summary": summary, "notes": [],
+           "points": [{"slew_ps": 10.0, "load_ff": 0.5}] * 26}
+    return {"cell": CELL, "corner": "tt_025C_1v80", "seed": seed, "arcs": [arc], "transients": transients,
+            "sessions": [{"log": "run.log", "points": 50, "cpu_seconds": cpu / sessions}] * sessions,
+            "cpu_seconds": cpu, "options": "gmin=1e-18", "divisions": 200, "ngspice": "ngspice-45"}
+
+
+def write(tmp_path, data):
+    (tmp_path / f"{CELL}.json").write_text(data if isinstance(data, str) else json.dumps(data))
+
+
+def test_record_missing_garbled_or_reseeded_fails(tmp_path):
+    with pytest.raises(ReportError, match="no verify record"):
+        read_record(tmp_path, CELL)
+    for data in ("{not json", {"arcs": []}, record(seed=2), record(transients=0)):
+        write(tmp_path, data)
+        with pytest.raises(ReportError):
+            read_record(tmp_path, CELL)
+
+
+def test_projection_by_hand():
+    # 100 s over 100 transients in 2 sessions with a 10 s load: 0.8 s a transient without the loads;
+    # 3300 of them and 42 loads make (2640 + 420) / 60 = 51.0 CPU minutes, over 17
+    text = render([record()], 10.0, "python -m impel.verify.report", "2026-12-19 00:00 UTC")
+    assert "a transient took 0.800 s on average" in text
+    assert "that is 51.0 CPU minutes, over the architecture's budget" in text
+
+
+def test_projection_just_within_the_budget():
+    # per transient p with 3300 p + 42 x 1 s = 17 x 60 s gives p = 0.296364 s
+    per_transient = (17 * 60 - 42 * 1.0) / 3300
+    text = render([record(cpu=100 * per_transient * 0.9999 + 2.0)], 1.0, "command", "date")
+    assert ", within the architecture's budget" in text
+    text = render([record(cpu=100 * per_transient * 1.0001 + 2.0)], 1.0, "command", "date")
+    assert ", over the architecture's budget" in text
+
+
+def test_arc_rows_and_left_out_status():
+    data = record()
+    data["arcs"][0]["status"] = "LEFT OUT"
+    text = render([data], 10.0, "command", "date")
+    assert "| inv_8 A fall when - | top | 5 % | 26 | +0.50 ps (+1.0 %) | 1500.00 ps, 0.50 fF (corner) |" in text
+    assert "left out, within its bound |" in text
+    assert report.BUDGET_MINUTES == 17

@@ -1,6 +1,6 @@
 # Dense verification against ngspice at tt
 
-Made by `python -m impel.verify.report --corner tt_025C_1v80 --cells cells.txt -o reports/verify-tt.md` on 2026-12-20 00:01 UTC, from the records that `impel verify CELL --spice --pending signoff/pending` wrote with the default seed (1).
+Made by `python -m impel.verify.report --corner tt_025C_1v80 --cells cells.txt -o reports/verify-tt.md` on 2026-12-20 00:31 UTC, from the records that `impel verify CELL --spice --pending signoff/pending` wrote with the default seed (1).
 
 Each arc of the written per-cell Liberty is compared with ngspice transients of the kit's netlist at its four table corners, at 20 slews spread in log scale over the grid's slews and moved off the grid, each with a load drawn the same way, and at the smallest and largest load where the table's delay crosses zero and 2 % either side of the closed forms' Tinref. The Liberty value between grid points is bilinear interpolation, as OpenSTA does it. A point passes when |Liberty - ngspice| is at most 5 % of |ngspice| or 2 ps, whichever is larger, for the delay and the transition separately. The closed forms are reported beside the tables and gate nothing.
 
@@ -42,7 +42,7 @@ Worst points are the ones with the largest error relative to their bound. An arc
 | nand4_1 B rise when A&C&D | top | 5 % | 26 | +0.21 ps (+0.4 %) | 42.74 ps, 0.50 fF (tinref+) | +0.24 ps (+0.9 %) | 42.74 ps, 0.50 fF (tinref+) | 0 | pass |
 | nand4_1 B fall when A&C&D | intermediate | 10 % | 26 | +0.63 ps (+1.1 %) | 89.05 ps, 0.59 fF (sweep) | -0.54 ps (-1.4 %) | 97.75 ps, 0.50 fF (tinref+) | 0 | pass |
 | nand4_1 C rise when A&B&D | top | 5 % | 26 | +0.35 ps (+0.4 %) | 77.44 ps, 1.60 fF (sweep) | -0.91 ps (-2.8 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
-| nand4_1 C fall when A&B&D | intermediate | 10 % | 26 | -3.81 ps (-5.7 %) | 1500.00 ps, 0.50 fF (corner) | -0.75 ps (-2.5 %) | 10.00 ps, 0.50 fF (corner) | 0 | left out, within the class bound |
+| nand4_1 C fall when A&B&D | intermediate | 10 % | 26 | -3.81 ps (-5.7 %) | 1500.00 ps, 0.50 fF (corner) | -0.75 ps (-2.5 %) | 10.00 ps, 0.50 fF (corner) | 0 | left out, within its bound |
 | nand4_1 D rise when A&B&C | top | 5 % | 26 | +0.87 ps (+0.4 %) | 249.72 ps, 10.13 fF (sweep) | -2.42 ps (-6.2 %) | 10.00 ps, 0.50 fF (corner) | 5 | left out |
 | nand4_1 D fall when A&B&C | bottom | 10 % | 26 | -9.64 ps (-13.8 %) | 1500.00 ps, 0.50 fF (corner) | -1.33 ps (-4.4 %) | 10.00 ps, 0.50 fF (corner) | 4 | left out |
 
@@ -96,6 +96,6 @@ CPU times are those of the ngspice processes, read from the operating system for
 | nand4_1 | 8 | 208 | 3 | 55.5 | 0.267 |
 | all | 10 | 263 | 4 | 73.8 | 0.281 |
 
-A session with one point took 8.3 s, so the model loads took about 33 s of the 74 s, and a transient took 0.155 s on average without them.
+A session with one point took 8.7 s, so the model loads took about 35 s of the 74 s, and a transient took 0.148 s on average without them.
 
-The eight plain first-release cells need about 3300 transients. At 0.155 s each in 42 sessions of 80 points, with one model load per session, that is 14.3 CPU minutes, within the architecture's budget of about 17 CPU minutes for plain netlists.
+The eight plain first-release cells need about 3300 transients. At 0.148 s each in 42 sessions of 80 points, with one model load per session, that is 14.2 CPU minutes, within the architecture's budget of about 17 CPU minutes for plain netlists.
