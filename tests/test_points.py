@@ -93,3 +93,7 @@ def test_garbled_tinref_fails():
     for tinref in (0.0, -1.0, float("nan")):
         with pytest.raises(PointError):
             tinref_points(SLEWS, 0.0005, tinref)
+
+
+def test_zero_crossing_in_log_slew():
+    assert zero_slews([0.1, 0.4, 1.6], [0.01, 0.005, -0.005], log=True) == pytest.approx([0.8])

@@ -224,3 +224,17 @@ def test_verify_point_against_the_raw_waveform():
     assert measured.delay > 0.05
     assert abs(delay * 1e9 - measured.delay) < 5e-5
     assert abs(transition * 1e9 - measured.transition) < 5e-5
+
+
+def test_point_mode_holds_a_bottom_arc_to_the_class_bound(tmp_path, monkeypatch):
+    cell = read_library(nand4_file(tmp_path)).cells[0]
+    analysed = analyse(read_kit_cell("nand4_1"))
+    header = read_header(kit.kit().liberty(CORNER))
+    # the written fall delay at the grid point (0.2 ns, 0.05 pF) is 3.1 ns; ngspice stands in at 2.9 ns
+    monkeypatch.setattr(check, "measure_arc", lambda *args, **options: [Measurement(0.2, 0.05, 2.9, 4.1, Path("run.log"))])
+    verdicts = check.check_point(cell, analysed, header, check.parse_point("D:fall:0.2:0.05"), CORNER)
+    delay = next(verdict for when, figure, verdict in verdicts if figure == "delay")
+    assert delay.limit == pytest.approx(0.29) and delay.passed  # 10 %, where 5 % would miss
+    verdicts = check.check_point(cell, analysed, header, check.parse_point("A:fall:0.2:0.05"), CORNER)
+    delay = next(verdict for when, figure, verdict in verdicts if figure == "delay")
+    assert delay.limit == pytest.approx(0.145) and not delay.passed

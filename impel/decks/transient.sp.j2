@@ -4,7 +4,7 @@
 .options {{ options }}
 .param tin=1e-9 cload=1e-15
 {% for input in inputs %}
-.param {{ input.param }}_start=0 {{ input.param }}_end=0
+.param {{ input }}_start=0 {{ input }}_end=0
 {% endfor %}
 
 {{ netlist }}
@@ -13,9 +13,9 @@
 * Every input ramps over the same corners, so a side input held at one level adds no breakpoint of its own.
 Vdd vdd 0 {{ vdd }}
 {% for input in inputs %}
-V{{ input.node }} {{ input.node }} 0 pwl(
+V{{ input }} {{ input }} 0 pwl(
 {% for step in range(divisions + 1) %}
-+ {tin*{{ step }}/{{ divisions }}} {{ '{' }}{{ input.param }}_start+({{ input.param }}_end-{{ input.param }}_start)*{{ step }}/{{ divisions }}{{ '}' }}
++ {tin*{{ step }}/{{ divisions }}} {{ '{' }}{{ input }}_start+({{ input }}_end-{{ input }}_start)*{{ step }}/{{ divisions }}{{ '}' }}
 {% endfor %}
 + )
 {% endfor %}
@@ -24,7 +24,7 @@ Cload out 0 {cload}
 
 .control
 set numdgt=12
-save v(out){% for input in inputs %} v({{ input.node }}){% endfor %}
+save v(out){% for input in inputs %} v({{ input }}){% endfor %}
 
 {% for point in points %}
 {% set name = "p%d" % loop.index0 %}

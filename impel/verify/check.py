@@ -2,12 +2,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from impel import kit as kits
+from impel.cell.netlist import read_spice
+from impel.cell.network import analyse
 from impel.files import write_json
 from impel.liberty.table import interpolate
 from impel.ngspice import BUILD
 from impel.verify import spice
-from impel.verify.judge import judge
-from impel.verify.spice import VerifyError, input_edge, parse_when, read_cell
+from impel.verify.judge import judge, relative_bound
+from impel.verify.spice import VerifyError, liberty_arcs, read_cell
 from impel.verify.transient import measure_arc
 
 
@@ -35,39 +37,30 @@ def parse_point(text):
     return Point(pin, edge, slew, load)
 
 
-def conditional_groups(cell, point):
-    groups = [group for group in cell.output.timing if group.related_pin == point.pin and group.when]
-    if not groups:
-        groups = [group for group in cell.output.timing if group.related_pin == point.pin]
-    usable = [group for group in groups if f"cell_{point.edge}" in group.tables and f"{point.edge}_transition" in group.tables]
-    if not usable:
+def check_point(cell, analysed, header, point, corner):
+    """Liberty against one ngspice transient at one point of every vector of an arc, at the arc's bound."""
+    arcs = [arc for arc in liberty_arcs(cell, analysed, [point.pin]) if arc.edge == point.edge]
+    if not arcs:
         raise VerifyError(f"{cell.name}: no {point.edge} arc from {point.pin} in the Liberty")
-    return usable
-
-
-def check_point(cell, header, point, corner):
-    """Liberty against one ngspice transient at one point of every vector of an arc, at the 5 % or 2 ps bound."""
     verdicts = []
-    for group in conditional_groups(cell, point):
-        side = parse_when(group.when, point.pin)
-        model_delay = interpolate(group.tables[f"cell_{point.edge}"], point.slew, point.load)
-        model_transition = interpolate(group.tables[f"{point.edge}_transition"], point.slew, point.load)
-        measured = measure_arc(cell.name, point.pin, side, input_edge(group.timing_sense, point.edge),
-                               [(point.slew, point.load)], corner=corner, thresholds=header,
-                               tag=f"check-{cell.name}-{point.pin}-{point.edge}")[0]
-        for figure, model, reference in (("delay", model_delay, measured.delay),
-                                         ("transition", model_transition, measured.transition)):
-            verdicts.append((group.when or "-", figure, judge(model, reference)))
+    for arc in arcs:
+        measured = measure_arc(cell.name, point.pin, arc.side, arc.input_edge, [(point.slew, point.load)], corner=corner,
+                               thresholds=header, output_edge=arc.edge, tag=f"check-{cell.name}-{point.pin}-{point.edge}")[0]
+        relative = relative_bound(arc.position)
+        for figure, table, reference in (("delay", arc.delay, measured.delay),
+                                         ("transition", arc.transition, measured.transition)):
+            verdicts.append((arc.when or "-", figure, judge(interpolate(table, point.slew, point.load), reference, relative)))
     return verdicts
 
 
 def check_points(args, cell_name):
     path = Path(args.lib_dir) / args.corner / f"{cell_name}.lib"
     header, cell = read_cell(path, cell_name)
+    analysed = analyse(read_spice(kits.kit(args.pdk).spice, cell_name))
     failed = 0
     for text in args.point:
         point = parse_point(text)
-        for when, figure, verdict in check_point(cell, header, point, args.corner):
+        for when, figure, verdict in check_point(cell, analysed, header, point, args.corner):
             status = "PASS" if verdict.passed else "FAIL"
             failed += not verdict.passed
             print(f"{status} {cell_name} {point.pin} {point.edge} when {when} slew {point.slew:g} ns load {point.load:g} pF "

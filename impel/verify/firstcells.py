@@ -24,6 +24,7 @@ from impel.solver.evaluate import integrated_points
 from impel.solver.reduce import build_arc
 from impel.verify import transient
 from impel.verify.judge import FLOOR, RELATIVE, judge, worst
+from impel.verify.points import PointError, zero_slews
 from impel.verify.spice import input_edge as edge_of_input
 from impel.verify.transient import measure_arc, shipped_thresholds
 
@@ -77,27 +78,11 @@ def sweep_points(slews, loads):
 
 
 def zero_crossings(slews, delays):
-    """Slews where the delay changes sign, interpolated linearly in log slew."""
-    slews = np.asarray(slews, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if slews.ndim != 1 or slews.shape != delays.shape or len(slews) < 2:
-        raise FirstCellsError("a sweep needs two or more slews, each with a delay")
-    if not (np.all(np.isfinite(slews)) and np.all(np.isfinite(delays))) or np.any(slews <= 0.0):
-        raise FirstCellsError("a sweep holds a slew or delay that is not a finite number")
-    if np.any(np.diff(slews) <= 0.0):
-        raise FirstCellsError("the sweep's slews do not increase")
-
-    found = []
-    for index in range(len(slews) - 1):
-        first, second = delays[index], delays[index + 1]
-        if first == 0.0:
-            found.append(float(slews[index]))
-        elif first * second < 0.0:
-            low, high = np.log(slews[index]), np.log(slews[index + 1])
-            found.append(float(np.exp(low + (high - low) * first / (first - second))))
-    if delays[-1] == 0.0:
-        found.append(float(slews[-1]))
-    return found
+    """Slews where the delay of a sweep changes sign, interpolated linearly in log slew."""
+    try:
+        return zero_slews(slews, delays, log=True)
+    except PointError as error:
+        raise FirstCellsError(f"the sweep: {error}") from None
 
 
 # ARCS

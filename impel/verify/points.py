@@ -75,19 +75,21 @@ def swept_points(slews, loads, seed, key, count=SWEEP_POINTS):
     return [ArcPoint("sweep", slew, drawn_loads[index]) for slew, index in zip(drawn_slews, order)]
 
 
-def zero_slews(slews, delays):
-    """Slews where a table row of delays changes sign, interpolated linearly in slew as the table is."""
+def zero_slews(slews, delays, log=False):
+    """Slews where a row of delays changes sign, interpolated linearly in slew (as a table is) or in log slew."""
     slews = check_axis(slews, "slew")
     delays = np.asarray(delays, dtype=float)
     if delays.shape != slews.shape or not np.all(np.isfinite(delays)):
         raise PointError(f"a row of {len(slews)} slews needs as many finite delays, not {list(delays)}")
+    axis = np.log(slews) if log else slews
     found = []
     for index in range(len(slews) - 1):
         first, second = delays[index], delays[index + 1]
         if first == 0.0:
             found.append(float(slews[index]))
         elif first * second < 0.0:
-            found.append(float(slews[index] + (slews[index + 1] - slews[index]) * first / (first - second)))
+            value = axis[index] + (axis[index + 1] - axis[index]) * first / (first - second)
+            found.append(float(np.exp(value) if log else value))
     if delays[-1] == 0.0:
         found.append(float(slews[-1]))
     return found

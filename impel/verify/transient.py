@@ -261,7 +261,7 @@ def session_deck(netlist, points, corner, thresholds, kit_name, divisions=DIVISI
         if nodes is not None and found != nodes:
             raise TransientError(f"points of one session of {netlist.cell} drive different ports")
         nodes = found
-    inputs = [{"node": node, "param": node} for node in nodes if node.startswith("in_")]
+    inputs = [node for node in nodes if node.startswith("in_")]
     return render(
         "transient.sp.j2",
         cell=netlist.cell,
