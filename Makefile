@@ -15,7 +15,7 @@ VDD := 1.80
 CELLS := cells.txt
 LIBRARY := build/lib/impel_sky130_fd_sc_hd__$(CORNER).lib
 
-.PHONY: all venv fit char lib check test verify verify-cells signoff pending reports verify-report bench clean
+.PHONY: all venv fit char char-only lib merge check test verify verify-cells signoff pending reports verify-report bench clean
 
 all: lib
 
@@ -35,9 +35,15 @@ fit: $(STAMP)
 	$(IMPEL) fit --pdk $(PDK) --lib $(PROCESS) --temp $(TEMP) --vdd $(VDD) --netlist plain --cells $(CELLS)
 
 char: fit
+	$(MAKE) --no-print-directory char-only
+
+char-only: $(STAMP)
 	$(IMPEL) char $(CELLS) -o build/lib --corner $(CORNER) --netlist plain $(foreach cell,$(ONLY),--only $(cell))
 
 lib: char
+	$(MAKE) --no-print-directory merge
+
+merge: $(STAMP)
 	$(BIN)/python -m impel.liberty.merge --pending signoff/pending --config impel --corner $(PROCESS) \
 		-o $(LIBRARY) $(foreach cell,$(shell grep -v '^#' $(CELLS)),build/lib/$(CORNER)/$(cell).lib)
 
@@ -62,10 +68,21 @@ signoff: lib
 pending:
 	$(BIN)/python -m impel.pending signoff/pending
 
-check: test lib
-	$(MAKE) --no-print-directory pending
-	$(MAKE) --no-print-directory verify-cells
-	signoff run signoff/impel.toml
+# Each step appends its name and its user, system and wall seconds to $(STEPS), children included.
+# .ci/run has written the packages step already and passes KEEP_STEPS=1.
+STEPS := build/ci-steps.txt
+timed = /usr/bin/time -a -o $(STEPS) -f "$(1) %U %S %e"
+
+check: $(STAMP)
+	@mkdir -p build
+	@if [ -z "$(KEEP_STEPS)" ]; then rm -f $(STEPS); fi
+	$(call timed,pytest) $(MAKE) --no-print-directory test
+	$(call timed,fit) $(MAKE) --no-print-directory fit
+	$(call timed,char) $(MAKE) --no-print-directory char-only
+	$(call timed,merge) $(MAKE) --no-print-directory merge pending
+	$(call timed,verify) $(MAKE) --no-print-directory verify-cells
+	$(call timed,signoff) signoff run signoff/impel.toml
+	@$(BIN)/python -m impel.bench --print-steps $(STEPS)
 
 # REPORTS
 reports: lib verify-report
@@ -75,7 +92,7 @@ verify-report: verify
 	$(BIN)/python -m impel.verify.report --corner $(CORNER) --cells $(CELLS) -o reports/verify-tt.md
 
 bench: fit
-	$(BIN)/python -m impel.bench --corner $(CORNER) --cells $(CELLS) -o reports/performance.md
+	$(BIN)/python -m impel.bench --corner $(CORNER) --cells $(CELLS) -o reports/performance.md $(if $(wildcard $(STEPS)),--steps $(STEPS))
 
 clean:
 	rm -rf build

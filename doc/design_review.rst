@@ -246,11 +246,16 @@ was read then; the table gives what holds today.
        remove its whole cell, which empties the two-cell extracted library and
        drops required cells from the plain one.
      - high
-     - Only the arc is left out, by an ``arc:`` row. A merge of today's
+     - Only the arc is left out, by an ``arc:`` row keyed by cell, pin, output
+       edge and ``when``. The merge removes that edge of that vector's group,
+       and of the pin's group without a condition wherever the vector supplies
+       one of its entries, and the other vectors stay in. The merge of today's
        per-cell files keeps nand4_1 with its A, B and C rise and A and B fall
-       groups; pin D keeps no arc, so no path through D is timed.
-     - tests/test_merge.py::test_arc_row_drops_one_edge_of_one_pin and
-       test_both_edges_drop_timing_group; the ``arc:`` rows of nand4_1
+       groups, and nor3_2 with every group but A rise.
+     - tests/test_merge.py::test_arc_row_drops_one_edge_of_one_pin,
+       test_row_of_the_slower_vector_takes_the_default_edge and
+       test_row_of_the_faster_vector_keeps_the_default_edge; the ``arc:`` rows
+       of nand4_1 and nor3_2
    * - 19
      - The subthreshold bound of 10 mV of gate voltage is about 30 % of
        current. In nand4_1 with A = B = 0 the upper off device sees
@@ -283,3 +288,49 @@ was read then; the table gives what holds today.
        the tables use the joined law, so playback must be built on the joined
        law.
      - ``todo:playback`` on signoff/pending
+
+Cases from the cost work
+------------------------
+
+The integrated evaluation was made about eleven times cheaper (reports/performance.md).
+Its step takes one mass matrix and one Jacobian, a single Newton iteration for the
+trapezoidal stage and an acceptance rule for the BDF2 stage, and the grid refinement
+judges its later passes on a cubic estimate. The cases below were worked on that
+design. The comparisons against the evaluation of commit 8fbbd86 were run on the 169
+points of the doubled shipped grid of each of the ten first-cells arcs, with a script
+that is not part of the project; the committed check is the reference test named in
+the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 22
+     - With one mass matrix per step, a step limit of 20 mV and 40 steps across
+       the ramp, values moved by up to 0.51 ps against commit 8fbbd86
+       (nand4_1 D fall transition at 1500 ps and 0.5 fF) and by 0.37 ps on
+       inv_8, up to 1.85 times the allowance of 0.2 ps or 0.2 %. A second mass
+       matrix per step with a local error control held the values but cost as
+       much as the 10 mV steps.
+     - high
+     - The step limit stays at 10 mV and 80 steps across the ramp. The largest
+       move is then 0.13 ps, 0.65 of the allowance (inv_8 fall transition at
+       1500 ps and 0.5 fF), and a reference evaluation made with commit 8fbbd86
+       is held at top, intermediate and bottom positions.
+     - tests/test_integrated.py::test_evaluation_holds_the_reference_at_every_position
+   * - 23
+     - After the first pass the refinement judges the interpolation rule on a
+       cubic through the grid points and evaluates only the estimate's
+       failures, so a feature narrower than the grid's spacing between new
+       points is not seen. impel char no longer reports nand4_1 D's residual
+       miss of 0.46 ps at 70 ps slew and 0.9 fF.
+     - low
+     - None. The written tables are judged by dense verification, not by the
+       rule, and every written value is an evaluated one.
+     - tests/test_grid.py::test_estimate_finds_a_bump_between_the_new_points,
+       a listed ``miss:`` row; test_written_tables_hold_only_evaluated_values

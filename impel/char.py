@@ -1,5 +1,6 @@
 import hashlib
 import json
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy as np
 
 from impel import kit as kits
 from impel import ngspice
+from impel.files import write_json
 from impel.cell.netlist import read_spice
 from impel.cell.network import analyse
 from impel.device import model as device_model
@@ -25,7 +27,9 @@ class CharError(Exception):
 
 
 def netlist_digest(subckts):
-    return hashlib.sha256("".join(subckt.text for subckt in subckts).encode()).hexdigest()
+    # by name, so a reordered cell list or a repeated cell keeps its fit
+    texts = {subckt.name: subckt.text for subckt in subckts}
+    return hashlib.sha256("".join(texts[name] for name in sorted(texts)).encode()).hexdigest()
 
 
 def fit_path(fit_dir, corner, variant):
@@ -54,22 +58,32 @@ def slowest(tables):
 
 # ONE PIN
 class ArcEvaluator:
-    """Integrated delay and transition of one arc, each grid point evaluated once across refinement passes."""
+    """Integrated delay and transition of one arc, each point evaluated once across refinement passes."""
 
     def __init__(self, arc, header):
         self.arc = arc
         self.header = header
         self.known = {}
+        self.cpu = 0.0  # s, of the integrations
 
-    def tables(self, slews, loads):
-        wanted = [(slew, load) for slew in slews for load in loads if (slew, load) not in self.known]
+    def pairs(self, slews, loads):
+        points = list(zip(np.asarray(slews, dtype=float).tolist(), np.asarray(loads, dtype=float).tolist()))
+        wanted = [point for point in dict.fromkeys(points) if point not in self.known]
         if wanted:
-            points = np.array(wanted)
-            delay, transition = integrated_points(self.arc, self.header, points[:, 0], points[:, 1])
+            batch = np.array(wanted)
+            start = time.process_time()
+            delay, transition = integrated_points(self.arc, self.header, batch[:, 0], batch[:, 1])
+            self.cpu += time.process_time() - start
             for point, pair in zip(wanted, zip(delay, transition)):
                 self.known[point] = pair
-        values = np.array([[self.known[slew, load] for load in loads] for slew in slews])
-        return values[..., 0], values[..., 1]
+        values = np.array([self.known[point] for point in points])
+        return values[:, 0], values[:, 1]
+
+    def tables(self, slews, loads):
+        grid_slews, grid_loads = np.meshgrid(slews, loads, indexing="ij")
+        delay, transition = self.pairs(grid_slews.ravel(), grid_loads.ravel())
+        shape = (len(slews), len(loads))
+        return delay.reshape(shape), transition.reshape(shape)
 
 
 def pin_tables(cell, fit, header, pin, vdd, index_1, index_2):
@@ -80,16 +94,23 @@ def pin_tables(cell, fit, header, pin, vdd, index_1, index_2):
             arcs[number, edge] = build_arc(cell, fit, pin, vector.side, edge, vdd)
     evaluators = {key: ArcEvaluator(arc, header) for key, arc in arcs.items()}
 
-    def evaluate(slews, loads):
+    def collect(method, slews, loads):
         tables = {}
         for (number, edge), evaluator in evaluators.items():
-            delay, transition = evaluator.tables(slews, loads)
+            delay, transition = getattr(evaluator, method)(slews, loads)
             tables[f"{number}:cell_{edge}"] = delay
             tables[f"{number}:{edge}_transition"] = transition
         return tables
 
-    index_1, index_2, tables, miss = grid.refine_capped(evaluate, index_1, index_2)
-    return vectors, arcs, index_1, index_2, tables, miss
+    def evaluate(slews, loads):
+        return collect("tables", slews, loads)
+
+    def pairs(slews, loads):
+        return collect("pairs", slews, loads)
+
+    index_1, index_2, tables, miss = grid.refine_capped(evaluate, index_1, index_2, pairs=pairs)
+    evaluated = {key: (len(evaluator.known), evaluator.cpu) for key, evaluator in evaluators.items()}
+    return vectors, arcs, index_1, index_2, tables, miss, evaluated
 
 
 def timing_groups(cell, pin, vectors, index_1, index_2, tables):
@@ -120,27 +141,38 @@ class PinJob:
 
 def characterise_pin(job):
     """Tables of every vector and edge of one input, run in its own worker process."""
+    start = time.process_time()
     kit = kits.kit(job.pdk)
     cell = analyse(read_spice(kit.spice, job.cell))
     fit = device_model.load(job.fit_path)
     header = read_header(kit.liberty(job.corner))
     grids = read_cell_grids(kit.liberty(job.corner), job.cell)
     vdd = kits.parse_corner(job.corner).vdd
-    vectors, arcs, index_1, index_2, tables, miss = pin_tables(cell, fit, header, job.pin, vdd, grids["index_1"], grids["index_2"])
+    vectors, arcs, index_1, index_2, tables, miss, evaluated = pin_tables(cell, fit, header, job.pin, vdd, grids["index_1"], grids["index_2"])
     rise, fall = pin_capacitance(cell, fit, job.pin, vectors[0].side, vdd)
     summary = {"vectors": len(vectors), "slews": len(index_1), "loads": len(index_2),
                "positions": {f"{vector.when or '-'}:{edge}": arcs[number, edge].position
+                             for number, vector in enumerate(vectors) for edge in EDGES},
+               "evaluated": {f"{vector.when or '-'}:{edge}": evaluated[number, edge][0]
                              for number, vector in enumerate(vectors) for edge in EDGES}}
     if miss is not None:
         summary["grid_miss"] = {"table": miss.table, "slew": miss.slew, "load": miss.load,
                                 "error_ps": miss.error * 1e3, "limit_ps": miss.limit * 1e3, "text": str(miss)}
     groups = timing_groups(cell, job.pin, vectors, index_1, index_2, tables)
+
+    # CPU of each arc: its own integrations and an equal share of the pin's setup
+    total = time.process_time() - start
+    shared = (total - sum(cpu for _, cpu in evaluated.values())) / len(evaluated)
+    summary["cpu_seconds"] = total
+    summary["arc_cpu_seconds"] = {f"{vector.when or '-'}:{edge}": evaluated[number, edge][1] + shared
+                                  for number, vector in enumerate(vectors) for edge in EDGES}
     return job, groups, InputPin(job.pin, (rise + fall) / 2.0 * 1e12, rise * 1e12, fall * 1e12), summary
 
 
 def run_char(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
     kit = kits.kit(pdk)
-    names = [kit.full_name(cell) for cell in kits.read_cell_list(cells)]
+    kit.corner(corner)
+    names = list(dict.fromkeys(kit.full_name(cell) for cell in kits.read_cell_list(cells)))
     if variant != "plain":
         raise CharError(f"netlist variant {variant} is not built yet; only plain is")
     subckts = [read_spice(kit.spice, name) for name in names]
@@ -179,4 +211,14 @@ def run_char(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
         write_cell_library(target, header, model, f"impel_{name}__{corner}")
         report[name] = summary
         print(f"impel char: wrote {target}")
-    (folder / "char.json").write_text(json.dumps(report, indent=1, sort_keys=True))
+    # cells of the list that this run left alone keep their summaries
+    summary_path = folder / "char.json"
+    kept = {}
+    if summary_path.is_file():
+        try:
+            kept = json.loads(summary_path.read_text())
+        except json.JSONDecodeError:
+            kept = {}
+    merged = {name: value for name, value in kept.items() if name in names and name not in report}
+    merged.update(report)
+    write_json(summary_path, dict(sorted(merged.items())))

@@ -39,36 +39,72 @@ def command_verify(args):
     return check.main(args)
 
 
+ENVIRONMENT = """environment:
+  PDK_ROOT    folder that holds sky130A (required)
+  IMPEL_JOBS  number of worker processes for ngspice and characterisation
+              (default: the core count)
+"""
+
+NETLIST_HELP = ("netlist variant, plain being the kit's SPICE netlist; extracted comes with the Magic "
+                "extraction, which is not built yet (default: %(default)s)")
+
+
 def build_parser():
-    parser = argparse.ArgumentParser(prog="impel", description="Liberty timing for sky130_fd_sc_hd gates from the charge-based delay model")
+    parser = argparse.ArgumentParser(
+        prog="impel", description="Liberty timing for sky130_fd_sc_hd gates from the charge-based delay model",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog="A library is made by impel fit, then impel char with the same cell list, and each cell is\n"
+               "checked with impel verify CELL --spice.\n\n" + ENVIRONMENT,
+    )
     commands = parser.add_subparsers(dest="command", required=True)
 
-    fit = commands.add_parser("fit", help="fit the device laws to ngspice DC sweeps")
-    fit.add_argument("--pdk", default="sky130A")
-    fit.add_argument("--lib", default="tt", help="process section of the kit's model library")
-    fit.add_argument("--temp", type=float, default=25.0)
-    fit.add_argument("--vdd", type=float, default=1.80)
-    fit.add_argument("--cells", default="cells.txt")
-    fit.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
-    fit.add_argument("--out", default="build/fit")
+    # FIT
+    fit = commands.add_parser(
+        "fit", help="fit the device laws to ngspice DC sweeps",
+        description="Fits the device laws to ngspice DC sweeps of every transistor in the listed cells\n"
+                    "and writes OUT/CORNER/VARIANT/devices.json.",
+        formatter_class=argparse.RawDescriptionHelpFormatter, epilog=ENVIRONMENT,
+    )
+    fit.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
+    fit.add_argument("--lib", default="tt",
+                     help="process section of the kit's model library, tt, ss, ff, sf or fs (default: %(default)s)")
+    fit.add_argument("--temp", type=float, default=25.0, help="temperature in degrees C (default: %(default)s)")
+    fit.add_argument("--vdd", type=float, default=1.80, help="supply in V (default: %(default)s)")
+    fit.add_argument("--cells", default="cells.txt",
+                     help="cell list, one cell a line, # starts a comment (default: %(default)s)")
+    fit.add_argument("--netlist", choices=["plain"], default="plain", help=NETLIST_HELP)
+    fit.add_argument("--out", default="build/fit", help="folder of the device fits (default: %(default)s)")
     fit.set_defaults(handler=command_fit)
 
-    char = commands.add_parser("char", help="write one Liberty file per cell")
-    char.add_argument("cells")
-    char.add_argument("-o", "--output", default="build/lib")
-    char.add_argument("--corner", default="tt_025C_1v80")
-    char.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
-    char.add_argument("--pdk", default="sky130A")
-    char.add_argument("--fit", default="build/fit")
-    char.add_argument("--only", action="append", metavar="CELL", help="characterise only this cell of the list")
+    # CHAR
+    char = commands.add_parser(
+        "char", help="write one Liberty file per cell",
+        description="Writes OUTPUT/CORNER/CELL.lib for every cell of the list from the device fit\n"
+                    "that impel fit made for the same cells and corner.",
+        formatter_class=argparse.RawDescriptionHelpFormatter, epilog=ENVIRONMENT,
+    )
+    char.add_argument("cells", help="cell list, one cell a line, # starts a comment")
+    char.add_argument("-o", "--output", default="build/lib", help="folder of the Liberty files (default: %(default)s)")
+    char.add_argument("--corner", default="tt_025C_1v80",
+                      help="corner, named as the kit names its Liberty files: process, temperature in degrees C "
+                           "and supply in V (default: %(default)s)")
+    char.add_argument("--netlist", choices=["plain"], default="plain", help=NETLIST_HELP)
+    char.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
+    char.add_argument("--fit", default="build/fit", help="folder of the device fits (default: %(default)s)")
+    char.add_argument("--only", action="append", metavar="CELL",
+                      help="characterise only this cell of the list (repeatable; default: every cell)")
     char.set_defaults(handler=command_char)
 
     verify = commands.add_parser(
         "verify", help="compare a written per-cell Liberty with ngspice transients",
         description="Reads build/lib/CORNER/CELL.lib and compares its delay and transition tables with ngspice "
                     "transients of the kit's netlist: every arc at its table corners, 20 jittered slews with drawn "
-                    "loads, and the zero crossing and Tinref at both end loads. Exits 1 when an arc misses its bound. "
+                    "loads, and the zero crossing and Tinref at both end loads. A pin's group without a condition is "
+                    "judged against the slowest of its vectors, unless it is the table of its only vector. "
                     "Needs PDK_ROOT; IMPEL_JOBS sets the number of ngspice sessions run at once (default: the cores).",
+        epilog="Exit status: 0 when every arc meets its bound and every left-out arc stays within its row, 1 when an "
+               "arc misses its bound or a left-out arc is worse than its row, 2 when the check stops before a verdict "
+               "(a usage error, a missing or unreadable input, a failed ngspice run or any other error).",
     )
     verify.add_argument("cell", help="cell name, with or without the kit's prefix")
     verify.add_argument("--spice", action="store_true", help="delay and transition against ngspice transients (required, as no other check is built yet)")
@@ -93,12 +129,17 @@ def build_parser():
 
 def main(argv=None):
     args = build_parser().parse_args(argv)
+    # verify keeps 1 for a measured miss, so that a check which never reached its verdict is told apart
+    no_verdict = 2 if args.command == "verify" else 1
     try:
         status = args.handler(args)
     except Exception as error:  # every command names what failed and exits non-zero
         name = type(error).__name__
         print(f"impel {args.command}: {name}: {error}", file=sys.stderr)
-        return 1
+        return no_verdict
+    if args.command == "verify" and status not in (0, 1):
+        print(f"impel verify: no verdict (the check returned {status!r})", file=sys.stderr)
+        return no_verdict
     return int(status or 0)
 
 

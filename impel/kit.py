@@ -48,7 +48,8 @@ def corner_name(process, temp, vdd):
 def parse_corner(name):
     match = CORNER_PATTERN.match(name)
     if not match:
-        raise KitError(f"corner '{name}' is not of the kit's form, such as tt_025C_1v80")
+        raise KitError(f"corner '{name}' does not parse, write it as the kit names its Liberty files "
+                       f"(process, temperature in degrees C, supply in V, such as tt_025C_1v80 or ss_n40C_1v60)")
     process, negative, temp, volts, hundredths = match.groups()
     temp = -int(temp) if negative else int(temp)
     return Corner(process, float(temp), int(volts) + int(hundredths) / 100.0)
@@ -96,12 +97,27 @@ class Kit:
     def mag(self):
         return self._path("mag")
 
+    @property
+    def corners(self):
+        folder = self._path("liberty", corner="").parent
+        prefix = f"{self.library}__"
+        names = (path.stem[len(prefix):] for path in folder.glob(f"{prefix}*.lib"))
+        return sorted(name for name in names if CORNER_PATTERN.match(name))
+
     def liberty(self, corner):
         path = self._path("liberty", corner=corner)
         if not path.is_file():
-            shipped = sorted(p.name for p in path.parent.glob(f"{self.library}__*.lib"))
-            raise KitError(f"the kit ships no Liberty for corner {corner} ({path}); available: {', '.join(shipped)}")
+            raise KitError(f"{self.name} ships no Liberty for corner {corner} ({path}); available: {', '.join(self.corners)}")
         return path
+
+    def corner(self, name):
+        """The parsed corner, refused unless the kit ships a Liberty for it."""
+        try:
+            corner = parse_corner(name)
+        except KitError as error:
+            raise KitError(f"{error}; {self.name} has {', '.join(self.corners)}") from None
+        self.liberty(name)
+        return corner
 
     def full_name(self, cell):
         return cell if cell.startswith(self.prefix) else self.prefix + cell
@@ -117,12 +133,20 @@ def kit(name="sky130A"):
 
 
 def read_cell_list(path):
-    if not Path(path).is_file():
+    path = Path(path)
+    if not path.exists():
         raise KitError(f"cell list {path} does not exist")
+    if not path.is_file():
+        raise KitError(f"cell list {path} is not a file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read cell list {path}: {error}") from None
+
     cells = []
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         line = line.split("#", 1)[0].strip()
-        if line:
+        if line and line not in cells:
             cells.append(line)
     if not cells:
         raise KitError(f"{path} names no cell")

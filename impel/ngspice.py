@@ -234,7 +234,10 @@ def children_cpu():
 def workers():
     count = os.environ.get("IMPEL_JOBS")
     if count:
-        return max(1, int(count))
+        try:
+            return max(1, int(count))
+        except ValueError:
+            raise ValueError(f"IMPEL_JOBS must be a whole number of workers, not {count!r}") from None
     return os.cpu_count() or 1
 
 

@@ -5,7 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 EDGES = ("rise", "fall")
-ARC_KEY = re.compile(r"^arc:(?P<cell>[^/]+)/(?P<pin>[^/]+)/(?P<edge>[^/]+)$")
+ARC_KEY = re.compile(r"^arc:(?P<cell>[^/]+)/(?P<pin>[^/]+)/(?P<edge>[^/]+)/(?P<when>[^/]+)$")
+ARC_FORM = "arc:CELL/PIN/EDGE/WHEN, WHEN being the group's when as written or - for a pin without conditions"
+NO_CONDITION = "-"
 FIGURE = re.compile(r"\bworst (?P<figure>delay|transition) (?P<error>[+-]?\d+(?:\.\d+)?) ps\b")
 
 # Our accuracy gates. A miss row may never name one: a gate that misses fails CI instead.
@@ -28,8 +30,13 @@ class ArcRow:
     cell: str
     pin: str
     edge: str  # output edge
+    when: str  # as the Liberty writes it, empty for a pin without conditions
     reason: str
     figures: dict  # delay or transition -> recorded worst error in ps
+
+    @property
+    def key(self):
+        return f"arc:{self.cell}/{self.pin}/{self.edge}/{self.when or NO_CONDITION}"
 
 
 # READING
@@ -50,14 +57,16 @@ def read_pending(path):
 
 
 def arc_rows(rows, path):
-    """Every arc: row, keyed by (cell, pin, output edge), with the worst errors that its reason records."""
+    """Every arc: row, keyed by (cell, pin, output edge, when), with the worst errors that its reason records."""
     found = {}
     for row in rows:
         if not row.key.startswith("arc:") or "*" in row.key:
             continue
         match = ARC_KEY.match(row.key)
         if not match:
-            raise PendingError(f"{path}:{row.line}: arc row '{row.key}' is not arc:CELL/PIN/EDGE")
+            if row.key.count("/") == 2:
+                raise PendingError(f"{path}:{row.line}: arc row '{row.key}' has no WHEN; the key is now {ARC_FORM}")
+            raise PendingError(f"{path}:{row.line}: arc row '{row.key}' is not {ARC_FORM}")
         if match.group("edge") not in EDGES:
             raise PendingError(f"{path}:{row.line}: arc row '{row.key}' has edge {match.group('edge')}, not rise or fall")
         figures = {}
@@ -65,7 +74,8 @@ def arc_rows(rows, path):
             if figure.group("figure") in figures:
                 raise PendingError(f"{path}:{row.line}: arc row '{row.key}' records its worst {figure.group('figure')} twice")
             figures[figure.group("figure")] = float(figure.group("error"))
-        key = (match.group("cell"), match.group("pin"), match.group("edge"))
+        when = match.group("when")
+        key = (match.group("cell"), match.group("pin"), match.group("edge"), "" if when == NO_CONDITION else when)
         if key in found:
             raise PendingError(f"{path}:{row.line}: arc row '{row.key}' is given twice")
         found[key] = ArcRow(*key, row.reason, figures)

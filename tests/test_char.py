@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from impel import char, kit
-from impel.cell.netlist import read_kit_cell
+from impel.cell.netlist import read_kit_cell, read_spice
 from impel.device.model import FitError
 
 CASES = Path(__file__).parent / "cases"
@@ -77,3 +77,42 @@ def test_unknown_kit_is_named():
 def test_unknown_corner_lists_shipped():
     with pytest.raises(kit.KitError, match="available: .*tt_025C_1v80"):
         kit.kit().liberty("tt_099C_1v80")
+
+
+# NETLIST DIGEST
+def _subckts(cells):
+    sky130 = kit.kit()
+    return [read_spice(sky130.spice, sky130.full_name(cell)) for cell in kit.read_cell_list(cells)]
+
+
+def test_digest_ignores_order_and_repeats():
+    pair = _subckts(CASES / "cells_pair.txt")
+    reordered = _subckts(CASES / "cells_pair_reordered.txt")
+    assert [subckt.name for subckt in pair] != [subckt.name for subckt in reordered]
+    assert char.netlist_digest(pair) == char.netlist_digest(reordered)
+    assert char.netlist_digest(pair) == char.netlist_digest(pair + pair[:1])
+
+
+def test_digest_follows_the_cell_set():
+    pair = _subckts(CASES / "cells_pair.txt")
+    assert char.netlist_digest(pair) != char.netlist_digest(pair[:1])
+    assert char.netlist_digest(pair[:1]) != char.netlist_digest(pair[1:])
+
+
+def test_reordered_cells_keep_their_fit(tmp_path):
+    fit_dir = _fit_copy(tmp_path, digest=char.netlist_digest(_subckts(CASES / "cells_pair.txt")))
+    fit = char.load_fit(fit_dir, "tt_025C_1v80", "plain", _subckts(CASES / "cells_pair_reordered.txt"))
+    assert fit.corner == "tt_025C_1v80"
+
+
+# CORNERS
+def test_unparsed_corner_lists_the_kit_corners():
+    with pytest.raises(kit.KitError, match=r"'tt_025C' does not parse.*such as tt_025C_1v80.*ss_n40C_1v60"):
+        kit.kit().corner("tt_025C")
+
+
+def test_kit_corners_are_its_liberty_files():
+    corners = kit.kit().corners
+    assert "tt_025C_1v80" in corners and "ff_n40C_1v95" in corners
+    assert not any(name.endswith("ccsnoise") for name in corners)
+    assert kit.kit().corner("ss_n40C_1v60") == kit.Corner("ss", -40.0, 1.60)

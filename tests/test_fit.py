@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from impel import char
 from impel import kit as kits
 from impel import ngspice
-from impel.device import bounds, fit, laws, model, playback, sweeps
+from impel.cell.netlist import read_spice
+from impel.device import bounds, fit, laws, playback, sweeps
 from impel.device.model import FitError
 
 CASES = Path(__file__).parent / "cases"
@@ -218,15 +220,6 @@ wrdata body.txt i(vsb) i(vgb) i(vdb)
 
 
 @pytest.fixture(scope="module")
-def fitted(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("fit")
-    cells = folder / "cells.txt"
-    cells.write_text("sky130_fd_sc_hd__inv_8\nsky130_fd_sc_hd__nand4_1\n")
-    path = fit.run_fit("sky130A", "tt", 25.0, 1.80, cells, "plain", folder / "out")
-    return model.load(path)
-
-
-@pytest.fixture(scope="module")
 def reference():
     deck = REFERENCE_DECK.format(models=kits.kit("sky130A").models)
     result = ngspice.run(deck, "device-test-reference", expect=("i(vdn)", "i(vdp)", "i(vdm)", "i(vdq)"), outputs=("body.txt",))
@@ -318,3 +311,15 @@ print i(vd) i(vd2)
     result = ngspice.run(deck, "device-test-playback", expect=("i(vd)", "i(vd2)"))
     assert -result.values["i(vd)"] == pytest.approx(device.ids(1.2 - 0.3, 0.6, 0.3), rel=1e-5)
     assert -result.values["i(vd2)"] == pytest.approx(device.ids(0.9, -0.2, 0.3, w=1.3), rel=1e-5)
+
+
+# NETLIST DIGEST
+def test_fit_digest_ignores_order_and_matches_char():
+    sky130 = kits.kit("sky130A")
+    pair = [sky130.full_name(cell) for cell in kits.read_cell_list(CASES / "cells_pair.txt")]
+    reordered = [sky130.full_name(cell) for cell in kits.read_cell_list(CASES / "cells_pair_reordered.txt")]
+    digest = fit.read_netlists(sky130, pair, "plain")[2]
+    assert fit.read_netlists(sky130, reordered, "plain")[2] == digest
+    assert fit.read_netlists(sky130, pair[:1], "plain")[2] != digest
+    subckts = [read_spice(sky130.spice, cell) for cell in reordered]
+    assert char.netlist_digest(subckts) == digest

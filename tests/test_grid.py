@@ -73,7 +73,8 @@ def test_error_041_ps_inserts():
     index_1, index_2, tables = refine(evaluate, SLEWS, LOADS)
     assert index_1 == sorted(SLEWS + [0.5 * (SLEWS[3] + SLEWS[4])])
     assert index_2 == LOADS
-    assert evaluate.grids == [(13, 13), (15, 13)]
+    assert evaluate.grids[0] == (13, 13)
+    assert all(grid == (1, 1) for grid in evaluate.grids[1:])
     assert tables["cell_fall"].shape == (8, 7)
 
 
@@ -107,6 +108,23 @@ def test_error_099_percent_keeps_grid():
 
 
 # CELL CENTRE AXIS
+def _first_insertions(monkeypatch, function):
+    """Dense positions that the first pass inserts into the slew and load axes."""
+    from impel.liberty import grid
+
+    found = []
+    original = grid.failures
+
+    def recording(*arguments, **keywords):
+        result = original(*arguments, **keywords)
+        found.append((set(result[0]), set(result[1])))
+        return result
+
+    monkeypatch.setattr(grid, "failures", recording)
+    refine(Recorder(function), SLEWS, LOADS)
+    return found[0]
+
+
 def centre_bump(centre, slew_edge, load_edge):
     def function(s, l):
         slew_tent = tent(s, SLEWS[3], SLEWS[4])
@@ -115,22 +133,19 @@ def centre_bump(centre, slew_edge, load_edge):
     return function
 
 
-def test_centre_goes_to_slew_axis():
-    evaluate = Recorder(centre_bump(0.0005, 0.0003, 0.0))
-    refine(evaluate, SLEWS, LOADS)
-    assert evaluate.grids[1] == (15, 13)
+def test_centre_goes_to_slew_axis(monkeypatch):
+    first = _first_insertions(monkeypatch, centre_bump(0.0005, 0.0003, 0.0))
+    assert first == ({7}, set())
 
 
-def test_centre_goes_to_load_axis():
-    evaluate = Recorder(centre_bump(0.0005, 0.0, 0.0003))
-    refine(evaluate, SLEWS, LOADS)
-    assert evaluate.grids[1] == (13, 15)
+def test_centre_goes_to_load_axis(monkeypatch):
+    first = _first_insertions(monkeypatch, centre_bump(0.0005, 0.0, 0.0003))
+    assert first == (set(), {7})
 
 
-def test_centre_tie_goes_to_slew_axis():
-    evaluate = Recorder(centre_bump(0.0005, 0.0, 0.0))
-    refine(evaluate, SLEWS, LOADS)
-    assert evaluate.grids[1] == (15, 13)
+def test_centre_tie_goes_to_slew_axis(monkeypatch):
+    first = _first_insertions(monkeypatch, centre_bump(0.0005, 0.0, 0.0))
+    assert first == ({7}, set())
 
 
 # ZERO CROSSING
@@ -210,3 +225,88 @@ def test_capped_refinement_without_miss():
 
     slews, loads, tables, miss = refine_capped(evaluate, SLEWS, LOADS)
     assert miss is None and len(slews) == len(SLEWS)
+
+
+# ESTIMATE OF THE LATER PASSES
+class PairRecorder(Recorder):
+    """Records grid calls and point calls apart."""
+
+    def __init__(self, function):
+        super().__init__(function)
+        self.points = []
+
+    def pairs(self, slews, loads):
+        self.points.append(len(slews))
+        return {"cell_fall": self.function(np.asarray(slews), np.asarray(loads))}
+
+
+def test_midpoint_weights_are_exact_for_a_cubic():
+    from impel.liberty.grid import midpoint_weights
+
+    axis = np.array(SLEWS)
+    cubic = lambda s: 0.3 - 2.0 * s + 1.5 * s ** 2 - 0.7 * s ** 3
+    middles = 0.5 * (axis[:-1] + axis[1:])
+    assert np.allclose(midpoint_weights(axis) @ cubic(axis), cubic(middles), rtol=0, atol=1e-12)
+    assert np.allclose(midpoint_weights(axis[:3]) @ (axis[:3] ** 2), middles[:2] ** 2, rtol=0, atol=1e-15)
+    assert np.allclose(midpoint_weights(axis[:2]), [[0.5, 0.5]])
+
+
+def test_estimated_failure_is_evaluated_and_kept_out_when_it_passes():
+    evaluate = PairRecorder(slew_bump(0.004))
+    index_1, index_2, _ = refine(evaluate, SLEWS, LOADS, pairs=evaluate.pairs)
+    assert evaluate.grids == [(13, 13)]
+    assert sum(evaluate.points) > 0
+    assert index_1 == sorted(SLEWS + [0.5 * (SLEWS[3] + SLEWS[4])]) and index_2 == LOADS
+
+
+def test_point_calls_without_a_pair_evaluation_go_one_by_one():
+    evaluate = Recorder(slew_bump(0.004))
+    index_1, _, _ = refine(evaluate, SLEWS, LOADS)
+    assert evaluate.grids[0] == (13, 13) and len(evaluate.grids) > 1
+    assert all(grid == (1, 1) for grid in evaluate.grids[1:])
+    assert len(index_1) == 8
+
+
+def test_at_the_cap_only_the_worst_few_are_evaluated():
+    from impel.liberty.grid import CONFIRMED_AT_CAP, refine_capped
+
+    evaluate = PairRecorder(lambda s, l: np.where(s > 0.7, 0.5, 0.0) + 0.0 * l)
+    slews, loads, tables, miss = refine_capped(evaluate, SLEWS, LOADS, pairs=evaluate.pairs)
+    assert len(slews) == 15 and miss is not None
+    assert 0 < evaluate.points[-1] <= 5 * CONFIRMED_AT_CAP
+    assert miss.error == pytest.approx(0.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("answer", [
+    lambda slews, loads: {"cell_fall": np.zeros(len(slews) + 1)},
+    lambda slews, loads: {"cell_fall": np.full(len(slews), np.nan)},
+    lambda slews, loads: {"cell_rise": np.zeros(len(slews))},
+])
+def test_garbled_point_evaluation_fails(answer):
+    evaluate = Recorder(slew_bump(0.004))
+    with pytest.raises(ValueError):
+        refine(evaluate, SLEWS, LOADS, pairs=answer)
+
+
+def test_written_tables_hold_only_evaluated_values():
+    evaluate = PairRecorder(slew_bump(0.01))
+    index_1, index_2, tables = refine(evaluate, SLEWS, LOADS, pairs=evaluate.pairs)
+    exact = slew_bump(0.01)(np.array(index_1)[:, None], np.array(index_2)[None, :])
+    assert np.array_equal(tables["cell_fall"], exact)
+
+
+# A failure that the cubic through the grid cannot see stays in the table: a narrow bump at a
+# midpoint of an interval that the first pass split.
+@pytest.mark.xfail(strict=True, reason="listed miss: the later passes judge the rule on the cubic estimate, "
+                                       "which sees no bump narrower than the grid's spacing")
+def test_estimate_finds_a_bump_between_the_new_points():
+    low, high = SLEWS[3], SLEWS[4]
+    first = 0.5 * (low + high)
+    second = 0.5 * (low + first)
+    width = 0.25 * (first - low)
+
+    def function(s, l):
+        return 0.01 + 0.002 * tent(s, first - width, first + width) + 0.002 * tent(s, second - width, second + width) + 0.0 * l
+
+    index_1, index_2, _ = refine(PairRecorder(function), SLEWS, LOADS)
+    assert meets_rule(index_1, index_2, function)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -62,47 +63,48 @@ def test_present_row_of_other_corner_or_config_keeps_cell(tmp_path, cell_files):
 
 
 def test_arc_row_drops_one_edge_of_one_pin(tmp_path, cell_files):
-    report, library = run(tmp_path, cell_files, "arc:impel_nand2/B/fall  misses 5 % at the slowest slew\n")
+    report, library = run(tmp_path, cell_files, "arc:impel_nand2/B/fall/-  misses 5 % at the slowest slew\n")
     timing = {group.related_pin: group for group in library.cells[0].output.timing}
     assert sorted(timing["A"].tables) == sorted(ALL_TABLES)
     assert sorted(timing["B"].tables) == ["cell_rise", "rise_transition"]
     assert sorted(library.cells[1].output.timing[0].tables) == sorted(ALL_TABLES)
-    assert report.arcs_left_out == [("impel_nand2", "B", "fall", "misses 5 % at the slowest slew")]
+    assert report.arcs_left_out == [("arc:impel_nand2/B/fall/-", "misses 5 % at the slowest slew")]
+    assert report.defaults_left_out == []
     assert check_with_opensta(tmp_path / "merged.lib", 2)
 
 
 def test_both_edges_drop_timing_group(tmp_path, cell_files):
-    _, library = run(tmp_path, cell_files, "arc:impel_nand2/B/fall  slow\narc:impel_nand2/B/rise  slow\n")
+    _, library = run(tmp_path, cell_files, "arc:impel_nand2/B/fall/-  slow\narc:impel_nand2/B/rise/-  slow\n")
     assert [group.related_pin for group in library.cells[0].output.timing] == ["A"]
 
 
 def test_cell_without_arcs_is_left_out(tmp_path, cell_files):
-    report, library = run(tmp_path, cell_files, "arc:impel_inv/A/fall  slow\narc:impel_inv/A/rise  slow\n")
+    report, library = run(tmp_path, cell_files, "arc:impel_inv/A/fall/-  slow\narc:impel_inv/A/rise/-  slow\n")
     assert [item.name for item in library.cells] == ["impel_nand2"]
     assert report.cells_left_out == [("impel_inv", "every arc is left out")]
 
 
 def test_wildcard_rows_drop_nothing(tmp_path, cell_files):
-    rows = "impel:liberty:*/tt/present  any\narc:impel_nand2/*/fall  any\narc:*/A/rise  any\n"
+    rows = "impel:liberty:*/tt/present  any\narc:impel_nand2/*/fall/-  any\narc:*/A/rise/-  any\narc:*  any\n"
     _, library = run(tmp_path, cell_files, rows)
     assert [item.name for item in library.cells] == ["impel_nand2", "impel_inv"]
     assert all(len(group.tables) == 4 for item in library.cells for group in item.output.timing)
 
 
 def test_garbled_pending_fails(tmp_path, cell_files):
-    with pytest.raises(LibertyError, match=r"pending:2: row 'arc:impel_nand2/A/rise' has a key and no reason"):
-        run(tmp_path, cell_files, "todo:leakage  not built\narc:impel_nand2/A/rise\n")
+    with pytest.raises(LibertyError, match=r"pending:2: row 'arc:impel_nand2/A/rise/-' has a key and no reason"):
+        run(tmp_path, cell_files, "todo:leakage  not built\narc:impel_nand2/A/rise/-\n")
     assert not (tmp_path / "merged.lib").exists()
 
 
 def test_bad_arc_edge_fails(tmp_path, cell_files):
     with pytest.raises(LibertyError, match="edge up, not rise or fall"):
-        run(tmp_path, cell_files, "arc:impel_nand2/A/up  slow\n")
+        run(tmp_path, cell_files, "arc:impel_nand2/A/up/-  slow\n")
 
 
 def test_arc_of_unknown_pin_fails(tmp_path, cell_files):
     with pytest.raises(LibertyError, match="names no input"):
-        run(tmp_path, cell_files, "arc:impel_inv/B/rise  slow\n")
+        run(tmp_path, cell_files, "arc:impel_inv/B/rise/-  slow\n")
 
 
 def test_missing_pending_fails(tmp_path, cell_files):
@@ -118,19 +120,19 @@ def test_every_cell_left_out_fails(tmp_path, cell_files):
 
 def test_console(tmp_path, cell_files, capsys):
     pending = tmp_path / "pending"
-    pending.write_text("impel:liberty:impel_inv/tt/present  slow\narc:impel_nand2/A/rise  slow\n")
+    pending.write_text("impel:liberty:impel_inv/tt/present  slow\narc:impel_nand2/A/rise/-  slow\n")
     out = tmp_path / "impel_sky130_fd_sc_hd__tt_025C_1v80.lib"
     code = main(["--pending", str(pending), "--config", "impel", "--corner", "tt", "-o", str(out)] + [str(path) for path in cell_files])
     printed = capsys.readouterr().out
     assert code == 0
     assert "left out cell impel_inv: slow" in printed
-    assert "left out arc impel_nand2/A/rise: slow" in printed
+    assert "left out arc:impel_nand2/A/rise/-: slow" in printed
     assert read_library(out).name == "impel_sky130_fd_sc_hd__tt_025C_1v80"
 
 
 def test_console_garbled_pending_exits_nonzero(tmp_path, cell_files, capsys):
     pending = tmp_path / "pending"
-    pending.write_text("arc:impel_nand2/A/rise\n")
+    pending.write_text("arc:impel_nand2/A/rise/-\n")
     code = main(["--pending", str(pending), "--config", "impel", "--corner", "tt", "-o", str(tmp_path / "out.lib")]
                 + [str(path) for path in cell_files])
     assert code == 1
@@ -151,3 +153,79 @@ def test_cell_given_twice_fails(tmp_path, cell_files):
     pending.write_text("")
     with pytest.raises(LibertyError, match="impel_inv is given twice"):
         merge(cell_files + cell_files[1:], pending, "impel", "tt", tmp_path / "merged.lib", "impel_merged")
+
+
+# ROWS KEYED BY WHEN
+CASE = Path(__file__).parent / "cases" / "default_group_a221oi_1.lib"
+A221OI_1 = "sky130_fd_sc_hd__a221oi_1"
+FIRST, SECOND, THIRD = "A2&!B1&!B2&!C1", "A2&!B1&B2&!C1", "A2&B1&!B2&!C1"
+# In the case the first vector is the slower at fall and the second at rise. At fall the third is equal to the
+# first at one entry of cell_fall only.
+
+
+def merged_groups(tmp_path, rows):
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"arc:{A221OI_1}/{key}  slow\n" for key in rows))
+    report = merge([CASE], pending, "impel", "tt", tmp_path / "merged.lib", "impel_merged")
+    timing = read_library(tmp_path / "merged.lib").cells[0].output.timing
+    return report, {group.when or "default": sorted(group.tables) for group in timing}
+
+
+RISE = ["cell_rise", "rise_transition"]
+FALL = ["cell_fall", "fall_transition"]
+
+
+@pytest.mark.parametrize("edge, slower, faster", [("fall", FIRST, SECOND), ("rise", SECOND, FIRST)])
+def test_row_of_the_slower_vector_takes_the_default_edge(tmp_path, edge, slower, faster):
+    kept = RISE if edge == "fall" else FALL
+    report, groups = merged_groups(tmp_path, [f"A1/{edge}/{slower}"])
+    assert groups[slower] == kept and groups["default"] == kept
+    assert groups[faster] == sorted(RISE + FALL) and groups[THIRD] == sorted(RISE + FALL)
+    assert report.arcs_left_out == [(f"arc:{A221OI_1}/A1/{edge}/{slower}", "slow")]
+    assert report.defaults_left_out == [(A221OI_1, "A1", edge, f"arc:{A221OI_1}/A1/{edge}/{slower}")]
+
+
+@pytest.mark.parametrize("edge, slower, faster", [("fall", FIRST, SECOND), ("rise", SECOND, FIRST)])
+def test_row_of_the_faster_vector_keeps_the_default_edge(tmp_path, edge, slower, faster):
+    kept = RISE if edge == "fall" else FALL
+    report, groups = merged_groups(tmp_path, [f"A1/{edge}/{faster}"])
+    assert groups[faster] == kept
+    assert groups["default"] == sorted(RISE + FALL) and groups[slower] == sorted(RISE + FALL)
+    assert report.defaults_left_out == []
+
+
+def test_vector_supplying_one_entry_takes_the_default_edge(tmp_path):
+    report, groups = merged_groups(tmp_path, [f"A1/fall/{THIRD}"])
+    assert groups[THIRD] == RISE and groups["default"] == RISE
+    assert groups[FIRST] == sorted(RISE + FALL)
+
+
+def test_both_edges_of_one_vector_remove_its_group(tmp_path):
+    _, groups = merged_groups(tmp_path, [f"A1/fall/{SECOND}", f"A1/rise/{SECOND}"])
+    assert SECOND not in groups
+    assert groups["default"] == FALL and groups[FIRST] == sorted(RISE + FALL)
+    assert check_with_opensta(tmp_path / "merged.lib", 1)
+
+
+def test_rows_decide_on_the_tables_as_written(tmp_path):
+    # the second row finds the default's fall tables gone already, and still leaves out its own
+    report, groups = merged_groups(tmp_path, [f"A1/fall/{FIRST}", f"A1/fall/{THIRD}"])
+    assert groups[FIRST] == RISE and groups[THIRD] == RISE and groups["default"] == RISE
+    assert len(report.defaults_left_out) == 2
+
+
+@pytest.mark.parametrize("key", ["A1/fall/A2&B1", "A1/fall/-", f"A1/fall/{FIRST.lower()}", "C1/fall/-"])
+def test_when_naming_no_group_fails(tmp_path, key):
+    with pytest.raises(LibertyError, match=f"arc:{A221OI_1}/{re.escape(key)} names no timing group"):
+        merged_groups(tmp_path, [key])
+    assert not (tmp_path / "merged.lib").exists()
+
+
+def test_when_on_a_pin_without_conditions_fails(tmp_path, cell_files):
+    with pytest.raises(LibertyError, match=r"arc:impel_nand2/B/fall/A names no timing group .* must end in /-"):
+        run(tmp_path, cell_files, "arc:impel_nand2/B/fall/A  slow\n")
+
+
+def test_old_key_fails_naming_the_row(tmp_path, cell_files):
+    with pytest.raises(LibertyError, match=r"pending:1: arc row 'arc:impel_nand2/B/fall' has no WHEN; .*arc:CELL/PIN/EDGE/WHEN"):
+        run(tmp_path, cell_files, "arc:impel_nand2/B/fall  slow\n")

@@ -8,6 +8,7 @@ import pytest
 from impel import kit as kits
 from impel.cell.netlist import Subckt, Transistor, read_kit_cell, read_spice
 from impel.cell.network import (
+    EDGES,
     Leaf,
     NetworkError,
     Parallel,
@@ -39,6 +40,7 @@ FUNCTIONS = {
     "a221oi_1": "!((A1&A2)|(B1&B2)|C1)",
     "a2111oi_2": "!((A1&A2)|B1|C1|D1)",
     "nor3_2": "!(A|B|C)",
+    "nor2_1": "!(A|B)",
     "o311ai_1": "!((A1|A2|A3)&B1&C1)",
 }
 
@@ -331,6 +333,145 @@ def test_magic_case_matches_plain_case():
                 assert magic.position(pin, vector.side, edge) == plain.position(pin, vector.side, edge)
 
 
+# HAND-DERIVED CELLS
+# Expected values are read off the kit netlists. In nor3_2 the A, B and C nfets
+# each run from Y to VGND, and the pfets form the chain VPWR-A-a_27_297-B-a_281_297-C-Y.
+# In nand2_1 the nfets form Y-A-a_113_47-B-VGND and the pfets run from Y to VPWR.
+# In nor2_1 the nfets run from Y to VGND and the pfets form VPWR-A-a_109_297-B-Y.
+HAND = {
+    "nor3_2": dict(
+        inputs=["A", "B", "C"],
+        function="!(A|B|C)",
+        formula=lambda A, B, C: not (A or B or C),
+        vectors=dict(
+            A=[(dict(B=0, C=0), "!B&!C", "B == 1'b0 && C == 1'b0")],
+            B=[(dict(A=0, C=0), "!A&!C", "A == 1'b0 && C == 1'b0")],
+            C=[(dict(A=0, B=0), "!A&!B", "A == 1'b0 && B == 1'b0")],
+        ),
+        fall=dict(A=("top", ["A"]), B=("top", ["B"]), C=("top", ["C"])),
+        rise=dict(
+            A=("bottom", ["C", "B", "A"]),
+            B=("intermediate", ["C", "B", "A"]),
+            C=("top", ["C", "B", "A"]),
+        ),
+    ),
+    "nand2_1": dict(
+        inputs=["A", "B"],
+        function="!(A&B)",
+        formula=lambda A, B: not (A and B),
+        vectors=dict(
+            A=[(dict(B=1), "B", "B == 1'b1")],
+            B=[(dict(A=1), "A", "A == 1'b1")],
+        ),
+        fall=dict(A=("top", ["A", "B"]), B=("bottom", ["A", "B"])),
+        rise=dict(A=("top", ["A"]), B=("top", ["B"])),
+    ),
+    "nor2_1": dict(
+        inputs=["A", "B"],
+        function="!(A|B)",
+        formula=lambda A, B: not (A or B),
+        vectors=dict(
+            A=[(dict(B=0), "!B", "B == 1'b0")],
+            B=[(dict(A=0), "!A", "A == 1'b0")],
+        ),
+        fall=dict(A=("top", ["A"]), B=("top", ["B"])),
+        rise=dict(A=("bottom", ["B", "A"]), B=("top", ["B", "A"])),
+    ),
+}
+
+
+@pytest.mark.parametrize("name", HAND)
+def test_hand_function(name):
+    cell = kit_cell(name)
+    assert cell.inputs == HAND[name]["inputs"]
+    assert cell.function == HAND[name]["function"]
+
+
+@pytest.mark.parametrize("name", HAND)
+def test_hand_truth_table(name):
+    cell = kit_cell(name)
+    formula = HAND[name]["formula"]
+    inputs = HAND[name]["inputs"]
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        values = dict(zip(inputs, bits))
+        assert cell.evaluate(values) is formula(**values), values
+
+
+@pytest.mark.parametrize("name", HAND)
+def test_hand_vectors(name):
+    cell = kit_cell(name)
+    expected = HAND[name]["vectors"]
+    assert list(expected) == cell.inputs
+    for pin, vectors in expected.items():
+        found = [(vector.side, vector.when, vector.sdf_cond, vector.sense) for vector in cell.vectors(pin)]
+        assert found == [(side, when, sdf_cond, "negative_unate") for side, when, sdf_cond in vectors]
+        assert [vector.pin for vector in cell.vectors(pin)] == [pin] * len(vectors)
+        assert cell.timing_sense(pin) == "negative_unate"
+
+
+@pytest.mark.parametrize("name", HAND)
+@pytest.mark.parametrize("edge", EDGES)
+def test_hand_positions(name, edge):
+    cell = kit_cell(name)
+    expected = HAND[name][edge]
+    assert list(expected) == cell.inputs
+    for pin, (position, chain) in expected.items():
+        for vector in cell.vectors(pin):
+            path = cell.conducting_path(pin, vector.side, edge)
+            assert all(isinstance(element, Leaf) for element in path.elements)
+            assert (path.position, [element.pin for element in path.elements]) == (position, chain), (pin, vector.when)
+            assert path.elements[path.switching].pin == pin
+            assert cell.position(pin, vector.side, edge) == position
+
+
+def test_nor3_2_folds_fingers():
+    # Every device has two fingers on the same nodes: nfets w=650000u and pfets
+    # w=1e+06u, so each folded leaf is 2 x 0.65 um or 2 x 1.0 um wide.
+    cell = kit_cell("nor3_2")
+
+    down = cell.pulldown
+    assert isinstance(down, Parallel) and len(down.children) == 3
+    assert all(isinstance(leaf, Leaf) for leaf in down.children)
+    assert [(leaf.pin, sorted(device.name for device in leaf.devices)) for leaf in down.children] == [
+        ("A", ["X7", "X8"]),
+        ("B", ["X0", "X4"]),
+        ("C", ["X11", "X9"]),
+    ]
+    assert [(leaf.top, leaf.bottom) for leaf in down.children] == [("Y", "VGND")] * 3
+    assert [leaf.width for leaf in down.children] == pytest.approx([1.3, 1.3, 1.3])
+
+    up = cell.pullup
+    assert isinstance(up, Series) and len(up.children) == 3
+    assert all(isinstance(leaf, Leaf) for leaf in up.children)
+    assert [(leaf.pin, sorted(device.name for device in leaf.devices)) for leaf in up.children] == [
+        ("C", ["X1", "X10"]),
+        ("B", ["X3", "X5"]),
+        ("A", ["X2", "X6"]),
+    ]
+    assert [(leaf.top, leaf.bottom) for leaf in up.children] == [("Y", "a_281_297"), ("a_281_297", "a_27_297"), ("a_27_297", "VPWR")]
+    assert up.nodes == [("a_281_297",), ("a_27_297",)]
+    assert [leaf.width for leaf in up.children] == pytest.approx([2.0, 2.0, 2.0])
+    assert [leaf.length for leaf in leaves(down) + leaves(up)] == pytest.approx([0.15] * 6)
+
+
+@pytest.mark.parametrize(
+    "name, pulldown, pullup",
+    [
+        ("nand2_1", (Series, ["A", "B"], [("a_113_47",)]), (Parallel, ["A", "B"], None)),
+        ("nor2_1", (Parallel, ["A", "B"], None), (Series, ["B", "A"], [("a_109_297",)])),
+    ],
+)
+def test_single_finger_networks(name, pulldown, pullup):
+    cell = kit_cell(name)
+    for tree, (kind, pins, nodes), width in ((cell.pulldown, pulldown, 0.65), (cell.pullup, pullup, 1.0)):
+        assert isinstance(tree, kind)
+        assert [leaf.pin for leaf in tree.children] == pins
+        assert [len(leaf.devices) for leaf in tree.children] == [1, 1]
+        assert [leaf.width for leaf in tree.children] == pytest.approx([width, width])
+        if nodes is not None:
+            assert tree.nodes == nodes
+
+
 # REFUSED NETWORKS
 def test_bridge_is_not_series_parallel():
     with pytest.raises(NetworkError) as error:
@@ -354,6 +495,27 @@ def test_bridge_is_not_series_parallel():
 def test_refused_cases(name, pattern):
     with pytest.raises(NetworkError, match=pattern):
         case_cell("stages.spice", name)
+
+
+# Each case is dual in seven of its eight input states, so the duality check
+# must walk the whole truth table to find the one state that fails.
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        (
+            "missing_pfet",
+            "missing_pfet: pull-up is not the dual of the pull-down, with A=1 B=1 C=0 neither conducts and node Y floats",
+        ),
+        (
+            "extra_branch",
+            "extra_branch: pull-up is not the dual of the pull-down, with A=1 B=0 C=0 both conduct through nodes Y, VGND, bypass, VPWR",
+        ),
+    ],
+)
+def test_near_dual_cases(name, message):
+    with pytest.raises(NetworkError) as error:
+        case_cell("near_dual.spice", name)
+    assert str(error.value) == message
 
 
 @pytest.mark.parametrize("name, fragment", [("buf_1", "2 channel-connected stages"), ("ha_1", "drives 2 outputs")])

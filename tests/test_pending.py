@@ -1,11 +1,16 @@
+from pathlib import Path
+
 import pytest
 
-from impel.pending import PendingError, arc_rows, gate_misses, main, read_pending
+from impel.cell.netlist import read_kit_cell
+from impel.cell.network import analyse
+from impel.pending import PendingError, PendingRow, arc_rows, gate_misses, main, read_pending
 
 ROWS = """\
 # left out
-arc:sky130_fd_sc_hd__nand4_1/D/fall      bottom position, worst delay -9.64 ps (-13.8 %) at 1500 ps slew
-arc:sky130_fd_sc_hd__nand4_1/D/rise      worst transition -2.42 ps and worst delay +0.10 ps
+arc:sky130_fd_sc_hd__nand4_1/D/fall/A&B&C   bottom position, worst delay -9.64 ps (-13.8 %) at 1500 ps slew
+arc:sky130_fd_sc_hd__nand4_1/D/rise/A&B&C   worst transition -2.42 ps and worst delay +0.10 ps
+arc:sky130_fd_sc_hd__inv_8/A/fall/-         worst delay +3.00 ps
 miss:law/band-vsb                        the joined law misses its band at Vsb = 0.9 V
 todo:timed-paths                         not built yet
 """
@@ -17,26 +22,52 @@ def rows(tmp_path, text):
     return read_pending(path), path
 
 
+def rows_of(text):
+    return [PendingRow(*line.split(None, 1), number) for number, line in enumerate(text.splitlines(), 1)], "pending"
+
+
 def test_arc_rows_record_their_figures(tmp_path):
     found = arc_rows(*rows(tmp_path, ROWS))
-    assert found[("sky130_fd_sc_hd__nand4_1", "D", "fall")].figures == {"delay": -9.64}
-    assert found[("sky130_fd_sc_hd__nand4_1", "D", "rise")].figures == {"transition": -2.42, "delay": 0.10}
+    assert found[("sky130_fd_sc_hd__nand4_1", "D", "fall", "A&B&C")].figures == {"delay": -9.64}
+    assert found[("sky130_fd_sc_hd__nand4_1", "D", "rise", "A&B&C")].figures == {"transition": -2.42, "delay": 0.10}
+
+
+def test_arc_row_keys_by_when():
+    found = arc_rows(*rows_of("arc:a221oi_1/A1/fall/A2&!B1&B2&!C1  slow\narc:inv_8/A/rise/-  slow\n"))
+    first, second = found.values()
+    assert (first.cell, first.pin, first.edge, first.when) == ("a221oi_1", "A1", "fall", "A2&!B1&B2&!C1")
+    assert first.key == "arc:a221oi_1/A1/fall/A2&!B1&B2&!C1"
+    assert second.when == "" and second.key == "arc:inv_8/A/rise/-"
+
+
+def test_old_three_part_key_fails_naming_the_row_and_the_form(tmp_path):
+    with pytest.raises(PendingError, match=r"pending:1: arc row 'arc:nand4_1/D/fall' has no WHEN; the key is now "
+                                           r"arc:CELL/PIN/EDGE/WHEN"):
+        arc_rows(*rows(tmp_path, "arc:nand4_1/D/fall  worst delay -1.00 ps\n"))
 
 
 @pytest.mark.parametrize("text", [
     "arc:nand4_1/D  worst delay -1.00 ps\n",
-    "arc:nand4_1/D/up  worst delay -1.00 ps\n",
-    "arc:nand4_1/D/fall  worst delay -1.00 ps, worst delay -2.00 ps\n",
-    "arc:nand4_1/D/fall  worst delay -1.00 ps\narc:nand4_1/D/fall  worst delay -2.00 ps\n",
+    "arc:nand4_1/D/up/A&B&C  worst delay -1.00 ps\n",
+    "arc:nand4_1/D/fall/  worst delay -1.00 ps\n",
+    "arc:nand4_1/D/fall/A&B/C  worst delay -1.00 ps\n",
+    "arc:nand4_1//fall/A&B&C  worst delay -1.00 ps\n",
+    "arc:nand4_1/D/fall/A&B&C  worst delay -1.00 ps, worst delay -2.00 ps\n",
+    "arc:nand4_1/D/fall/A&B&C  worst delay -1.00 ps\narc:nand4_1/D/fall/A&B&C  worst delay -2.00 ps\n",
 ])
 def test_garbled_arc_rows_fail(tmp_path, text):
     with pytest.raises(PendingError):
         arc_rows(*rows(tmp_path, text))
 
 
+def test_same_arc_on_two_vectors_stands(tmp_path):
+    found = arc_rows(*rows(tmp_path, "arc:nand4_1/D/fall/A&B&C  slow\narc:nand4_1/D/fall/A&B&!C  slow\n"))
+    assert len(found) == 2
+
+
 def test_row_without_reason_and_missing_list_fail(tmp_path):
     with pytest.raises(PendingError):
-        rows(tmp_path, "arc:nand4_1/D/fall\n")
+        rows(tmp_path, "arc:nand4_1/D/fall/A&B&C\n")
     with pytest.raises(PendingError):
         read_pending(tmp_path / "nothing")
 
@@ -60,3 +91,17 @@ def test_main_fails_on_a_gate_and_passes_without(tmp_path, capsys):
     assert main([str(path)]) == 1
     assert "names an accuracy gate" in capsys.readouterr().err
     assert main([str(tmp_path / "nothing")]) == 1
+
+
+def test_main_fails_on_an_old_arc_key(tmp_path, capsys):
+    path = tmp_path / "pending"
+    path.write_text("arc:sky130_fd_sc_hd__nand4_1/D/fall  worst delay -9.64 ps\n")
+    assert main([str(path)]) == 1
+    assert "has no WHEN" in capsys.readouterr().err
+
+
+def test_project_arc_rows_name_vectors_of_their_cells():
+    path = Path(__file__).parents[1] / "signoff" / "pending"
+    for row in arc_rows(read_pending(path), path).values():
+        cell = analyse(read_kit_cell(row.cell))
+        assert row.when in [vector.when for vector in cell.vectors(row.pin)], row.key

@@ -118,7 +118,7 @@ def point(liberty_delay, ngspice_delay, slew=0.1, load=0.01, transition=0.05):
 
 def arc_result(points, position="top", row=None):
     arc = spice.Arc("D", "A&B&C", {"A": 1, "B": 1, "C": 1}, "fall", "rise", "negative_unate", position, None, None)
-    return ArcResult(arc, points, [], spice.relative_bound(position), row).summarise()
+    return ArcResult(arc, points, [], spice.relative_bound(position), [row] if row else []).summarise()
 
 
 def test_arc_just_past_its_bound_fails():
@@ -142,7 +142,7 @@ def test_histogram_bins_edges():
 
 
 def left_out(measured, recorded):
-    row = ArcRow(NAND4_1, "D", "fall", "bottom position", {"delay": recorded} if recorded is not None else {})
+    row = ArcRow(NAND4_1, "D", "fall", "A&B&C", "bottom position", {"delay": recorded} if recorded is not None else {})
     return arc_result([point(0.1 + measured, 0.1)], "bottom", row)
 
 
@@ -232,9 +232,9 @@ def test_point_mode_holds_a_bottom_arc_to_the_class_bound(tmp_path, monkeypatch)
     header = read_header(kit.kit().liberty(CORNER))
     # the written fall delay at the grid point (0.2 ns, 0.05 pF) is 3.1 ns; ngspice stands in at 2.9 ns
     monkeypatch.setattr(check, "measure_arc", lambda *args, **options: [Measurement(0.2, 0.05, 2.9, 4.1, Path("run.log"))])
-    verdicts = check.check_point(cell, analysed, header, check.parse_point("D:fall:0.2:0.05"), CORNER)
-    delay = next(verdict for when, figure, verdict in verdicts if figure == "delay")
+    verdicts, _ = check.check_point(cell, analysed, header, check.parse_point("D:fall:0.2:0.05"), CORNER)
+    delay = next(verdict for group, figure, verdict in verdicts if figure == "delay")
     assert delay.limit == pytest.approx(0.29) and delay.passed  # 10 %, where 5 % would miss
-    verdicts = check.check_point(cell, analysed, header, check.parse_point("A:fall:0.2:0.05"), CORNER)
-    delay = next(verdict for when, figure, verdict in verdicts if figure == "delay")
+    verdicts, _ = check.check_point(cell, analysed, header, check.parse_point("A:fall:0.2:0.05"), CORNER)
+    delay = next(verdict for group, figure, verdict in verdicts if figure == "delay")
     assert delay.limit == pytest.approx(0.145) and not delay.passed

@@ -1,4 +1,3 @@
-import argparse
 import json
 import os
 import sys
@@ -383,7 +382,7 @@ def read_netlists(kit, cells, variant):
         found, text, _ = netlists.read_cells(path, [cell])
         devices += found
         texts.update(text)
-    return devices, texts, netlists.digest(texts, cells)
+    return devices, texts, netlists.digest(texts, sorted(texts))  # by name, as impel char checks it
 
 
 # OUTPUT
@@ -490,21 +489,9 @@ def run_fit(pdk="sky130A", lib="tt", temp=25.0, vdd=1.80, cells=Path("cells.txt"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="impel fit")
-    parser.add_argument("--pdk", default="sky130A")
-    parser.add_argument("--lib", default="tt")
-    parser.add_argument("--temp", type=float, default=25.0)
-    parser.add_argument("--vdd", type=float, default=1.80)
-    parser.add_argument("--cells", default="cells.txt")
-    parser.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
-    parser.add_argument("--out", default="build/fit")
-    args = parser.parse_args(argv)
-    try:
-        run_fit(args.pdk, args.lib, args.temp, args.vdd, Path(args.cells), args.netlist, Path(args.out))
-    except (FitError, kits.KitError, ngspice.NgspiceError) as error:
-        print(f"impel fit: {error}", file=sys.stderr)
-        return 1
-    return 0
+    from impel import cli
+
+    return cli.main(["fit", *(sys.argv[1:] if argv is None else argv)])
 
 
 if __name__ == "__main__":

@@ -7,19 +7,20 @@ from pathlib import Path
 from impel.liberty.reader import read_library
 from impel.liberty.shipped import LibertyError
 from impel.liberty.writer import write_library
-from impel.pending import PendingError, arc_rows, read_pending
+from impel.pending import NO_CONDITION, PendingError, arc_rows, read_pending
 
 
 @dataclass
 class MergeReport:
     cells: list = field(default_factory=list)  # names written
     cells_left_out: list = field(default_factory=list)  # (cell, reason)
-    arcs_left_out: list = field(default_factory=list)  # (cell, pin, edge, reason)
+    arcs_left_out: list = field(default_factory=list)  # (row key, reason)
+    defaults_left_out: list = field(default_factory=list)  # (cell, pin, edge, row key)
 
 
 # PENDING LIST
 def left_out(rows, config_name, corner_short, path):
-    """Cells (name -> reason) and arcs ((cell, pin, edge) -> reason) that the pending rows leave out."""
+    """Cells (name -> reason) and arc rows ((cell, pin, edge, when) -> pending.ArcRow) that the pending list leaves out."""
     present = re.compile(rf"^{re.escape(config_name)}:liberty:(?P<cell>[^/]+)/{re.escape(corner_short)}/present$")
     cells = {}
     for row in rows:
@@ -27,26 +28,72 @@ def left_out(rows, config_name, corner_short, path):
         if match and "*" not in row.key:
             cells[match.group("cell")] = row.reason
     try:
-        arcs = {key: row.reason for key, row in arc_rows(rows, path).items()}
+        arcs = arc_rows(rows, path)
     except PendingError as error:
         raise LibertyError(str(error)) from None
     return cells, arcs
 
 
+# GROUPS OF A ROW
+def edge_tables(edge):
+    return (f"cell_{edge}", f"{edge}_transition")
+
+
+def named_groups(cell, row):
+    """The timing groups that an arc row names, and its pin's default group where the pin has conditions."""
+    groups = [timing for timing in cell.output.timing if timing.related_pin == row.pin]
+    if not groups:
+        raise LibertyError(f"{row.key} names no timing group of {cell.name}, whose pin {row.pin} has none")
+    conditions = [timing.when for timing in groups if timing.when]
+    if not conditions:
+        if row.when:
+            raise LibertyError(f"{row.key} names no timing group of {cell.name}: pin {row.pin} has no when, "
+                               f"so the row must end in /{NO_CONDITION}")
+        return groups, None
+    named = [timing for timing in groups if row.when and timing.when == row.when]
+    if len(named) != 1:
+        raise LibertyError(f"{row.key} names {'no' if not named else 'more than one'} timing group of {cell.name}; "
+                           f"pin {row.pin} has the groups when {', '.join(conditions)}")
+    defaults = [timing for timing in groups if not timing.when]
+    if len(defaults) > 1:
+        raise LibertyError(f"{cell.name} pin {row.pin} has {len(defaults)} timing groups without a when, not one")
+    return named, defaults[0] if defaults else None
+
+
+def supplies(vector, default, edge, where):
+    """True when any entry of the default group's edge tables equals the vector's entry at the same index."""
+    for kind in edge_tables(edge):
+        ours, slowest = vector.tables.get(kind), default.tables.get(kind)
+        if ours is None or slowest is None:
+            continue
+        if ours.index_1 != slowest.index_1 or ours.index_2 != slowest.index_2:
+            raise LibertyError(f"{where}: {kind} of the group when {vector.when} and of the default group have different "
+                               "indices, so the entries that the vector supplies are unknown")
+        if any(mine == worst for row, slow_row in zip(ours.values, slowest.values) for mine, worst in zip(row, slow_row)):
+            return True
+    return False
+
+
 # ARC REMOVAL
-def drop_arc(cell, pin, edge):
-    """Remove one output edge from every timing group of pin and drop the groups left empty, True when a table went."""
-    dropped = False
-    kept = []
-    for timing in cell.output.timing:
-        if timing.related_pin == pin:
-            for kind in (f"cell_{edge}", f"{edge}_transition"):
-                if timing.tables.pop(kind, None) is not None:
-                    dropped = True
-        if timing.tables:
-            kept.append(timing)
-    cell.output.timing = kept
-    return dropped
+def drop_arcs(cell, rows):
+    """Remove the rows' edge tables, each removal decided on the tables as written; the rows that removed a table
+    and the (pin, edge, row) of every default group edge that went with them."""
+    removals = []
+    defaults = []
+    for row in rows:
+        named, default = named_groups(cell, row)
+        removals += [(timing, row, True) for timing in named]
+        if default is not None and supplies(named[0], default, row.edge, row.key):
+            removals.append((default, row, False))
+            defaults.append((row.pin, row.edge, row))
+
+    dropped = []
+    for timing, row, own in removals:
+        for kind in edge_tables(row.edge):
+            if timing.tables.pop(kind, None) is not None and own and row not in dropped:
+                dropped.append(row)
+    cell.output.timing = [timing for timing in cell.output.timing if timing.tables]
+    return dropped, defaults
 
 
 def merge(cell_files, pending_path, config_name, corner_short, out_path, library_name):
@@ -77,13 +124,16 @@ def merge(cell_files, pending_path, config_name, corner_short, out_path, library
                 continue
 
             inputs = {pin.name for pin in cell.inputs}
-            for (name, pin, edge), reason in sorted(arcs_out.items()):
-                if name != cell.name:
-                    continue
-                if pin not in inputs:
-                    raise LibertyError(f"{pending_path}: arc:{name}/{pin}/{edge} names no input of {name} in {path}")
-                if drop_arc(cell, pin, edge):
-                    report.arcs_left_out.append((cell.name, pin, edge, reason))
+            rows = [row for key, row in sorted(arcs_out.items()) if row.cell == cell.name]
+            for row in rows:
+                if row.pin not in inputs:
+                    raise LibertyError(f"{pending_path}: {row.key} names no input of {cell.name} in {path}")
+            try:
+                dropped, defaults = drop_arcs(cell, rows)
+            except LibertyError as error:
+                raise LibertyError(f"{pending_path}: {error} in {path}") from None
+            report.arcs_left_out += [(row.key, row.reason) for row in dropped]
+            report.defaults_left_out += [(cell.name, pin, edge, row.key) for pin, edge, row in defaults]
             if not cell.output.timing:
                 report.cells_left_out.append((cell.name, "every arc is left out"))
                 continue
@@ -117,8 +167,10 @@ def main(argv=None):
         return 1
     for cell, reason in report.cells_left_out:
         print(f"left out cell {cell}: {reason}")
-    for cell, pin, edge, reason in report.arcs_left_out:
-        print(f"left out arc {cell}/{pin}/{edge}: {reason}")
+    for key, reason in report.arcs_left_out:
+        print(f"left out {key}: {reason}")
+    for cell, pin, edge, key in report.defaults_left_out:
+        print(f"left out the {edge} tables of the default group of {cell}/{pin}, as {key} supplies some of them")
     print(f"wrote {arguments.output} with {len(report.cells)} cells: {', '.join(report.cells)}")
     return 0
 

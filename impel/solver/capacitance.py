@@ -17,7 +17,10 @@ def pin_capacitance(cell, fit, pin, side, vdd):
     for name, value in side.items():
         rails[name] = vdd * value
     levels = np.linspace(0.0, vdd, STEPS + 1)
-    states = [initial_state(cell, fit, rails, pin, side, level, vdd) for level in levels]
+    # each level starts from the last one's solution, as the transfer is continuous
+    states = []
+    for level in levels:
+        states.append(initial_state(cell, fit, rails, pin, side, level, vdd, states[-1] if states else None))
     charge = 0.0
     for device in cell.subckt.transistors:
         if device.gate != pin:

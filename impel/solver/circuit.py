@@ -2,7 +2,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from impel.solver.terminals import channel_current, terminal_matrix
+from impel.device import laws
+from impel.device.model import Device
+from impel.solver.terminals import SWAP, channel_current, instance_polarity, terminal_matrix
 
 INPUT = "in"
 PROBE = 1e-4  # V, step for the slopes of a junction's placement
@@ -107,6 +109,14 @@ class ReducedCircuit:
 
     # CURRENTS INTO THE REDUCED NODES
     def currents(self, state, vin, elements=None):
+        if elements is None:
+            plan = self._plans().get("currents")
+            if plan is not None:
+                return plan.currents(self, state, vin)
+        return self.currents_each(state, vin, elements)
+
+    def currents_each(self, state, vin, elements=None):
+        """Currents element by element, for any device object with a current method."""
         total = np.zeros_like(state)
         for element in self.elements if elements is None else elements:
             vd = self.voltage(element.drain, state, vin)
@@ -134,11 +144,12 @@ class ReducedCircuit:
                 self._weights.append((names, weights, inputs))
         return self._weights
 
-    def _moving_weights(self, names, state, vin):
+    def _moving_weights(self, names, state, vin, placements=None):
         """Per-point weights of terminals, with a junction's weights as the slopes of its placement."""
         points, count = state.shape
         weights = np.zeros((points, len(names), count))
         inputs = np.zeros((points, len(names)))
+        placements = {} if placements is None else placements
         for row, name in enumerate(names):
             projection = self.projections.get(name)
             if not isinstance(projection, Junction):
@@ -146,19 +157,48 @@ class ReducedCircuit:
                 weights[:, row, :] = vector
                 inputs[:, row] = input_weight
                 continue
-            top = self.voltage(projection.top, state, vin)
-            bottom = self.voltage(projection.bottom, state, vin)
-            base = projection.value(top, bottom)
-            for end, shifted in ((projection.top, projection.value(top + PROBE, bottom)),
-                                 (projection.bottom, projection.value(top, bottom + PROBE))):
-                slope = (shifted - base) / PROBE
+            if name not in placements:
+                placements[name] = self._placement(projection, state, vin, placements.setdefault("", {}))
+            for end, slope in zip((projection.top, projection.bottom), placements[name][1:]):
                 vector, input_weight = self._coefficients(end)
                 weights[:, row, :] += slope[:, None] * vector[None, :]
                 inputs[:, row] += slope * input_weight
         return weights, inputs
 
+    def _placement(self, projection, state, vin, lookups=None):
+        """A junction's voltage and its slopes against the voltages of the stack's two ends.
+
+        The slopes are differences over PROBE. Every junction of a stack is read in one lookup,
+        which is kept in lookups for the stack's other junctions.
+        """
+        top = self.voltage(projection.top, state, vin)
+        bottom = self.voltage(projection.bottom, state, vin)
+        span = top - bottom
+        key = (id(projection.stack), projection.top, projection.bottom)
+        if lookups is None or key not in lookups:
+            spans = np.concatenate([span, span + PROBE, span - PROBE])
+            bodies = np.concatenate([bottom, bottom, bottom + PROBE]) - projection.body
+            fractions = projection.stack.every_junction(np.abs(spans), np.abs(bodies))
+            if lookups is None:
+                lookups = {}
+            lookups[key] = fractions
+        base, raised, lowered = np.split(lookups[key][:, projection.index], 3)
+        value = bottom + span * base
+        upper = (bottom + (span + PROBE) * raised - value) / PROBE
+        lower = (bottom + PROBE + (span - PROBE) * lowered - value) / PROBE
+        return value, upper, lower
+
     def capacitance(self, state, vin, load):
         """Mass matrix and input coupling of the reduced nodes, projected from every transistor's terminals."""
+        plan = self._plans().get("capacitance")
+        if plan is None:
+            return self.capacitance_each(state, vin, load)
+        matrix, coupling = plan.capacitance(self, state, vin)
+        load_weights, _ = self._coefficients(self.load_node)
+        matrix += load[:, None, None] * np.outer(load_weights, load_weights)[None, :, :]
+        return matrix, coupling
+
+    def capacitance_each(self, state, vin, load):
         points, count = state.shape
         matrix = np.zeros((points, count, count))
         coupling = np.zeros((points, count))
@@ -174,4 +214,184 @@ class ReducedCircuit:
             coupling += (weights.T @ (terminals @ inputs)[..., None])[..., 0]
         load_weights, _ = self._coefficients(self.load_node)
         matrix += load[:, None, None] * np.outer(load_weights, load_weights)[None, :, :]
+        return matrix, coupling
+
+    # BATCHED EVALUATION
+    def _plans(self):
+        if getattr(self, "_plan_cache", None) is None:
+            self._plan_cache = {}
+            if self.elements and all(isinstance(_base(element.device), Device) for element in self.elements):
+                self._plan_cache["currents"] = _CurrentPlan(self)
+            if self.physicals and _shared_axes([physical.instance for physical in self.physicals]):
+                self._plan_cache["capacitance"] = _CapacitancePlan(self)
+        return self._plan_cache
+
+    def _linear_map(self, names):
+        """Constant, state weights and input weight of every named node, and the junctions among them."""
+        constant = np.zeros(len(names))
+        weights = np.zeros((len(names), len(self.nodes)))
+        inputs = np.zeros(len(names))
+        junctions = []
+        for row, name in enumerate(names):
+            if isinstance(self.projections.get(name), Junction):
+                junctions.append((row, self.projections[name]))
+                continue
+            weights[row], inputs[row] = self._coefficients(name)
+            if name in self.rails:
+                constant[row] = self.rails[name]
+            elif name in self.projections:
+                constant[row] = self.projections[name].constant
+        return constant, weights, inputs, junctions
+
+    def _junction_names(self):
+        if getattr(self, "_names_of_junctions", None) is None:
+            self._names_of_junctions = {id(projection): name for name, projection in self.projections.items()
+                                        if isinstance(projection, Junction)}
+        return self._names_of_junctions
+
+    def _terminal_voltages(self, mapping, state, vin, placements=None):
+        constant, weights, inputs, junctions = mapping
+        voltages = constant[:, None] + weights @ state.T + inputs[:, None] * vin[None, :]
+        values = {}
+        for row, junction in junctions:
+            if id(junction) not in values:
+                if placements is not None:
+                    name = self._junction_names()[id(junction)]
+                    if name not in placements:
+                        placements[name] = self._placement(junction, state, vin, placements.setdefault("", {}))
+                    values[id(junction)] = placements[name][0]
+                else:
+                    values[id(junction)] = junction.value(self.voltage(junction.top, state, vin),
+                                                          self.voltage(junction.bottom, state, vin))
+            voltages[row] = values[id(junction)]
+        return voltages
+
+
+def _base(device):
+    return getattr(device, "device", device) if hasattr(device, "factor") else device
+
+
+def _shared_axes(instances):
+    tables = [getattr(instance, "terminal_matrix", None) for instance in instances]
+    if any(table is None for table in tables):
+        return False
+    first = tables[0]
+    return all(np.array_equal(table.vgs, first.vgs) and np.array_equal(table.vds, first.vds)
+               and np.array_equal(table.vsb, first.vsb) for table in tables)
+
+
+def _oriented(sign, vd, vg, vs, vb):
+    """Source-referred magnitudes of every row, with drain and source exchanged where the channel runs backwards."""
+    forward = sign * (vd - vs) >= 0.0
+    source = np.where(forward, vs, vd)
+    drain = np.where(forward, vd, vs)
+    return forward, sign * (vg - source), sign * (drain - source), sign * (source - vb)
+
+
+class _CurrentPlan:
+    """Every element of a circuit in one call of the joined law, with per-row device parameters."""
+
+    def __init__(self, circuit):
+        elements = circuit.elements
+        devices = [_base(element.device) for element in elements]
+        self.ut = devices[0].ut
+        if any(device.ut != self.ut for device in devices):
+            raise SolverError("the devices of one circuit were fitted at different temperatures")
+        self.params = {name: np.array([[device.params[name]] for device in devices]) for name in devices[0].params}
+        self.sign = np.array([[1.0 if device.polarity == "n" else -1.0] for device in devices])
+        self.widths = np.array([[element.width] for element in elements])
+        self.stacks = [(row, element.device) for row, element in enumerate(elements) if element.device is not devices[row]]
+        names = [name for element in elements for name in (element.drain, element.gate, element.source, element.bulk)]
+        self.mapping = circuit._linear_map(names)
+        self.incidence = np.zeros((len(elements), len(circuit.nodes)))
+        for row, element in enumerate(elements):
+            if element.drain in circuit.nodes:
+                self.incidence[row, circuit.nodes.index(element.drain)] -= 1.0
+            if element.source in circuit.nodes:
+                self.incidence[row, circuit.nodes.index(element.source)] += 1.0
+
+    def currents(self, circuit, state, vin):
+        voltages = circuit._terminal_voltages(self.mapping, state, vin)
+        vd, vg, vs, vb = np.moveaxis(voltages.reshape(len(self.widths), 4, -1), 1, 0)
+        forward, vgs, vds, vsb = _oriented(self.sign, vd, vg, vs, vb)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            magnitude = np.exp(laws.log_joined(self.params, vgs, vds, vsb, self.widths, self.ut))
+        for row, stack in self.stacks:
+            magnitude[row] *= stack.factor(vds[row], vsb[row])
+        flow = np.where(forward, self.sign * magnitude, -self.sign * magnitude)
+        return flow.T @ self.incidence
+
+
+class _CapacitancePlan:
+    """Terminal matrices of every transistor from one gather in a table stacked over the instance signatures."""
+
+    def __init__(self, circuit):
+        physicals = circuit.physicals
+        tables = []
+        self.rows = []
+        for physical in physicals:
+            table = physical.instance.terminal_matrix
+            if not any(table is known for known in tables):
+                tables.append(table)
+            self.rows.append(next(index for index, known in enumerate(tables) if known is table))
+        first = tables[0]
+        self.axes = (first.vgs, first.vds, first.vsb)
+        shape = first.values.shape[:3]
+        self.strides = (shape[1] * shape[2], shape[2], 1)
+        self.block = int(np.prod(shape))
+        self.values = np.concatenate([table.values.reshape(-1, 16) for table in tables])
+        self.offsets = np.array([g * self.strides[0] + d * self.strides[1] + b
+                                 for g in (0, 1) for d in (0, 1) for b in (0, 1)])
+        self.rows = np.array(self.rows)[:, None]
+        self.sign = np.array([[1.0 if instance_polarity(physical.instance) == "n" else -1.0] for physical in physicals])
+        self.scale = np.array([physical.scale for physical in physicals])[:, None, None, None]
+        names = [name for physical in physicals for name in (physical.drain, physical.gate, physical.source, physical.bulk)]
+        self.mapping = circuit._linear_map(names)
+        self.moving = [index for index, physical in enumerate(physicals)
+                       if any(isinstance(circuit.projections.get(name), Junction)
+                              for name in (physical.drain, physical.gate, physical.source, physical.bulk))]
+        self.fixed = [index for index in range(len(physicals)) if index not in self.moving]
+        _, weights, inputs, _ = circuit._linear_map(names)
+        self.weights = weights.reshape(len(physicals), 4, -1)[self.fixed]
+        self.inputs = inputs.reshape(len(physicals), 4)[self.fixed]
+        self.transposed = np.swapaxes(self.weights, 1, 2)
+
+    def matrices(self, circuit, state, vin, placements=None):
+        voltages = circuit._terminal_voltages(self.mapping, state, vin, placements)
+        vd, vg, vs, vb = np.moveaxis(voltages.reshape(len(self.sign), 4, -1), 1, 0)
+        forward, vgs, vds, vsb = _oriented(self.sign, vd, vg, vs, vb)
+
+        # trilinear, held at the edges of the grid
+        base = self.rows * self.block
+        fractions = []
+        for axis, value, stride in zip(self.axes, (vgs, vds, vsb), self.strides):
+            clipped = np.minimum(np.maximum(value, axis[0]), axis[-1])
+            index = np.minimum(np.maximum(np.searchsorted(axis, clipped) - 1, 0), len(axis) - 2)
+            fractions.append((clipped - axis[index]) / (axis[index + 1] - axis[index]))
+            base = base + index * stride
+        gate, drain, body = fractions
+        corners = []
+        for g_weight in (1.0 - gate, gate):
+            for d_weight in (1.0 - drain, drain):
+                for b_weight in (1.0 - body, body):
+                    corners.append(g_weight * d_weight * b_weight)
+        gathered = self.values[base[..., None] + self.offsets]
+        matrix = (np.stack(corners, axis=-1)[..., None, :] @ gathered)[..., 0, :].reshape(vgs.shape + (4, 4))
+        exchanged = matrix[..., SWAP, :][..., :, SWAP]
+        return np.where(forward[..., None, None], matrix, exchanged) * self.scale
+
+    def capacitance(self, circuit, state, vin):
+        placements = {}
+        terminals = self.matrices(circuit, state, vin, placements)
+        fixed = terminals[self.fixed]
+        projected = fixed @ self.weights[:, None, :, :]
+        matrix = (self.transposed[:, None, :, :] @ projected).sum(axis=0)
+        coupling = (self.transposed[:, None, :, :] @ (fixed @ self.inputs[:, None, :, None])).sum(axis=0)[..., 0]
+        for index in self.moving:
+            physical = circuit.physicals[index]
+            names = (physical.drain, physical.gate, physical.source, physical.bulk)
+            moving, moving_inputs = circuit._moving_weights(names, state, vin, placements)
+            block = terminals[index]
+            matrix += np.swapaxes(moving, 1, 2) @ block @ moving
+            coupling += (np.swapaxes(moving, 1, 2) @ (block @ moving_inputs[..., None]))[..., 0]
         return matrix, coupling

@@ -43,7 +43,13 @@ def integrated_points(arc, header, slews_ns, loads_pf):
     if arc.edge == "rise":
         levels = np.array([thresholds.lower, thresholds.output, thresholds.upper]) * arc.vdd
     initial = np.repeat(arc.initial[None, :], len(tin), axis=0)
-    result = integrated.integrate(arc.circuit, initial, tin, loads, arc.vin_start, arc.vin_end, levels, arc.edge == "fall")
+    try:
+        result = integrated.integrate(arc.circuit, initial, tin, loads, arc.vin_start, arc.vin_end, levels, arc.edge == "fall")
+    except integrated.StepError as error:
+        slews = np.atleast_1d(np.asarray(slews_ns, dtype=float))
+        loads_named = np.atleast_1d(np.asarray(loads_pf, dtype=float))
+        where = ", ".join(f"slew {slews[point]:.6g} ns and load {loads_named[point]:.6g} pF" for point in error.points[:3])
+        raise integrated.StepError(f"{arc.cell} {arc.pin} {arc.edge}: {error} ({where})", error.points) from error
     first, middle, last = result.times.T
     input_fraction = thresholds.input if input_edge == "rise" else 1.0 - thresholds.input
     delay = middle - input_fraction * tin

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from impel.cell.network import Leaf, Parallel, Series
+from impel.cell.network import Leaf, Series
 from impel.solver.circuit import INPUT, Element, Junction, Physical, Projection, ReducedCircuit, SolverError
 from impel.solver.offstack import solve_dc
 from impel.solver.stack import MergedStack, parallel_width, series_width
@@ -203,8 +203,8 @@ def _anchor(cell, node, rails, side, pin, reduced):
     return None
 
 
-def initial_state(cell, fit, rails, pin, side, vin, vdd):
-    """Every node of the cell at DC with the input at its starting value."""
+def initial_state(cell, fit, rails, pin, side, vin, vdd, start=None):
+    """Every node of the cell at DC with the input at its starting value, from a start state if one is given."""
     fixed = dict(rails)
     fixed[pin] = vin
     channels = []
@@ -214,4 +214,6 @@ def initial_state(cell, fit, rails, pin, side, vin, vdd):
     output_high = cell.evaluate({**side, pin: int(vin > vdd / 2)})
     guess = {node: vdd / 2 for node in _all_nodes(cell) if node not in fixed}
     guess[cell.output] = vdd if output_high else 0.0
+    if start is not None:
+        guess.update({node: start[node] for node in guess if node in start})
     return {**solve_dc(channels, fixed, guess), **fixed}

@@ -2,7 +2,8 @@ from functools import lru_cache
 
 import numpy as np
 
-from impel.solver.offstack import solve_dc
+from impel.solver.circuit import SolverError
+from impel.solver.offstack import GMIN, ITERATIONS, PROBE, STEP_LIMIT, TOLERANCE
 
 FACTOR_DRAIN_STEPS = 25
 FACTOR_BODY_STEPS = 13
@@ -46,13 +47,20 @@ class MergedStack:
         """Where junction index (counted from the top) sits, as a fraction of the stack's Vds above its bottom."""
         return self._bilinear(self.junctions[..., index], vds, vsb)
 
+    def every_junction(self, vds, vsb):
+        """The fractions of all junctions, one column each."""
+        return self._bilinear(self.junctions, vds, vsb)
+
     def _bilinear(self, table, vds, vsb):
-        vds = np.clip(vds, self.drain_axis[0], self.drain_axis[-1])
-        vsb = np.clip(vsb, self.body_axis[0], self.body_axis[-1])
-        di = np.clip(np.searchsorted(self.drain_axis, vds) - 1, 0, len(self.drain_axis) - 2)
-        bi = np.clip(np.searchsorted(self.body_axis, vsb) - 1, 0, len(self.body_axis) - 2)
+        # minimum and maximum in place of clip, which costs more on the small arrays of a step
+        vds = np.minimum(np.maximum(vds, self.drain_axis[0]), self.drain_axis[-1])
+        vsb = np.minimum(np.maximum(vsb, self.body_axis[0]), self.body_axis[-1])
+        di = np.minimum(np.maximum(np.searchsorted(self.drain_axis, vds) - 1, 0), len(self.drain_axis) - 2)
+        bi = np.minimum(np.maximum(np.searchsorted(self.body_axis, vsb) - 1, 0), len(self.body_axis) - 2)
         df = (vds - self.drain_axis[di]) / (self.drain_axis[di + 1] - self.drain_axis[di])
         bf = (vsb - self.body_axis[bi]) / (self.body_axis[bi + 1] - self.body_axis[bi])
+        if table.ndim == 3:
+            df, bf = df[..., None], bf[..., None]
         return ((1 - df) * (1 - bf) * table[di, bi] + df * (1 - bf) * table[di + 1, bi]
                 + (1 - df) * bf * table[di, bi + 1] + df * bf * table[di + 1, bi + 1])
 
@@ -76,24 +84,56 @@ def stack_factor(device, count, vdd):
         return drains, bodies, table, junctions
     width = 1.0
     device = _Magnitudes(device)
-    names = ["top"] + [f"n{index}" for index in range(count - 1)] + ["bottom"]
-    for bi, body in enumerate(bodies):
-        headroom = vdd - body
-        for di, drain in enumerate(drains):
-            if drain > headroom:
+
+    # every grid point with room for its Vds is solved at once
+    points = [(di, bi) for bi, body in enumerate(bodies) for di, drain in enumerate(drains) if drain <= vdd - body]
+    drain = np.array([drains[di] for di, _ in points])
+    body = np.array([bodies[bi] for _, bi in points])
+    fractions = np.array([(count - 1 - index) / count for index in range(count - 1)])
+    nodes = _balance(device, width, count, vdd, body + drain, body, body[:, None] + drain[:, None] * fractions[None, :])
+    below = nodes[:, -1]
+    stack = device.current(vdd - body, below - body, body, w=width)
+    single = device.current(vdd - body, drain, body, w=width) / count
+    for number, (di, bi) in enumerate(points):
+        table[di, bi] = stack[number] / single[number]
+        junctions[di, bi] = (nodes[number] - body[number]) / drain[number]
+
+    # a point without room takes the value of the point below it
+    for bi, body_value in enumerate(bodies):
+        for di, drain_value in enumerate(drains):
+            if drain_value > vdd - body_value:
                 table[di, bi] = table[di - 1, bi]
                 junctions[di, bi] = junctions[di - 1, bi]
-                continue
-            fixed = {"top": body + drain, "bottom": body, "gate": vdd, "bulk": 0.0}
-            channels = [(device, width, names[index], "gate", names[index + 1], "bulk") for index in range(count)]
-            guess = {name: body + drain * (count - 1 - index) / count for index, name in enumerate(names[1:-1])}
-            nodes = solve_dc(channels, fixed, guess)
-            below = nodes[names[-2]]
-            stack = float(np.ravel(device.current(vdd - body, below - body, body, w=width))[0])
-            single = float(np.ravel(device.current(vdd - body, drain, body, w=width))[0]) / count
-            table[di, bi] = stack / single
-            junctions[di, bi] = [(nodes[name] - body) / drain for name in names[1:-1]]
     return drains, bodies, table, junctions
+
+
+def _balance(device, width, count, vdd, top, bottom, guess):
+    """Junction voltages of stacks of equal on devices, one stack per row, by Newton on the current balance.
+
+    The same balance as solve_dc, with its leak, probe, step limit and tolerance, run on every row at once.
+    """
+    state = np.array(guess, dtype=float)
+    rows, unknowns = state.shape
+
+    def residual(values):
+        copies = values.shape[0] // rows
+        above = np.concatenate([np.tile(top, copies)[:, None], values], axis=1)
+        under = np.concatenate([values, np.tile(bottom, copies)[:, None]], axis=1)
+        flow = device.current(vdd - under, above - under, under, w=width)
+        return -GMIN * values + flow[:, :-1] - flow[:, 1:]
+
+    for _ in range(ITERATIONS):
+        probes = np.repeat(state[None, :, :], unknowns + 1, axis=0)
+        for column in range(unknowns):
+            probes[column + 1, :, column] += PROBE
+        currents = residual(probes.reshape(-1, unknowns)).reshape(unknowns + 1, rows, unknowns)
+        base = currents[0]
+        jacobian = np.transpose((currents[1:] - base[None]) / PROBE, (1, 2, 0))
+        step = np.clip(np.linalg.solve(jacobian, base[..., None])[..., 0], -STEP_LIMIT, STEP_LIMIT)
+        state = state - step
+        if np.all(np.abs(step) < TOLERANCE):
+            return state
+    raise SolverError(f"stack balance did not converge in {ITERATIONS} iterations")
 
 
 class _Magnitudes:

@@ -7,9 +7,10 @@ from impel.cell.network import analyse
 from impel.files import write_json
 from impel.liberty.table import interpolate
 from impel.ngspice import BUILD
+from impel.pending import arc_rows, read_pending
 from impel.verify import spice
 from impel.verify.judge import judge, relative_bound
-from impel.verify.spice import VerifyError, liberty_arcs, read_cell
+from impel.verify.spice import VerifyError, VerifyPoint, default_arcs, liberty_arcs, read_cell, take_slowest
 from impel.verify.transient import measure_arc
 
 
@@ -38,40 +39,63 @@ def parse_point(text):
 
 
 def check_point(cell, analysed, header, point, corner):
-    """Liberty against one ngspice transient at one point of every vector of an arc, at the arc's bound."""
-    arcs = [arc for arc in liberty_arcs(cell, analysed, [point.pin]) if arc.edge == point.edge]
+    """Liberty against one ngspice transient at one point of every vector of an arc, at the arc's bound, and the pin's
+    default group against the slowest of them where its tables are not those of its only vector."""
+    pin_arcs = liberty_arcs(cell, analysed, [point.pin])
+    arcs = [arc for arc in pin_arcs if arc.edge == point.edge]
     if not arcs:
         raise VerifyError(f"{cell.name}: no {point.edge} arc from {point.pin} in the Liberty")
+    defaults, same = default_arcs(cell, pin_arcs, [point.pin], [point.edge])
     verdicts = []
+    measured = []
     for arc in arcs:
-        measured = measure_arc(cell.name, point.pin, arc.side, arc.input_edge, [(point.slew, point.load)], corner=corner,
-                               thresholds=header, output_edge=arc.edge, tag=f"check-{cell.name}-{point.pin}-{point.edge}")[0]
+        measured.append(measure_arc(cell.name, point.pin, arc.side, arc.input_edge, [(point.slew, point.load)],
+                                    corner=corner, thresholds=header, output_edge=arc.edge,
+                                    tag=f"check-{cell.name}-{point.pin}-{point.edge}")[0])
         relative = relative_bound(arc.position)
-        for figure, table, reference in (("delay", arc.delay, measured.delay),
-                                         ("transition", arc.transition, measured.transition)):
-            verdicts.append((arc.when or "-", figure, judge(interpolate(table, point.slew, point.load), reference, relative)))
-    return verdicts
+        for figure, table, reference in (("delay", arc.delay, measured[-1].delay),
+                                         ("transition", arc.transition, measured[-1].transition)):
+            verdicts.append((f"when {arc.when or '-'}", figure,
+                             judge(interpolate(table, point.slew, point.load), reference, relative)))
+
+    # the default group's vectors are the arcs above, in the same order
+    for arc in defaults:
+        liberty = (interpolate(arc.delay, point.slew, point.load), interpolate(arc.transition, point.slew, point.load))
+        default_point = VerifyPoint("point", point.slew, point.load, liberty, None)
+        take_slowest(arc, default_point, measured)
+        for figure in ("delay", "transition"):
+            verdicts.append(("default group", figure, default_point.judgement("liberty", figure, None)))
+    return verdicts, same
 
 
 def check_points(args, cell_name):
+    points = [parse_point(text) for text in args.point]
     path = Path(args.lib_dir) / args.corner / f"{cell_name}.lib"
     header, cell = read_cell(path, cell_name)
+    if args.pending:
+        # the point check applies no row, but a list that the dense check would refuse stops it too
+        spice.cell_rows(cell, arc_rows(read_pending(args.pending), args.pending))
     analysed = analyse(read_spice(kits.kit(args.pdk).spice, cell_name))
     failed = 0
-    for text in args.point:
-        point = parse_point(text)
-        for when, figure, verdict in check_point(cell, analysed, header, point, args.corner):
+    for point in points:
+        verdicts, same = check_point(cell, analysed, header, point, args.corner)
+        for line in same:
+            print(line)
+        for group, figure, verdict in verdicts:
             status = "PASS" if verdict.passed else "FAIL"
             failed += not verdict.passed
-            print(f"{status} {cell_name} {point.pin} {point.edge} when {when} slew {point.slew:g} ns load {point.load:g} pF "
+            print(f"{status} {cell_name} {point.pin} {point.edge} {group} slew {point.slew:g} ns load {point.load:g} pF "
                   f"{figure}: Liberty {verdict.model * 1e3:.2f} ps, ngspice {verdict.reference * 1e3:.2f} ps, "
                   f"error {abs(verdict.error) * 1e3:.2f} ps against {verdict.limit * 1e3:.2f} ps")
     return 1 if failed else 0
 
 
 def main(args):
+    """0 when every arc passes, 1 on a measured miss; anything that stops the check before a verdict raises."""
     if not args.spice:
         raise VerifyError("give --spice; leakage verification is not built yet")
+    if args.seed < 0:
+        raise VerifyError(f"--seed {args.seed}: the seed must be 0 or more")
     cell_name = kits.kit(args.pdk).full_name(args.cell)
     if args.point:
         if args.pin:

@@ -84,6 +84,8 @@ def worst_cell(entry):
 
 
 def arc_label(record, arc):
+    if arc.get("default"):
+        return f"{short(record['cell'])} {arc['pin']} {arc['edge']} default group"
     return f"{short(record['cell'])} {arc['pin']} {arc['edge']} when {arc['when'] or '-'}"
 
 

@@ -11,6 +11,7 @@ from impel.cell.netlist import read_spice
 from impel.cell.network import analyse
 from impel.char import fit_path
 from impel.device import model as device_model
+from impel.liberty.merge import named_groups, supplies
 from impel.liberty.reader import read_library
 from impel.liberty.table import interpolate
 from impel.pending import arc_rows, read_pending
@@ -20,10 +21,12 @@ from impel.solver.reduce import build_arc
 from impel.verify import transient
 from impel.verify.judge import CLASS_BOUND, CLASS_POSITIONS, FLOOR, RELATIVE, judge, relative_bound, worst
 from impel.verify.points import DEFAULT_SEED, ArcPoint, corner_points, swept_points, tinref_points, zero_slews
-from impel.verify.transient import measure_points, stimulus
+from impel.verify.transient import Measurement, measure_points, stimulus
 
 EVALUATIONS = ("liberty", "closed")  # the written tables (the gate) and the paper's closed forms (reported only)
 FIGURES = ("delay", "transition")
+EDGES = ("rise", "fall")
+DEFAULT_POSITION = "default"  # a pin's group without a condition, judged against the slowest of its vectors
 BINS = (-math.inf, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0, math.inf)  # signed error over its bound
 ROW_DIGITS = 0.005  # ps, half the last digit of a figure on an arc row
 VARIANT = "plain"
@@ -45,9 +48,12 @@ class Arc:
     position: str
     delay: object  # liberty.table.Table
     transition: object
+    vectors: list = field(default_factory=list)  # of a default group: the arcs of the pin's vectors on this edge
 
     @property
     def label(self):
+        if self.vectors:
+            return f"{self.pin} {self.edge} default group"
         return f"{self.pin} {self.edge} when {self.when or '-'}"
 
 
@@ -71,6 +77,21 @@ def input_edge(sense, output_edge):
     raise VerifyError(f"timing sense {sense} has no single input edge")
 
 
+def edge_tables(cell, pin, group, edge):
+    """Delay and transition tables of one edge of a group, both None where the group has neither."""
+    delay = group.tables.get(f"cell_{edge}")
+    transition = group.tables.get(f"{edge}_transition")
+    if delay is None and transition is None:
+        return None, None
+    if delay is None or transition is None:
+        raise VerifyError(f"{cell.name} {pin} when {group.when or '-'}: {edge} has one of cell_{edge} "
+                          f"and {edge}_transition but not both")
+    if delay.index_1 != transition.index_1 or delay.index_2 != transition.index_2:
+        raise VerifyError(f"{cell.name} {pin} {edge} when {group.when or '-'}: the delay and transition "
+                          "tables have different indices")
+    return delay, transition
+
+
 def liberty_arcs(cell, analysed, pins=None):
     """Every conditional arc of the cell's Liberty, or each pin's only group where it has no condition."""
     arcs = []
@@ -87,23 +108,57 @@ def liberty_arcs(cell, analysed, pins=None):
             raise VerifyError(f"{cell.name}: input {pin} has no timing group in the Liberty")
         for group in groups:
             side = parse_when(group.when, pin)
-            for edge in ("rise", "fall"):
-                delay = group.tables.get(f"cell_{edge}")
-                transition = group.tables.get(f"{edge}_transition")
-                if delay is None and transition is None:
+            for edge in EDGES:
+                delay, transition = edge_tables(cell, pin, group, edge)
+                if delay is None:
                     continue
-                if delay is None or transition is None:
-                    raise VerifyError(f"{cell.name} {pin} when {group.when or '-'}: {edge} has one of cell_{edge} "
-                                      f"and {edge}_transition but not both")
-                if delay.index_1 != transition.index_1 or delay.index_2 != transition.index_2:
-                    raise VerifyError(f"{cell.name} {pin} {edge} when {group.when or '-'}: the delay and transition "
-                                      "tables have different indices")
                 position = analysed.conducting_path(pin, side, edge).position
                 arcs.append(Arc(pin, group.when, side, edge, input_edge(group.timing_sense, edge), group.timing_sense,
                                 position, delay, transition))
     if not arcs:
         raise VerifyError(f"{cell.name} has no delay table to verify")
     return arcs
+
+
+def same_table(first, second):
+    return first.index_1 == second.index_1 and first.index_2 == second.index_2 and first.values == second.values
+
+
+def default_arcs(cell, arcs, pins=None, edges=EDGES):
+    """The default group of every pin with conditions, by edge: the arcs to simulate, and a line for each edge whose
+    tables are those of the pin's only vector."""
+    simulated = []
+    same = []
+    for pin in pins or [pin.name for pin in cell.inputs]:
+        groups = [group for group in cell.output.timing if group.related_pin == pin]
+        if not any(group.when for group in groups):
+            continue
+        defaults = [group for group in groups if not group.when]
+        if len(defaults) != 1:
+            raise VerifyError(f"{cell.name}: input {pin} has {len(defaults)} timing groups without a when, not one")
+        default = defaults[0]
+        for edge in edges:
+            vectors = [arc for arc in arcs if arc.pin == pin and arc.edge == edge]
+            delay, transition = edge_tables(cell, pin, default, edge)
+            if delay is None and vectors:
+                raise VerifyError(f"{cell.name} {pin} {edge}: the default group has no {edge} tables, while "
+                                  f"{len(vectors)} of its vectors have them")
+            if delay is None:
+                continue
+            if not vectors:
+                raise VerifyError(f"{cell.name} {pin} {edge}: the default group has {edge} tables, while no vector has")
+            if len(vectors) == 1 and same_table(delay, vectors[0].delay) and same_table(transition, vectors[0].transition):
+                same.append(f"SAME {cell.name} {pin} {edge} default group: equal to the group when {vectors[0].when} "
+                            "at every entry")
+                continue
+            edge_in = input_edge(default.timing_sense, edge)
+            odd = [arc.when for arc in vectors if arc.input_edge != edge_in]
+            if odd:
+                raise VerifyError(f"{cell.name} {pin} {edge}: the default group switches on an input {edge_in}, the "
+                                  f"group when {odd[0]} does not")
+            simulated.append(Arc(pin, "", {}, edge, edge_in, default.timing_sense, DEFAULT_POSITION, delay, transition,
+                                 vectors))
+    return simulated, same
 
 
 # POINTS
@@ -115,14 +170,34 @@ class VerifyPoint:
     liberty: tuple  # delay ns, transition ns
     closed: ClosedValue
     reference: object = None  # transient.Measurement
+    bounds: dict = None  # of a default group: relative bound by figure, from the vector slowest in ngspice
+    slowest: dict = None  # of a default group: when of the vector slowest in ngspice, by figure
+    measured: list = None  # of a default group: one Measurement per vector
 
     def judgement(self, evaluation, figure, relative):
         model = self.liberty[FIGURES.index(figure)] if evaluation == "liberty" else getattr(self.closed, figure)
+        if self.bounds is not None:
+            relative = self.bounds[figure]
         return judge(model, getattr(self.reference, figure, None), relative)
 
 
-def arc_points(cell_name, arc, solver_arc, fit, header, seed):
-    """Corners, the jittered sweep, and the zero crossing and Tinref at both end loads, with their Liberty values."""
+def slowest_closed(values):
+    """The closed forms of a default group: the slowest of its vectors, or no value where one of them has none."""
+    if len(values) == 1:
+        return values[0]
+    figures = {}
+    for figure in FIGURES:
+        found = [getattr(value, figure) for value in values]
+        figures[figure] = None if None in found else max(found)
+    domains = "/".join(value.domain for value in values)
+    message = "; ".join(value.message for value in values if value.message)
+    return ClosedValue(figures["delay"], figures["transition"], domains, message)
+
+
+def arc_points(cell_name, arc, solved, fit, header, seed):
+    """Corners, the jittered sweep, and the zero crossing and Tinref at both end loads, with their Liberty values.
+
+    solved pairs each vector of the arc (the arc itself, or the vectors of a default group) with its solver arc."""
     slews, loads = arc.delay.index_1, arc.delay.index_2
     found = corner_points(slews, loads)
     found += swept_points(slews, loads, seed, f"{cell_name}/{arc.pin}/{arc.when}/{arc.edge}")
@@ -134,19 +209,22 @@ def arc_points(cell_name, arc, solver_arc, fit, header, seed):
         if not crossings:
             notes.append(f"the Liberty delay does not cross zero at {load * 1e3:.2f} fF")
         found += [ArcPoint("zero", slew, load) for slew in crossings]
-        try:
-            tinref = tinref_slew(solver_arc, fit, header, arc.input_edge, load)
-        except ClosedFormError as error:
-            notes.append(f"the closed forms give no Tinref at {load * 1e3:.2f} fF ({error})")
-            continue
-        sides = tinref_points(slews, load, tinref)
-        if not sides:
-            notes.append(f"Tinref at {load * 1e3:.2f} fF is {tinref * 1e3:.2f} ps of slew, outside the grid")
-        found += sides
+        for vector, solver_arc in solved:
+            of = f" of the vector when {vector.when}" if arc.vectors else ""
+            try:
+                tinref = tinref_slew(solver_arc, fit, header, vector.input_edge, load)
+            except ClosedFormError as error:
+                notes.append(f"the closed forms{of} give no Tinref at {load * 1e3:.2f} fF ({error})")
+                continue
+            sides = tinref_points(slews, load, tinref)
+            if not sides:
+                notes.append(f"Tinref{of} at {load * 1e3:.2f} fF is {tinref * 1e3:.2f} ps of slew, outside the grid")
+            found += sides
 
     slew_values = np.array([point.slew for point in found])
     load_values = np.array([point.load for point in found])
-    closed_found = closed_values(solver_arc, fit, header, slew_values, load_values)
+    closed_sets = [closed_values(solver_arc, fit, header, slew_values, load_values) for _, solver_arc in solved]
+    closed_found = [slowest_closed(values) for values in zip(*closed_sets)]
     points = []
     for point, closed_value in zip(found, closed_found):
         liberty = (interpolate(arc.delay, point.slew, point.load), interpolate(arc.transition, point.slew, point.load))
@@ -163,6 +241,25 @@ def predicted_end(arc, point, header):
     return max(input_time + delay + abs(transition) * header.slew_derate_from_library, full_swing)
 
 
+def take_slowest(arc, point, measured):
+    """Reference of a default group's point: the largest ngspice delay and, apart from it, the largest transition over
+    the vectors, each judged at the bound of the vector it comes from."""
+    if len(measured) != len(arc.vectors):
+        raise VerifyError(f"{arc.label}: {len(measured)} ngspice values for {len(arc.vectors)} vectors")
+    for value in measured:
+        numbers = [getattr(value, figure, None) for figure in FIGURES]
+        if not all(isinstance(number, (int, float)) and not isinstance(number, bool) and math.isfinite(number)
+                   for number in numbers):
+            raise VerifyError(f"{arc.label}: ngspice gave no finite delay and transition at slew {point.slew} ns "
+                              f"and load {point.load} pF ({getattr(value, 'log', None)})")
+    chosen = {figure: max(range(len(measured)), key=lambda index: getattr(measured[index], figure)) for figure in FIGURES}
+    delay_from, transition_from = measured[chosen["delay"]], measured[chosen["transition"]]
+    point.reference = Measurement(point.slew, point.load, delay_from.delay, transition_from.transition, delay_from.log)
+    point.bounds = {figure: relative_bound(arc.vectors[index].position) for figure, index in chosen.items()}
+    point.slowest = {figure: arc.vectors[index].when for figure, index in chosen.items()}
+    point.measured = list(measured)
+
+
 # SUMMARY
 def histogram(judgements):
     ratios = [judgement.error / judgement.limit for judgement in judgements if judgement.model is not None]
@@ -175,8 +272,8 @@ class ArcResult:
     arc: Arc
     points: list
     notes: list
-    relative: float
-    row: object = None  # pending.ArcRow where the arc is left out of the library
+    relative: float  # of a default group, the widest bound of its vectors
+    rows: list = field(default_factory=list)  # pending.ArcRow that leave the arc out of the library
     summaries: dict = field(default_factory=dict)
 
     def summarise(self):
@@ -191,7 +288,8 @@ class ArcResult:
                     worst_point = {"error_ps": judgement.error * 1e3, "error_pct": judgement.percent,
                                    "bound_ps": judgement.limit * 1e3, "model_ps": judgement.model * 1e3,
                                    "ngspice_ps": judgement.reference * 1e3, "slew_ps": point.slew * 1e3,
-                                   "load_ff": point.load * 1e3, "kind": point.kind}
+                                   "load_ff": point.load * 1e3, "kind": point.kind,
+                                   "vector": point.slowest[figure] if point.slowest else None}
                 entry[figure] = {"points": len(judgements), "misses": sum(not item.passed for item in judgements),
                                  "no_value": sum(item.model is None for item in judgements),
                                  "histogram": histogram(judgements), "worst": worst_point}
@@ -203,18 +301,22 @@ class ArcResult:
         return all(self.summaries["liberty"][figure]["misses"] == 0 for figure in FIGURES)
 
     def within_row(self):
-        """For an arc left out of the library: each figure within the error its row records, or within the bound."""
+        """For an arc left out of the library: each figure within the error its rows record, or within the bound.
+
+        A default group left out by several rows is held to the largest error that any of them records."""
         failures = []
+        whose = "its arc row records" if len(self.rows) == 1 else "its arc rows record"
         for figure in FIGURES:
             entry = self.summaries["liberty"][figure]
-            recorded = self.row.figures.get(figure)
-            if recorded is None:
+            recorded = [row.figures[figure] for row in self.rows if figure in row.figures]
+            if not recorded:
                 if entry["misses"]:
-                    failures.append(f"{figure} misses the bound and its arc row records no worst {figure}")
+                    failures.append(f"{figure} misses the bound and {whose} no worst {figure}")
                 continue
+            allowed = max(recorded, key=abs)
             measured = entry["worst"]["error_ps"]
-            if abs(measured) > abs(recorded) + ROW_DIGITS:
-                failures.append(f"worst {figure} {measured:+.2f} ps is over the {recorded:+.2f} ps its arc row records")
+            if abs(measured) > abs(allowed) + ROW_DIGITS:
+                failures.append(f"worst {figure} {measured:+.2f} ps is over the {allowed:+.2f} ps {whose}")
         return failures
 
 
@@ -249,6 +351,7 @@ class CellResult:
     liberty: str
     results: list
     sessions: list  # {"log", "points", "cpu_seconds"}
+    same: list = field(default_factory=list)  # a line for each default group edge equal to its only vector
 
     @property
     def transients(self):
@@ -262,7 +365,7 @@ class CellResult:
         """(status, result, reasons) per arc: PASS, FAIL, or LEFT OUT for an arc within its row's figures."""
         found = []
         for result in self.results:
-            if result.row is None:
+            if not result.rows:
                 found.append(("PASS" if result.passed else "FAIL", result, []))
                 continue
             failures = result.within_row()
@@ -274,40 +377,76 @@ class CellResult:
         return all(status != "FAIL" for status, _, _ in self.verdicts())
 
 
+def cell_rows(cell, rows):
+    """The arc rows of one cell by (pin, edge, when), and by (pin, edge) the rows whose vector supplies some entry of
+    the pin's default group, which the merge leaves out with it."""
+    own = {}
+    defaults = {}
+    for (name, pin, edge, when), row in rows.items():
+        if name != cell.name:
+            continue
+        named, default = named_groups(cell, row)
+        own[pin, edge, when] = row
+        if default is not None and supplies(named[0], default, edge, row.key):
+            defaults.setdefault((pin, edge), []).append(row)
+    return own, defaults
+
+
 def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build/fit", seed=DEFAULT_SEED, pins=None,
                 pending=None, kit_name="sky130A"):
     kit = kits.kit(kit_name)
     cell_name = kit.full_name(cell)
-    settings = kits.parse_corner(corner)
+    settings = kit.corner(corner)
     path = Path(lib_dir) / corner / f"{cell_name}.lib"
     header, liberty_cell = read_cell(path, cell_name)
+    own_rows, default_rows = {}, {}
+    if pending is not None:
+        own_rows, default_rows = cell_rows(liberty_cell, arc_rows(read_pending(pending), pending))
     subckt = read_spice(kit.spice, cell_name)
     analysed = analyse(subckt)
+    arcs = liberty_arcs(liberty_cell, analysed, pins)
+    defaults, same = default_arcs(liberty_cell, arcs, pins)
     fit = load_fit(fit_dir, corner, subckt)
-    rows = {}
-    if pending is not None:
-        rows = arc_rows(read_pending(pending), pending)
 
     # POINTS
-    arcs = liberty_arcs(liberty_cell, analysed, pins)
+    # A default group is simulated on every vector of its pin at each of its points.
+    solvers = {(arc.pin, arc.when, arc.edge): build_arc(analysed, fit, arc.pin, arc.side, arc.edge, settings.vdd)
+               for arc in arcs}
     results = []
     stimuli = []
-    for arc in arcs:
-        solver_arc = build_arc(analysed, fit, arc.pin, arc.side, arc.edge, settings.vdd)
-        points, notes = arc_points(cell_name, arc, solver_arc, fit, header, seed)
-        results.append(ArcResult(arc, points, notes, relative_bound(arc.position), rows.get((cell_name, arc.pin, arc.edge))))
-        stimuli += [stimulus(arc.pin, arc.side, arc.input_edge, point.slew, point.load, arc.edge,
-                             predicted_end(arc, point, header)) for point in points]
+    for arc in arcs + defaults:
+        vectors = arc.vectors or [arc]
+        solved = [(vector, solvers[vector.pin, vector.when, vector.edge]) for vector in vectors]
+        points, notes = arc_points(cell_name, arc, solved, fit, header, seed)
+        if arc.vectors:
+            rows = default_rows.get((arc.pin, arc.edge), [])
+            relative = max(relative_bound(vector.position) for vector in vectors)
+        else:
+            key = (arc.pin, arc.edge, arc.when)
+            rows = [own_rows[key]] if key in own_rows else []
+            relative = relative_bound(arc.position)
+        results.append(ArcResult(arc, points, notes, relative, rows))
+        stimuli += [stimulus(vector.pin, vector.side, vector.input_edge, point.slew, point.load, vector.edge,
+                             predicted_end(vector, point, header)) for point in points for vector in vectors]
 
     # NGSPICE
     sessions = []
     short = cell_name.removeprefix(kit.prefix)
     measured = measure_points(cell_name, stimuli, corner=corner, variant=VARIANT, thresholds=header,
                               tag=f"verify-{short}", cache=False, kit_name=kit_name, sessions_cpu=sessions)
-    flat = [point for result in results for point in result.points]
-    for point, measurement in zip(flat, measured):
-        point.reference = measurement
-    return CellResult(cell_name, corner, seed, str(path), [result.summarise() for result in results], sessions)
+    if len(measured) != len(stimuli):
+        raise VerifyError(f"ngspice gave {len(measured)} results for {len(stimuli)} transients of {cell_name}")
+    taken = 0
+    for result in results:
+        count = len(result.arc.vectors) or 1
+        for point in result.points:
+            found = measured[taken:taken + count]
+            taken += count
+            if result.arc.vectors:
+                take_slowest(result.arc, point, found)
+            else:
+                point.reference = found[0]
+    return CellResult(cell_name, corner, seed, str(path), [result.summarise() for result in results], sessions, same)
 
 
 # TEXT
@@ -321,7 +460,8 @@ def worst_text(entry):
     if point is None:
         return f"no value at {entry['no_value']} points"
     percent = "" if point["error_pct"] is None else f" ({signed(point['error_pct'], 1)} %)"
-    return (f"at slew {point['slew_ps']:.2f} ps and load {point['load_ff']:.2f} fF ({point['kind']}) "
+    vector = "" if point.get("vector") is None else f", slowest when {point['vector']}"
+    return (f"at slew {point['slew_ps']:.2f} ps and load {point['load_ff']:.2f} fF ({point['kind']}{vector}) "
             f"{signed(point['error_ps'])} ps{percent} where {point['bound_ps']:.2f} ps is allowed")
 
 
@@ -347,8 +487,14 @@ def render_text(result):
     width = max(len(label) for label in labels) + 1
     for arc_result in result.results:
         arc = arc_result.arc
-        lines.append(f"{arc.label} ({arc.position}, input {arc.input_edge}, bound {arc_result.relative * 100:g} % or "
-                     f"{FLOOR * 1e3:g} ps), {len(arc_result.points)} points")
+        if arc.vectors:
+            whens = ", ".join(vector.when for vector in arc.vectors)
+            lines.append(f"{arc.label} (slowest of when {whens}, input {arc.input_edge}, bound of the vector slowest in "
+                         f"ngspice at each point, up to {arc_result.relative * 100:g} % or {FLOOR * 1e3:g} ps), "
+                         f"{len(arc_result.points)} points")
+        else:
+            lines.append(f"{arc.label} ({arc.position}, input {arc.input_edge}, bound {arc_result.relative * 100:g} % "
+                         f"or {FLOOR * 1e3:g} ps), {len(arc_result.points)} points")
         lines.append("  error / bound".ljust(43) + "".join(label.rjust(width) for label in labels))
         for evaluation in EVALUATIONS:
             name = "Liberty" if evaluation == "liberty" else "closed forms (reported only)"
@@ -365,12 +511,13 @@ def render_text(result):
             lines.append(f"  note: {note}")
         lines.append("")
 
+    lines += result.same
     for status, arc_result, reasons in result.verdicts():
         arc = arc_result.arc
         figures = "; ".join(f"{figure} {worst_text(arc_result.summaries['liberty'][figure])}" for figure in FIGURES)
-        line = f"{status} {result.cell} {arc.pin} {arc.edge} when {arc.when or '-'}: {figures}"
+        line = f"{status} {result.cell} {arc.label}: {figures}"
         if status == "LEFT OUT":
-            line += "; within the figures of its arc row"
+            line += "; within the figures of its arc " + ("row" if len(arc_result.rows) == 1 else "rows")
         elif reasons:
             line += "; left out, but " + "; ".join(reasons)
         lines.append(line)
@@ -393,16 +540,19 @@ def document(result):
         "sessions": result.sessions,
         "cpu_seconds": result.cpu_seconds,
         "passed": result.passed,
+        "same": result.same,
         "arcs": [{
             "pin": item.arc.pin,
             "when": item.arc.when,
-            "side": item.arc.side,
+            "default": bool(item.arc.vectors),
+            "vectors": [vector.when for vector in item.arc.vectors],
+            "side": None if item.arc.vectors else item.arc.side,
             "edge": item.arc.edge,
             "input_edge": item.arc.input_edge,
             "position": item.arc.position,
             "relative": item.relative,
             "status": status,
-            "row": None if item.row is None else item.row.reason,
+            "rows": [{"key": row.key, "reason": row.reason} for row in item.rows],
             "reasons": reasons,
             "summary": item.summaries,
             "notes": item.notes,
@@ -417,6 +567,10 @@ def document(result):
                 "closed_delay_ps": None if point.closed.delay is None else point.closed.delay * 1e3,
                 "closed_transition_ps": None if point.closed.transition is None else point.closed.transition * 1e3,
                 "closed_message": point.closed.message,
+                "slowest": point.slowest,
+                "vectors_ngspice": None if point.measured is None else [
+                    {"when": vector.when, "delay_ps": value.delay * 1e3, "transition_ps": value.transition * 1e3}
+                    for vector, value in zip(item.arc.vectors, point.measured)],
             } for point in item.points],
         } for status, item, reasons in result.verdicts()],
     }

@@ -1,0 +1,126 @@
+import pytest
+
+from impel import bench
+
+STEPS = """packages 40.0 5.0 60.0
+pytest 90.0 3.0 70.0
+fit 70.0 2.0 40.0
+char 150.0 1.0 30.0
+merge 2.0 0.5 3.0
+verify 600.0 10.0 320.0
+signoff 350.0 8.0 160.0
+"""
+
+
+def _row(cell, arc, model_seconds, ngspice_seconds, points=225, transients=49, sessions=1):
+    return {"cell": cell, "arc": arc, "position": "top", "points": points, "model_seconds": model_seconds,
+            "transients": transients, "ngspice_seconds": ngspice_seconds, "sessions": sessions}
+
+
+# STEP LOG
+def test_step_log_is_read(tmp_path):
+    path = tmp_path / "steps.txt"
+    path.write_text("Command exited with non-zero status 1\n" + STEPS)
+    rows = bench.read_steps(path)
+    assert [row[0] for row in rows] == list(bench.STEP_NAMES)
+    table = "\n".join(bench.steps_table(rows, "steps.txt"))
+    assert "| impel verify --spice, every cell | 10.2 | 5.3 |" in table
+    assert "| total | 22.2 | 11.4 |" in table
+
+
+@pytest.mark.parametrize("text", [
+    STEPS.replace("char 150.0 1.0 30.0\n", ""),
+    STEPS.replace("char 150.0", "char x150"),
+    STEPS + "extra 1.0 1.0 1.0\n",
+    STEPS.replace("fit 70.0 2.0 40.0", "fit 70.0 2.0"),
+])
+def test_garbled_or_short_step_log_fails(tmp_path, text):
+    path = tmp_path / "steps.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_steps(path)
+
+
+def test_missing_step_log_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no step log"):
+        bench.read_steps(tmp_path / "absent.txt")
+
+
+def test_print_steps_exits_1_on_a_garbled_log(tmp_path, capsys):
+    path = tmp_path / "steps.txt"
+    path.write_text("char one two three\n")
+    assert bench.main(["--print-steps", str(path)]) == 1
+    assert "cannot read step line" in capsys.readouterr().err
+
+
+# FIGURES
+def test_projection_by_hand():
+    # 60 s over 10 arcs is 6 s an arc, and 132 arcs take 792 s, 13.2 minutes
+    mean, minutes = bench.projection(60.0, 10, 10)
+    assert mean == pytest.approx(6.0)
+    assert minutes == pytest.approx(13.2)
+
+
+def test_projection_just_past_the_budget():
+    per_arc = bench.BUDGET_MINUTES * 60.0 / (bench.RELEASE_ARCS + 10)
+    text = bench.render([_row("sky130_fd_sc_hd__inv_8", "A fall when -", 1.0, 10.0)], per_arc * 1.001, 1.0, 10,
+                        "bench", "today", "tt_025C_1v80", [])
+    assert "so the budget does not hold" in text
+    text = bench.render([_row("sky130_fd_sc_hd__inv_8", "A fall when -", 1.0, 10.0)], per_arc * 0.999, 1.0, 10,
+                        "bench", "today", "tt_025C_1v80", [])
+    assert "so the budget holds" in text
+
+
+def test_ratio_by_hand():
+    # 2.25 s over 225 points is 10 ms a point; (10.8 - 1.0) s over 49 transients is 200 ms, so 0.05
+    text = bench.render([_row("sky130_fd_sc_hd__inv_8", "A fall when -", 2.25, 10.8)], 5.0, 1.0, 10,
+                        "bench", "today", "tt_025C_1v80", [])
+    assert "| inv_8 | A fall when - | top | 225 | 2.25 | 10.0 | 200.0 | 0.05 |" in text
+    assert "Every arc is within the aim" in text
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_arcs_above_the_aim_are_named_in_either_order(order):
+    # 9.0 s over 225 points is 40 ms against 200 ms, so 0.20; 4.5 s gives exactly the aim, 0.10, which is not above it
+    rows = [_row("sky130_fd_sc_hd__nand4_1", "B fall when A&C&D", 9.0, 10.8),
+            _row("sky130_fd_sc_hd__nand4_1", "A fall when B&C&D", 4.5, 10.8)]
+    rows = rows if order == 0 else rows[::-1]
+    text = bench.render(rows, 5.0, 1.0, 10, "bench", "today", "tt_025C_1v80", [])
+    assert "Arcs above the aim of a tenth: nand4_1 B fall when A&C&D (0.20)." in text
+
+
+def test_session_cheaper_than_its_load_fails():
+    with pytest.raises(bench.BenchError, match="not above the model load"):
+        bench.render([_row("sky130_fd_sc_hd__inv_8", "A fall when -", 1.0, 0.9)], 5.0, 1.0, 10,
+                     "bench", "today", "tt_025C_1v80", [])
+
+
+# PROJECTION OF THE STEPS
+def test_projected_steps_by_hand(tmp_path):
+    path = tmp_path / "steps.txt"
+    path.write_text(STEPS)
+    rows = bench.read_steps(path)
+    projected = bench.projected_steps(rows, 13.0, 24, 0.75)
+    scale = bench.RELEASE_ARCS / 24
+    assert projected["char"] == pytest.approx(13.0)
+    assert projected["verify"] == pytest.approx(610.0 / 60 * scale)
+    # a quarter of signoff's 358 s grows with the arcs, three quarters are the fault rebuilds
+    assert projected["signoff"] == pytest.approx(358.0 / 60 * (0.75 + 0.25 * scale))
+    assert projected["pytest"] == pytest.approx(93.0 / 60)
+    table = "\n".join(bench.steps_table(rows, "steps.txt", projected))
+    assert f"| total | 22.2 | 11.4 | {sum(projected.values()):.1f} |" in table
+
+
+def test_fault_share_from_the_report(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"checks": {"arcs": {"seconds": 30.0}, "faults": {"seconds": 90.0}}}')
+    assert bench.fault_share(path) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("text", ['{"checks": {"arcs": {"seconds": 30.0}}}', '{"checks": {"faults": {"seconds": "x"}}}',
+                                  "not json", '{"checks": {"faults": {"seconds": 0.0}}}'])
+def test_garbled_signoff_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.fault_share(path)

@@ -1,0 +1,157 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from impel import kit as kits
+from impel.cell.netlist import read_spice
+from impel.cell.network import analyse
+from impel.liberty.shipped import read_header
+from impel.solver import integrated, stack
+from impel.solver.capacitance import pin_capacitance
+from impel.solver.circuit import Element, ReducedCircuit
+from impel.solver.evaluate import integrated_points
+from impel.solver.offstack import solve_dc
+from impel.solver.reduce import _rails, build_arc, initial_state
+from test_solver import Saturating
+
+CASES = Path(__file__).parent / "cases"
+REFERENCE = json.loads((CASES / "integrated_reference.json").read_text())
+CORNER = "tt_025C_1v80"
+
+
+def _cell(name):
+    return analyse(read_spice(kits.kit("sky130A").spice, name))
+
+
+def _allowed(value):
+    """The most a table value may move against the reference evaluation: 0.2 ps or 0.2 %, whichever is larger."""
+    return max(0.2e-3, 0.002 * abs(value))
+
+
+# AGAINST THE REFERENCE EVALUATION
+@pytest.mark.ngspice
+@pytest.mark.parametrize("record", REFERENCE["points"], ids=lambda record: f"{record['pin']}-{record['edge']}-{record['position']}-{record['slew_ns']}")
+def test_evaluation_holds_the_reference_at_every_position(fitted, record):
+    cell = _cell(record["cell"])
+    arc = build_arc(cell, fitted, record["pin"], cell.vectors(record["pin"])[0].side, record["edge"], 1.8)
+    assert arc.position == record["position"]
+    header = read_header(kits.kit("sky130A").liberty(CORNER))
+    delay, transition = integrated_points(arc, header, [record["slew_ns"]], [record["load_pf"]])
+    assert abs(delay[0] - record["delay_ns"]) <= _allowed(record["delay_ns"])
+    assert abs(transition[0] - record["transition_ns"]) <= _allowed(record["transition_ns"])
+
+
+def test_reference_covers_every_position():
+    assert {record["position"] for record in REFERENCE["points"]} == {"top", "intermediate", "bottom"}
+    assert {record["edge"] for record in REFERENCE["points"]} == {"rise", "fall"}
+
+
+def test_allowance_takes_the_larger_figure():
+    assert _allowed(0.05) == pytest.approx(0.2e-3)
+    assert _allowed(0.5) == pytest.approx(1.0e-3)
+    assert _allowed(-0.5) == pytest.approx(1.0e-3)
+
+
+# BATCHED CIRCUIT EVALUATION
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__nand4_1"])
+def test_batched_evaluation_equals_element_by_element(fitted, name):
+    cell = _cell(name)
+    rng = np.random.default_rng(3)
+    for pin in cell.inputs:
+        for edge in ("fall", "rise"):
+            circuit = build_arc(cell, fitted, pin, cell.vectors(pin)[0].side, edge, 1.8).circuit
+            assert set(circuit._plans()) == {"currents", "capacitance"}
+            state = rng.uniform(-0.1, 1.9, (40, len(circuit.nodes)))
+            vin = rng.uniform(0.0, 1.8, 40)
+            load = rng.uniform(0.0, 1e-13, 40)
+            batched = circuit.currents(state, vin)
+            each = circuit.currents_each(state, vin)
+            assert np.allclose(batched, each, rtol=1e-12, atol=1e-18)
+            mass, coupling = circuit.capacitance(state, vin, load)
+            mass_each, coupling_each = circuit.capacitance_each(state, vin, load)
+            assert np.allclose(mass, mass_each, rtol=1e-12, atol=1e-24)
+            assert np.allclose(coupling, coupling_each, rtol=1e-12, atol=1e-24)
+
+
+# ACCEPTANCE RULE
+def _inverter():
+    element = Element(Saturating(), 1.0, "Y", "in", "VGND", "VNB")
+    return ReducedCircuit(["Y"], {"VGND": 0.0, "VNB": 0.0}, [element], [], {}, "Y", "Y")
+
+
+ARGUMENTS = (np.array([[1.8]]), np.array([100e-12]), np.array([5e-15]), 0.0, 1.8, [1.44, 0.9, 0.36], True)
+
+
+@pytest.mark.parametrize("size, expected", [(1.01e-4, True), (0.99e-4, False), (-1.01e-4, True)])
+def test_residual_just_past_the_limit_is_unsettled(size, expected):
+    correction = np.array([[0.0, size]])
+    assert bool(integrated.unsettled(correction)[0]) is expected
+
+
+def test_default_rule_settles_without_halving():
+    result = integrated.integrate(_inverter(), *ARGUMENTS)
+    assert result.halvings == 0
+
+
+def test_failed_step_is_halved(monkeypatch):
+    reference = integrated.integrate(_inverter(), *ARGUMENTS).times[0, 1]
+    monkeypatch.setattr(integrated, "NEWTON_ITERATIONS", 1)
+    monkeypatch.setattr(integrated, "RESIDUAL_LIMIT", 1e-6)
+    result = integrated.integrate(_inverter(), *ARGUMENTS)
+    assert result.halvings > 0
+    assert result.times[0, 1] == pytest.approx(reference, abs=0.05e-12)
+
+
+def _never_settled(correction):
+    return np.ones(len(correction), dtype=bool)
+
+
+def test_step_failing_after_the_last_halving_is_an_error(monkeypatch):
+    monkeypatch.setattr(integrated, "unsettled", _never_settled)
+    with pytest.raises(integrated.StepError, match="after 8 halvings") as caught:
+        integrated.integrate(_inverter(), *ARGUMENTS)
+    assert caught.value.points.tolist() == [0]
+
+
+@pytest.mark.ngspice
+def test_error_names_the_point(fitted, monkeypatch):
+    cell = _cell("sky130_fd_sc_hd__inv_8")
+    arc = build_arc(cell, fitted, "A", {}, "fall", 1.8)
+    header = read_header(kits.kit("sky130A").liberty(CORNER))
+    monkeypatch.setattr(integrated, "unsettled", _never_settled)
+    with pytest.raises(integrated.StepError, match=r"sky130_fd_sc_hd__inv_8 A fall: .* \(slew 0\.3 ns and load 0\.002 pF\)"):
+        integrated_points(arc, header, [0.3], [0.002])
+
+
+# SETUP SOLVES
+@pytest.mark.ngspice
+def test_stack_factor_matches_one_balance_by_hand(fitted):
+    device = fitted.device("sky130_fd_pr__nfet_01v8", 0.65, 0.15)
+    drains, bodies, table, junctions = stack.stack_factor(device, 3, 1.8)
+    di, bi = 10, 2
+    drain, body = drains[di], bodies[bi]
+    channels = [(device, 1.0, a, "gate", b, "bulk") for a, b in (("top", "n0"), ("n0", "n1"), ("n1", "bottom"))]
+    nodes = solve_dc(channels, {"top": body + drain, "bottom": body, "gate": 1.8, "bulk": 0.0},
+                     {"n0": body + 2 * drain / 3, "n1": body + drain / 3})
+    assert junctions[di, bi, 0] == pytest.approx((nodes["n0"] - body) / drain, abs=1e-7)
+    assert junctions[di, bi, 1] == pytest.approx((nodes["n1"] - body) / drain, abs=1e-7)
+    stacked = device.current(1.8 - body, nodes["n1"] - body, body, w=1.0)
+    single = device.current(1.8 - body, drain, body, w=1.0) / 3
+    assert table[di, bi] == pytest.approx(float(stacked / single), rel=1e-6)
+
+
+@pytest.mark.ngspice
+def test_continued_transfer_point_equals_a_fresh_solve(fitted):
+    cell = _cell("sky130_fd_sc_hd__nand4_1")
+    side = cell.vectors("B")[0].side
+    rails = _rails(cell, 1.8)
+    rails.update({name: 1.8 * value for name, value in side.items()})
+    before = initial_state(cell, fitted, rails, "B", side, 0.85, 1.8)
+    fresh = initial_state(cell, fitted, rails, "B", side, 0.90, 1.8)
+    continued = initial_state(cell, fitted, rails, "B", side, 0.90, 1.8, before)
+    assert all(abs(fresh[node] - continued[node]) < 1e-8 for node in fresh)
+    rise, fall = pin_capacitance(cell, fitted, "B", side, 1.8)
+    assert rise == fall and 1.0e-15 < rise < 4.0e-15

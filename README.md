@@ -18,6 +18,8 @@ make lib      # creates .venv, installs the package, fits the devices, writes bu
 make check    # unit tests, the library, signoff/pending, impel verify --spice on every cell, then signoff run
 ```
 
+The cells are listed in cells.txt: inv_8, nand4_1, nor3_2, nand2_1 and nor2_1.
+
 `make lib` writes one Liberty file per cell in build/lib/tt_025C_1v80/ and the
 merged library build/lib/impel_sky130_fd_sc_hd__tt_025C_1v80.lib. The merge
 leaves out every cell and arc that signoff/pending lists. `make check` fails when
@@ -25,7 +27,9 @@ a unit test fails, when a `miss:` row of signoff/pending names one of our accura
 gates, when `impel verify --spice` finds an arc of a cell in cells.txt that misses
 its bound, or when `signoff run` fails. An arc that an `arc:` row leaves out is
 still verified, and fails when it is worse than the figure its row records. CI
-runs `.ci/run`, which installs what it uses and then runs `make check`.
+runs `.ci/run`, which installs what it uses and then runs `make check`. Each step of
+the run appends its CPU and wall time to build/ci-steps.txt, and `make check`
+prints them as a table at its end.
 
 ## Tools the project needs
 
@@ -47,14 +51,21 @@ unmet figure and every part of the specification not built yet.
 |---|---|
 | `impel fit --pdk sky130A --lib tt --temp 25 --vdd 1.80 --netlist plain --cells cells.txt` | build/fit/tt_025C_1v80/plain/devices.json, fit-report.txt, devices.sp |
 | `impel char cells.txt -o build/lib --corner tt_025C_1v80` | build/lib/tt_025C_1v80/CELL.lib, char.json |
-| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 1 when an arc misses |
+| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
 | `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
 | `make reports` | reports/first-cells.md and reports/verify-tt.md |
-| `make bench` | reports/performance.md, the CPU of `impel char` against ngspice on the same table points |
+| `make bench` | reports/performance.md: per arc, the CPU of `impel char` per written table point against ngspice per transient on the shipped 7 x 7 grid, the CPU of `impel char` for the cell list and its projection to the eight first-release cells, and the step table of the last `.ci/run` |
 
 Every command needs `PDK_ROOT`. `IMPEL_JOBS` sets the number of worker processes
 and ngspice sessions run at once (default: the number of cores), and each ngspice
 runs with one thread.
+
+An arc that misses is left out of the merged library by an `arc:` row of
+signoff/pending, keyed by cell, pin, output edge and the group's `when` exactly as
+written (`-` for a pin without conditions), for example
+`arc:sky130_fd_sc_hd__nor3_2/A/rise/!B&!C`. The merge removes that edge from that
+vector's group, and from the pin's group without a condition wherever that vector
+supplies one of its entries. The other vectors stay in.
 
 The make targets run the package as `python -m impel.cli` from the repository, so a
 patched copy of the project (signoff's faults check) runs its own code. The
