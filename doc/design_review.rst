@@ -292,14 +292,17 @@ was read then; the table gives what holds today.
 Cases from the cost work
 ------------------------
 
-The integrated evaluation was made about eleven times cheaper (reports/performance.md).
-Its step takes one mass matrix and one Jacobian, a single Newton iteration for the
-trapezoidal stage and an acceptance rule for the BDF2 stage, and the grid refinement
-judges its later passes on a cubic estimate. The cases below were worked on that
-design. The comparisons against the evaluation of commit 8fbbd86 were run on the 169
-points of the doubled shipped grid of each of the ten first-cells arcs, with a script
-that is not part of the project; the committed check is the reference test named in
-the table.
+``impel char`` now costs about 6 CPU seconds an arc, against 80 before
+(reports/performance.md). Its integration step takes one mass matrix and one Jacobian,
+a single Newton iteration for the trapezoidal stage and an acceptance rule for the BDF2
+stage, and the grid refinement judges its later passes on a cubic estimate. Rows 22 and
+23 began as our own probes. A reviewer that had no part in the change then read the
+specification, the architecture and the code, ran the new and old evaluations side by
+side on every arc of nand2_1, nor2_1, nand4_1 and nor3_2, and reported the dense figures
+of row 23 and rows 24 and 25. It found no difference over the allowance on the 169 points
+of each doubled shipped grid, nor on slow-ramp and fast-ramp scans of the same arcs. The
+comparisons against commit 8fbbd86 in row 22 were run with scripts that are not part of
+the project; the committed check is the reference test named in the table.
 
 .. list-table::
    :header-rows: 1
@@ -320,17 +323,52 @@ the table.
      - high
      - The step limit stays at 10 mV and 80 steps across the ramp. The largest
        move is then 0.13 ps, 0.65 of the allowance (inv_8 fall transition at
-       1500 ps and 0.5 fF), and a reference evaluation made with commit 8fbbd86
-       is held at top, intermediate and bottom positions.
+       1500 ps and 0.5 fF). ``impel char`` of inv_8 and nand4_1 with both
+       versions gave the same axes but for one load of nand4_1 A, and the
+       same worst, 0.65 of the allowance, over the 4,440 shared table points.
+       A reference evaluation made with commit 8fbbd86 is held at top,
+       intermediate and bottom positions.
      - tests/test_integrated.py::test_evaluation_holds_the_reference_at_every_position
    * - 23
      - After the first pass the refinement judges the interpolation rule on a
        cubic through the grid points and evaluates only the estimate's
-       failures, so a feature narrower than the grid's spacing between new
-       points is not seen. impel char no longer reports nand4_1 D's residual
-       miss of 0.46 ps at 70 ps slew and 0.9 fF.
+       failures, so a bump or a single change of slope narrower than the
+       grid's spacing between new points is not seen (25 of 200 random test
+       functions missed the rule with no miss reported). A dense evaluation of
+       every midpoint and centre of today's written grids finds that
+       nand4_1 D misses the rule (rise_transition 0.47 ps against 0.41 ps)
+       where ``impel char`` reports no miss, and that nor3_2 C misses it by
+       3.49 times where ``impel char`` reports 1.73 times. The full evaluation
+       of commit 8fbbd86 chose other axes for nor3_2 C, whose worst miss is
+       1.98 times. Ten of the twelve pins keep the same axes and the same miss.
+     - medium
+     - None in the refinement, because a dense evaluation of every table
+       costs about as much as the rest of ``impel char``. The written tables
+       are judged by dense verification, and every written value is an
+       evaluated one. The two pins stand on signoff/pending with the dense
+       figure.
+     - tests/test_grid.py::test_estimate_finds_a_feature_between_the_new_points,
+       a listed ``miss:`` row; test_written_tables_hold_only_evaluated_values;
+       the ``miss:grid/`` rows of nand4_1 D and nor3_2 C
+   * - 24
+     - The acceptance rule checks only the BDF2 stage's residual. Where the
+       current falls as a node voltage rises, the stage matrix changes sign
+       and the stage has a spurious root of zero residual: a one-node circuit
+       whose channel current has a narrow rise near 0.95 V stalled there and
+       gave a 50 % crossing of 202.2 ps against 139.7 ps from scipy's LSODA,
+       with no error. No fitted device has a negative output conductance;
+       a merged stack's factor gives one of up to 0.1 % per mV.
      - low
-     - None. The written tables are judged by dense verification, not by the
-       rule, and every written value is an evaluated one.
-     - tests/test_grid.py::test_estimate_finds_a_bump_between_the_new_points,
-       a listed ``miss:`` row; test_written_tables_hold_only_evaluated_values
+     - A step whose stage matrix has no positive determinant is halved, like
+       one over the residual limit. The same circuit then crosses at
+       139.5 ps, and the written tables of the five cells do not move.
+     - tests/test_integrated.py::test_falling_current_gives_no_spurious_root
+   * - 25
+     - The architecture's budget line for ``impel char`` also holds the
+       extracted nand4_1 and a221oi_1 (50 arcs), which the projection of the
+       eight plain cells leaves out.
+     - low
+     - ``make bench`` reports both projections. The one with the extracted
+       pair is over 15 CPU minutes and stands on signoff/pending until the
+       extraction is built.
+     - reports/performance.md; ``miss:budget/char-with-extracted``

@@ -19,6 +19,7 @@ from impel.verify.transient import measure_points, stimulus
 AIM = 0.1  # model CPU per written point over ngspice CPU per transient
 BUDGET_MINUTES = 15.0  # impel char of the eight plain first-release cells with the fault rebuilds
 RELEASE_ARCS = 122  # both edges of the 61 sensitising vectors of the eight plain first-release cells
+EXTRACTED_ARCS = 50  # nand4_1 (8) and a221oi_1 (42) on extracted netlists, in the architecture's line
 FAULT_CELLS = ("sky130_fd_sc_hd__nand4_1", "sky130_fd_sc_hd__inv_8")  # rebuilt by the planted faults
 STEP_NAMES = {
     "packages": "Python packages (make venv)",
@@ -77,12 +78,14 @@ def grid_stimuli(arc, header, slews, loads):
 
 
 def ngspice_cpu(cell_name, stimuli, header, corner, tag, sessions=None):
+    """CPU of the sessions and, within it, of their transient analyses (rusage trantime)."""
     measured = []
     measure_points(cell_name, stimuli, corner=corner, thresholds=header, tag=tag, sessions=sessions, cache=False,
                    sessions_cpu=measured)
     if not measured:
         raise BenchError(f"no ngspice session reported its CPU for {cell_name} ({tag})")
-    return sum(session["cpu_seconds"] for session in measured), len(measured)
+    return (sum(session["cpu_seconds"] for session in measured),
+            sum(session["transient_seconds"] for session in measured))
 
 
 # CI STEPS
@@ -172,8 +175,8 @@ def render(rows, char_seconds, load_seconds, fault_arcs, command, date, corner, 
         "The model column is the CPU of `impel char` spent on one arc, its integrations and an equal share of its "
         "pin's setup (stack reduction, stack factors, pin capacitance), divided by the points of its written tables "
         "(one point carries a delay and a transition). The ngspice column is the CPU of one transient at each point "
-        "of the shipped 7 x 7 grid of the same arc, one session per arc, with the model load taken out. The aim is a "
-        f"ratio of at most {AIM:g}.",
+        "of the shipped 7 x 7 grid of the same arc, one session per arc, as ngspice's `rusage trantime` reports it "
+        f"after each analysis, so the model load is not in it. The aim is a ratio of at most {AIM:g}.",
         "",
         "| cell | arc | position | written points | model CPU (s) | model per point (ms) | ngspice per transient (ms) | "
         "model / ngspice |",
@@ -182,10 +185,9 @@ def render(rows, char_seconds, load_seconds, fault_arcs, command, date, corner, 
     over = []
     for row in rows:
         model = row["model_seconds"] / row["points"]
-        reference = (row["ngspice_seconds"] - row["sessions"] * load_seconds) / row["transients"]
+        reference = row["transient_seconds"] / row["transients"]
         if reference <= 0:
-            raise BenchError(f"{row['cell']} {row['arc']}: ngspice CPU {row['ngspice_seconds']:.2f} s is not above "
-                             f"the model load of its {row['sessions']} sessions")
+            raise BenchError(f"{row['cell']} {row['arc']}: ngspice reported no transient CPU")
         ratio = model / reference
         short = row["cell"].split("__")[-1]
         lines.append(f"| {short} | {row['arc']} | {row['position']} | {row['points']} | {row['model_seconds']:.2f} | "
@@ -195,14 +197,17 @@ def render(rows, char_seconds, load_seconds, fault_arcs, command, date, corner, 
     model_total = sum(row["model_seconds"] for row in rows)
     lines += [
         "",
-        f"A one-point ngspice session took {load_seconds:.1f} s of CPU, which is the model load taken out of every "
-        "session above.",
+        f"The model load is apart: a one-point ngspice session took {load_seconds:.1f} s of CPU outside its "
+        "transient analysis.",
         "",
         f"`impel char` of the whole cell list took {char_seconds:.1f} s of CPU for {arcs} arcs, of which "
         f"{model_total:.1f} s is in the arcs above and the rest is the start of the worker processes. At the measured "
         f"{mean:.2f} s an arc, the eight plain first-release cells ({RELEASE_ARCS} arcs) and the fault rebuilds "
         f"({fault_arcs} arcs) take {minutes:.1f} CPU minutes against a budget of {BUDGET_MINUTES:g}, so the budget "
-        + ("holds." if minutes <= BUDGET_MINUTES else "does not hold."),
+        + ("holds." if minutes <= BUDGET_MINUTES else "does not hold.")
+        + f" The architecture's line of {BUDGET_MINUTES:g} minutes also holds the extracted nand4_1 and a221oi_1 "
+        f"({EXTRACTED_ARCS} arcs), which are not built yet; with them the same mean gives "
+        f"{mean * (RELEASE_ARCS + EXTRACTED_ARCS + fault_arcs) / 60.0:.1f} CPU minutes.",
         "",
     ]
     if over:
@@ -224,6 +229,8 @@ def main(argv=None):
     parser.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
     parser.add_argument("--steps", default=None, metavar="FILE",
                         help="step log of a .ci/run, added to the report as a table (default: none)")
+    parser.add_argument("--steps-run", default=None, metavar="TEXT",
+                        help="the run that wrote --steps, named in the report (default: the file and its time)")
     parser.add_argument("--signoff-report", default="build/signoff/impel/report.json", metavar="FILE",
                         help="signoff's report.json of the same run as --steps, for the share of its faults check "
                              "(default: %(default)s)")
@@ -254,13 +261,14 @@ def main(argv=None):
             for arc in liberty_arcs(cell, analyse(read_spice(kit.spice, name))):
                 stimuli = grid_stimuli(arc, header, grids["index_1"], grids["index_2"])
                 tag = f"bench-{name.split('__')[-1]}-{arc.pin}-{arc.edge}"
-                ngspice_seconds, sessions = ngspice_cpu(name, stimuli, header, args.corner, tag, sessions=1)
+                _, transient_seconds = ngspice_cpu(name, stimuli, header, args.corner, tag, sessions=1)
                 if load_seconds is None:
-                    load_seconds, _ = ngspice_cpu(name, stimuli[:1], header, args.corner, "bench-one-point", sessions=1)
+                    session, transient = ngspice_cpu(name, stimuli[:1], header, args.corner, "bench-one-point", sessions=1)
+                    load_seconds = session - transient
                 model_seconds, points = arc_cpu(summary, name, arc)
-                rows.append({"cell": name, "arc": arc.label,
-                             "position": arc.position, "points": points, "model_seconds": model_seconds,
-                             "transients": len(stimuli), "ngspice_seconds": ngspice_seconds, "sessions": sessions})
+                rows.append({"cell": name, "arc": arc.label, "position": arc.position, "points": points,
+                             "model_seconds": model_seconds, "transients": len(stimuli),
+                             "transient_seconds": transient_seconds})
         absent = [cell for cell in FAULT_CELLS if cell not in summary]
         if absent:
             raise BenchError(f"the planted faults rebuild {', '.join(absent)}, which the cell list lacks")
@@ -270,7 +278,7 @@ def main(argv=None):
             _, char_minutes = projection(char_seconds, len(rows), fault_arcs)
             projected = projected_steps(step_rows, char_minutes, len(rows), faults)
             stamp = datetime.fromtimestamp(Path(args.steps).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-            steps = steps_table(step_rows, f"{args.steps} of the run that ended {stamp}", projected)
+            steps = steps_table(step_rows, args.steps_run or f"{args.steps} of the run that ended {stamp}", projected)
             steps += [f"The projection takes `impel char` from the measured mean per arc above, scales `impel verify` "
                       f"and signoff's checks other than its faults by {RELEASE_ARCS} arcs over {len(rows)}, and keeps "
                       f"the other steps as measured. signoff's faults check, the fault rebuilds, took "

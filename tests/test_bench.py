@@ -12,9 +12,9 @@ signoff 350.0 8.0 160.0
 """
 
 
-def _row(cell, arc, model_seconds, ngspice_seconds, points=225, transients=49, sessions=1):
+def _row(cell, arc, model_seconds, transient_seconds, points=225, transients=49):
     return {"cell": cell, "arc": arc, "position": "top", "points": points, "model_seconds": model_seconds,
-            "transients": transients, "ngspice_seconds": ngspice_seconds, "sessions": sessions}
+            "transients": transients, "transient_seconds": transient_seconds}
 
 
 # STEP LOG
@@ -72,8 +72,8 @@ def test_projection_just_past_the_budget():
 
 
 def test_ratio_by_hand():
-    # 2.25 s over 225 points is 10 ms a point; (10.8 - 1.0) s over 49 transients is 200 ms, so 0.05
-    text = bench.render([_row("sky130_fd_sc_hd__inv_8", "A fall when -", 2.25, 10.8)], 5.0, 1.0, 10,
+    # 2.25 s over 225 points is 10 ms a point; 9.8 s over 49 transients is 200 ms, so 0.05
+    text = bench.render([_row("sky130_fd_sc_hd__inv_8", "A fall when -", 2.25, 9.8)], 5.0, 1.0, 10,
                         "bench", "today", "tt_025C_1v80", [])
     assert "| inv_8 | A fall when - | top | 225 | 2.25 | 10.0 | 200.0 | 0.05 |" in text
     assert "Every arc is within the aim" in text
@@ -82,16 +82,16 @@ def test_ratio_by_hand():
 @pytest.mark.parametrize("order", [0, 1])
 def test_arcs_above_the_aim_are_named_in_either_order(order):
     # 9.0 s over 225 points is 40 ms against 200 ms, so 0.20; 4.5 s gives exactly the aim, 0.10, which is not above it
-    rows = [_row("sky130_fd_sc_hd__nand4_1", "B fall when A&C&D", 9.0, 10.8),
-            _row("sky130_fd_sc_hd__nand4_1", "A fall when B&C&D", 4.5, 10.8)]
+    rows = [_row("sky130_fd_sc_hd__nand4_1", "B fall when A&C&D", 9.0, 9.8),
+            _row("sky130_fd_sc_hd__nand4_1", "A fall when B&C&D", 4.5, 9.8)]
     rows = rows if order == 0 else rows[::-1]
     text = bench.render(rows, 5.0, 1.0, 10, "bench", "today", "tt_025C_1v80", [])
     assert "Arcs above the aim of a tenth: nand4_1 B fall when A&C&D (0.20)." in text
 
 
-def test_session_cheaper_than_its_load_fails():
-    with pytest.raises(bench.BenchError, match="not above the model load"):
-        bench.render([_row("sky130_fd_sc_hd__inv_8", "A fall when -", 1.0, 0.9)], 5.0, 1.0, 10,
+def test_arc_without_transient_time_fails():
+    with pytest.raises(bench.BenchError, match="no transient CPU"):
+        bench.render([_row("sky130_fd_sc_hd__inv_8", "A fall when -", 1.0, 0.0)], 5.0, 1.0, 10,
                      "bench", "today", "tt_025C_1v80", [])
 
 

@@ -296,17 +296,22 @@ def test_written_tables_hold_only_evaluated_values():
 
 
 # A failure that the cubic through the grid cannot see stays in the table: a narrow bump at a
-# midpoint of an interval that the first pass split.
-@pytest.mark.xfail(strict=True, reason="listed miss: the later passes judge the rule on the cubic estimate, "
-                                       "which sees no bump narrower than the grid's spacing")
-def test_estimate_finds_a_bump_between_the_new_points():
+# midpoint of an interval that the first pass split, or a single change of slope.
+def _narrow_bumps(s, l):
     low, high = SLEWS[3], SLEWS[4]
     first = 0.5 * (low + high)
     second = 0.5 * (low + first)
     width = 0.25 * (first - low)
+    return 0.01 + 0.002 * tent(s, first - width, first + width) + 0.002 * tent(s, second - width, second + width) + 0.0 * l
 
-    def function(s, l):
-        return 0.01 + 0.002 * tent(s, first - width, first + width) + 0.002 * tent(s, second - width, second + width) + 0.0 * l
 
+def _kink(s, l):
+    return 0.02 + 0.5 * l + 0.05 * np.maximum(0.0, s - 0.9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the later passes judge the rule on the cubic estimate, "
+                                       "which sees no feature narrower than the grid's spacing")
+@pytest.mark.parametrize("function", [_narrow_bumps, _kink], ids=["narrow-bumps", "kink"])
+def test_estimate_finds_a_feature_between_the_new_points(function):
     index_1, index_2, _ = refine(PairRecorder(function), SLEWS, LOADS)
     assert meets_rule(index_1, index_2, function)

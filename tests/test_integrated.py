@@ -155,3 +155,40 @@ def test_continued_transfer_point_equals_a_fresh_solve(fitted):
     assert all(abs(fresh[node] - continued[node]) < 1e-8 for node in fresh)
     rise, fall = pin_capacitance(cell, fitted, "B", side, 1.8)
     assert rise == fall and 1.0e-15 < rise < 4.0e-15
+
+
+# NEGATIVE DIFFERENTIAL CONDUCTANCE
+class Bumpy:
+    """A channel whose current rises in a narrow band of Vds near 0.95 V, so it falls again above it."""
+
+    polarity = "n"
+
+    def current(self, vgs, vds, vsb, w=1.0):
+        vgs = np.asarray(vgs, dtype=float)
+        vds = np.asarray(vds, dtype=float)
+        on = 0.05 * np.log1p(np.exp((vgs - 0.4) / 0.05))
+        return 1e-4 * w * on * np.tanh(vds / 0.3) * (1.0 + 10.0 * np.exp(-((vds - 0.95) / 0.003) ** 2))
+
+
+def test_falling_current_gives_no_spurious_root():
+    from scipy.integrate import solve_ivp
+
+    tin, load = 20e-12, 20e-15
+    device = Bumpy()
+    circuit = ReducedCircuit(["Y"], {"VGND": 0.0, "VNB": 0.0}, [Element(device, 1.0, "Y", "in", "VGND", "VNB")],
+                             [], {}, "Y", "Y")
+    result = integrated.integrate(circuit, np.array([[1.8]]), np.array([tin]), np.array([load]), 0.0, 1.8,
+                                  [1.44, 0.9, 0.36], True)
+
+    # a second simulation of the same node, by scipy's LSODA at a tight tolerance
+    def rate(time, voltage):
+        vin = 1.8 * min(max(time / tin, 0.0), 1.0)
+        return [-float(device.current(vin, voltage[0], 0.0)) / load]
+
+    def crossing(time, voltage):
+        return voltage[0] - 0.9
+
+    reference = solve_ivp(rate, (0.0, 1e-9), [1.8], method="LSODA", rtol=1e-10, atol=1e-12, events=crossing,
+                          max_step=tin / 200)
+    assert result.halvings > 0
+    assert result.times[0, 1] == pytest.approx(reference.t_events[0][0], abs=0.5e-12)

@@ -295,3 +295,25 @@ def test_window_still_short_after_doubling_fails():
     with pytest.raises(NgspiceError, match="run.log"):
         measure_arc(INV_8, "A", {}, "rise", [(0.01, 1.03547)], thresholds=HD, tag="test-short", predicted_end=[0.01],
                     cache=False)
+
+
+# TRANSIENT TIME OF A SESSION
+def test_transient_time_is_summed_from_every_analysis(tmp_path):
+    from impel.verify.transient import transient_seconds
+
+    log = tmp_path / "run.log"
+    log.write_text("Transient analysis time = 0.25\nother line\nTransient analysis time = 0.5\n"
+                   "Transient analysis time = 0.125\n")
+    assert transient_seconds(log, 2) == pytest.approx(0.875)
+    assert transient_seconds(log, 3) == pytest.approx(0.875)
+
+
+@pytest.mark.parametrize("text", ["Transient analysis time = 0.25\n", "Transient analysis time = 0.25\nTransient analysis time = 1e\n", ""])
+def test_missing_or_garbled_transient_time_fails(tmp_path, text):
+    from impel.ngspice import NgspiceError
+    from impel.verify.transient import transient_seconds
+
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(NgspiceError):
+        transient_seconds(log, 2)

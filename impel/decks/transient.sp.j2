@@ -41,10 +41,12 @@ reset
 let window = {{ point.bound }}
 let tmax = window/50
 tran {{ point.step }} $&window 0 $&tmax
+rusage trantime
 if v(out)[length(v(out))-1] {{ point.unfinished }} {{ point.final_level }}
   let window = 2*window
   let tmax = window/50
   tran {{ point.step }} $&window 0 $&tmax
+  rusage trantime
 end
 meas tran {{ name }}_estimate when v(out)={{ point.final_level }} {{ point.output_edge }}=1
 let stop = 2*{{ name }}_estimate
@@ -56,10 +58,12 @@ let stop = {{ point.stop }}
 {% endif %}
 let tmax = stop/{{ divisions }}
 tran {{ point.step }} $&stop 0 $&tmax
+rusage trantime
 if v(out)[length(v(out))-1] {{ point.unfinished }} {{ point.final_level }}
   let stop = 2*stop
   let tmax = stop/{{ divisions }}
   tran {{ point.step }} $&stop 0 $&tmax
+  rusage trantime
 end
 meas tran {{ name }}_input when v({{ point.node }})={{ point.input_level }} {{ point.input_edge }}=1
 meas tran {{ name }}_output when v(out)={{ point.output_level }} {{ point.output_edge }}=1

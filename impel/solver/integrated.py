@@ -78,7 +78,8 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
     linearisation of the currents. A step is accepted when the charge residual of its BDF2 stage,
     evaluated with the currents that the next step starts from, moves no node by more than
     RESIDUAL_LIMIT. Where it does, the stage iterates up to NEWTON_ITERATIONS times, and then the
-    step is halved. A point still over the limit after HALVINGS halvings is an error.
+    step is halved. A step whose stage matrix has no positive determinant is halved too. A point
+    still over the limit after HALVINGS halvings is an error.
     """
     tin = np.asarray(tin, dtype=float)
     loads = np.asarray(loads, dtype=float)
@@ -156,7 +157,10 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
         # internal node can swing far within one step while the output barely moves.
         moved = np.abs(new_state - sub_state).max(axis=1)
         too_far = (moved > 2.0 * STEP_VOLTAGE) & (step > minimum_step[index]) & (retries[index] < HALVINGS)
-        rejected = open_points | too_far
+        # A stage matrix that is not positive, where the currents fall as a node moves, gives the
+        # stage a spurious root of zero residual, so that step is halved as well.
+        folded = (np.linalg.det(stage_matrix) <= 0.0) & (retries[index] < HALVINGS)
+        rejected = open_points | too_far | folded
         halvings += int(rejected.sum())
         retry[index] = np.where(rejected, step / 2.0, np.inf)
         retries[index] = np.where(rejected, retries[index] + 1, 0)

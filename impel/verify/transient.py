@@ -395,8 +395,24 @@ def measure_points(cell, points, corner="tt_025C_1v80", variant="plain", thresho
             results[index] = point_measurement(values, local, point.slew, point.load, point.output_edge, settings.vdd,
                                                thresholds, log)
         if sessions_cpu is not None:
-            sessions_cpu.append({"log": str(log), "points": len(indices), "cpu_seconds": cpu})
+            sessions_cpu.append({"log": str(log), "points": len(indices), "cpu_seconds": cpu,
+                                 "transient_seconds": transient_seconds(log, len(indices))})
     return results
+
+
+TRANSIENT_TIME = re.compile(r"^Transient analysis time = (\S+)\s*$", re.MULTILINE)
+
+
+def transient_seconds(log, points):
+    """CPU of the transient analyses of one session, summed from the rusage trantime line after each tran."""
+    text = Path(log).read_text(errors="replace")
+    found = TRANSIENT_TIME.findall(text)
+    if len(found) < points:
+        raise NgspiceError(f"{log}: {len(found)} transient times for {points} points")
+    try:
+        return sum(float(value) for value in found)
+    except ValueError as error:
+        raise NgspiceError(f"{log}: unreadable transient time: {error}") from None
 
 
 def measure_arc(cell, pin, side, input_edge, points, corner="tt_025C_1v80", variant="plain", thresholds=None,
