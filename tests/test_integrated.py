@@ -192,3 +192,13 @@ def test_falling_current_gives_no_spurious_root():
                           max_step=tin / 200)
     assert result.halvings > 0
     assert result.times[0, 1] == pytest.approx(reference.t_events[0][0], abs=0.5e-12)
+
+
+def _always_folded(matrix):
+    return np.zeros(len(matrix))
+
+
+def test_stage_matrix_without_positive_determinant_after_the_last_halving_is_an_error(monkeypatch):
+    monkeypatch.setattr(integrated.np.linalg, "det", _always_folded)
+    with pytest.raises(integrated.StepError, match="no positive determinant, after 8 halvings"):
+        integrated.integrate(_inverter(), *ARGUMENTS)

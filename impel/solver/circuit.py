@@ -149,7 +149,7 @@ class ReducedCircuit:
         points, count = state.shape
         weights = np.zeros((points, len(names), count))
         inputs = np.zeros((points, len(names)))
-        placements = {} if placements is None else placements
+        placements = _Placements() if placements is None else placements
         for row, name in enumerate(names):
             projection = self.projections.get(name)
             if not isinstance(projection, Junction):
@@ -157,9 +157,9 @@ class ReducedCircuit:
                 weights[:, row, :] = vector
                 inputs[:, row] = input_weight
                 continue
-            if name not in placements:
-                placements[name] = self._placement(projection, state, vin, placements.setdefault("", {}))
-            for end, slope in zip((projection.top, projection.bottom), placements[name][1:]):
+            if name not in placements.junctions:
+                placements.junctions[name] = self._placement(projection, state, vin, placements.stacks)
+            for end, slope in zip((projection.top, projection.bottom), placements.junctions[name][1:]):
                 vector, input_weight = self._coefficients(end)
                 weights[:, row, :] += slope[:, None] * vector[None, :]
                 inputs[:, row] += slope * input_weight
@@ -257,14 +257,22 @@ class ReducedCircuit:
             if id(junction) not in values:
                 if placements is not None:
                     name = self._junction_names()[id(junction)]
-                    if name not in placements:
-                        placements[name] = self._placement(junction, state, vin, placements.setdefault("", {}))
-                    values[id(junction)] = placements[name][0]
+                    if name not in placements.junctions:
+                        placements.junctions[name] = self._placement(junction, state, vin, placements.stacks)
+                    values[id(junction)] = placements.junctions[name][0]
                 else:
                     values[id(junction)] = junction.value(self.voltage(junction.top, state, vin),
                                                           self.voltage(junction.bottom, state, vin))
             voltages[row] = values[id(junction)]
         return voltages
+
+
+class _Placements:
+    """Junction voltages and slopes at one state, by junction name, with each stack read once."""
+
+    def __init__(self):
+        self.junctions = {}
+        self.stacks = {}
 
 
 def _base(device):
@@ -381,7 +389,7 @@ class _CapacitancePlan:
         return np.where(forward[..., None, None], matrix, exchanged) * self.scale
 
     def capacitance(self, circuit, state, vin):
-        placements = {}
+        placements = _Placements()
         terminals = self.matrices(circuit, state, vin, placements)
         fixed = terminals[self.fixed]
         projected = fixed @ self.weights[:, None, :, :]

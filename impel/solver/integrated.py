@@ -148,18 +148,18 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
                 break
             new_state[open_points] -= _limited(correction[open_points])
             new_current[open_points] = circuit.currents(new_state[open_points], vin_finish[open_points])
-        failed = open_points & (retries[index] >= HALVINGS)
+        # A stage matrix that is not positive, where the currents fall as a node moves, gives the
+        # stage a spurious root of zero residual, so that step is halved as well.
+        folded = np.linalg.det(stage_matrix) <= 0.0
+        failed = (open_points | folded) & (retries[index] >= HALVINGS)
         if np.any(failed):
-            raise StepError(f"a step's charge residual stayed over {RESIDUAL_LIMIT:g} V after {HALVINGS} halvings "
-                            f"at {int(failed.sum())} points", index[failed])
+            raise StepError(f"a step's charge residual stayed over {RESIDUAL_LIMIT:g} V, or its stage matrix had no "
+                            f"positive determinant, after {HALVINGS} halvings at {int(failed.sum())} points", index[failed])
 
         # Every reduced node is held to the movement limit, not only the output, because an
         # internal node can swing far within one step while the output barely moves.
         moved = np.abs(new_state - sub_state).max(axis=1)
         too_far = (moved > 2.0 * STEP_VOLTAGE) & (step > minimum_step[index]) & (retries[index] < HALVINGS)
-        # A stage matrix that is not positive, where the currents fall as a node moves, gives the
-        # stage a spurious root of zero residual, so that step is halved as well.
-        folded = (np.linalg.det(stage_matrix) <= 0.0) & (retries[index] < HALVINGS)
         rejected = open_points | too_far | folded
         halvings += int(rejected.sum())
         retry[index] = np.where(rejected, step / 2.0, np.inf)
