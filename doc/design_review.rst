@@ -372,3 +372,46 @@ the project; the committed check is the reference test named in the table.
        pair is over 15 CPU minutes and stands on signoff/pending until the
        extraction is built.
      - reports/performance.md; ``miss:budget/char-with-extracted``
+
+Cases from the many-vector cells
+--------------------------------
+
+a221oi_1 and o311ai_1 brought nodes that hang on the output through pass devices.
+The figures below are the integrated evaluation against our own ngspice transients at
+the smallest load of the pin's grid (0.5 fF) and 5.5 fF, at 10 ps and 1.5 ns, on every
+vector of both cells that has such a node, run on 2026-12-20 with a script that is not
+part of the project. The committed checks are named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 26
+     - A node of the networks off the two paths that hangs on the output
+       through on pass devices was projected as swinging rail to rail with
+       the output. An nfet passes a high level only to about a threshold
+       below its gate, and the pass devices delay the node's charge. On the
+       18 arcs of a221oi_1 and the 12 of o311ai_1 that have such a node, at
+       0.5 fF and 10 ps and 1.5 ns, the worst delay was +37.36 ps, 18.7 times
+       the 5 % or 2 ps bound (a221oi_1 C1 fall when A1&!A2&B1&!B2 at 1.5 ns),
+       and +15.52 ps, 7.8 times (o311ai_1 C1 fall when A1&!A2&!A3&B1 at
+       10 ps). A projection that stops at the pass device's threshold mended
+       the transitions but left the delay of the first at +30.69 ps.
+     - high
+     - Such a node is a reduced node of its own, joined to the node it hangs
+       on by the pass devices' own currents. The worst delay is then
+       -10.69 ps, 1.6 times the bound, on the bottom arc a221oi_1 A1 rise
+       when A2&B1&!B2&!C1 at 10 ps, and -1.13 ps, 0.27 times, on o311ai_1.
+       The mean delay error at 0.5 fF falls from 7.42 to 1.81 ps (a221oi_1)
+       and from 15.74 to 0.49 ps (o311ai_1). In a221oi_1 with A1 falling at
+       10 ps and 0.5 fF, node a_204_47 stands at 0.809 V and 0.974 V at the
+       output's 50 % and 80 % crossings, against 0.808 V and 0.978 V in
+       ngspice, where the old projection gave 0.9 V and 1.44 V.
+     - tests/test_integrated.py::test_side_node_against_an_ngspice_waveform
+       and test_side_nodes_are_solved_with_their_pass_devices; dense
+       verification of a221oi_1 and o311ai_1 in ``make check``

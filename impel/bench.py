@@ -195,6 +195,12 @@ def render(rows, char_seconds, load_seconds, fault_arcs, command, date, corner, 
         if ratio > AIM:
             over.append(f"{short} {row['arc']} ({ratio:.2f})")
     model_total = sum(row["model_seconds"] for row in rows)
+    lines += ["", "| cell | vectors | arcs | model CPU (s) | per arc (s) |", "|---|---:|---:|---:|---:|"]
+    for cell in dict.fromkeys(row["cell"] for row in rows):
+        own = [row for row in rows if row["cell"] == cell]
+        seconds = sum(row["model_seconds"] for row in own)
+        vectors = {(row["arc"].split()[0], row["arc"].split(" when ", 1)[-1]) for row in own}
+        lines.append(f"| {cell.split('__')[-1]} | {len(vectors)} | {len(own)} | {seconds:.1f} | {seconds / len(own):.2f} |")
     lines += [
         "",
         f"The model load is apart: a one-point ngspice session took {load_seconds:.1f} s of CPU outside its "

@@ -124,3 +124,11 @@ def test_garbled_signoff_report_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(bench.BenchError):
         bench.fault_share(path)
+
+
+def test_vectors_and_arcs_of_each_cell():
+    rows = [_row("sky130_fd_sc_hd__nand2_1", "A rise when B", 4.0, 9.8), _row("sky130_fd_sc_hd__nand2_1", "A fall when B", 2.0, 9.8),
+            _row("sky130_fd_sc_hd__nand2_1", "B fall when A", 3.0, 9.8), _row("sky130_fd_sc_hd__inv_8", "A fall when -", 1.0, 9.8)]
+    text = bench.render(rows, 10.0, 1.0, 10, "bench", "today", "tt_025C_1v80", [])
+    assert "| nand2_1 | 2 | 3 | 9.0 | 3.00 |" in text
+    assert "| inv_8 | 1 | 1 | 1.0 | 1.00 |" in text

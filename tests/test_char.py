@@ -116,3 +116,29 @@ def test_kit_corners_are_its_liberty_files():
     assert "tt_025C_1v80" in corners and "ff_n40C_1v95" in corners
     assert not any(name.endswith("ccsnoise") for name in corners)
     assert kit.kit().corner("ss_n40C_1v60") == kit.Corner("ss", -40.0, 1.60)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_default_group_is_the_slowest_vector_at_every_entry(order):
+    from impel import kit as kits
+    from impel.cell.netlist import read_spice
+    from impel.cell.network import analyse
+
+    cell = analyse(read_spice(kits.kit("sky130A").spice, "sky130_fd_sc_hd__a221oi_1"))
+    vectors = cell.vectors("A1")
+    assert len(vectors) == 3
+    base = np.arange(6.0).reshape(2, 3)
+    shapes = [base, base[::-1, ::-1].copy(), np.full((2, 3), 2.5)]  # each vector is slowest somewhere
+    tables = {}
+    for number, position in enumerate(order):
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            tables[f"{number}:{name}"] = shapes[position] + (0.1 if "transition" in name else 0.0)
+    groups = char.timing_groups(cell, "A1", vectors, [0.01, 0.1], [0.001, 0.01, 0.1], tables)
+    default = [group for group in groups if not group.when]
+    conditional = [group for group in groups if group.when]
+    assert len(default) == 1 and [group.when for group in conditional] == [vector.when for vector in vectors]
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        slowest = np.array(default[0].tables[name].values)
+        every = np.stack([np.array(group.tables[name].values) for group in conditional])
+        assert np.array_equal(slowest, every.max(axis=0))
+        assert np.all(slowest >= every)

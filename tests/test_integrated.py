@@ -202,3 +202,60 @@ def test_stage_matrix_without_positive_determinant_after_the_last_halving_is_an_
     monkeypatch.setattr(integrated.np.linalg, "det", _always_folded)
     with pytest.raises(integrated.StepError, match="no positive determinant, after 8 halvings"):
         integrated.integrate(_inverter(), *ARGUMENTS)
+
+
+# NODES BEHIND PASS DEVICES
+@pytest.mark.ngspice
+def test_side_nodes_are_solved_with_their_pass_devices(fitted):
+    cell = _cell("sky130_fd_sc_hd__o311ai_1")
+    # with A1 off and A2, A3 on, a_138_297 hangs on Y through A2 and A3, and a_222_297 through A3
+    arc = build_arc(cell, fitted, "C1", dict(A1=1, A2=0, A3=0, B1=1), "rise", 1.8)
+    circuit = arc.circuit
+    assert {"a_138_297", "a_222_297"} <= set(circuit.nodes)
+    side = {element.name: element for element in circuit.elements if element.name.startswith("side_")}
+    assert sorted((element.gate, element.width) for element in side.values()) == [("A2", 1.0), ("A3", 1.0)]
+    assert arc.initial[circuit.nodes.index("a_138_297")] == pytest.approx(arc.dc["a_138_297"])
+
+
+SIDE_DECK = """* a221oi_1 with A1 falling, B1 on and B2 off, so node a_204_47 hangs on Y behind B1
+.lib "{models}" tt
+.temp 25
+.options method=trap reltol=1e-5 abstol=1e-13 vntol=1e-7 gmin=1e-18
+{netlist}
+Vdd vdd 0 1.8
+VA1 a1 0 pwl(0 1.8 16.667p 0)
+VA2 a2 0 1.8
+VB1 b1 0 1.8
+VB2 b2 0 0
+VC1 c1 0 0
+X1 a1 a2 b1 b2 c1 0 0 vdd vdd out sky130_fd_sc_hd__a221oi_1
+Cload out 0 0.5f
+.control
+tran 0.05p 400p
+meas tran side_half find v(x1.a_204_47#) when v(out)=0.9 rise=1
+meas tran side_upper find v(x1.a_204_47#) when v(out)=1.44 rise=1
+print side_half side_upper
+.endc
+.end
+"""
+
+
+@pytest.mark.ngspice
+def test_side_node_against_an_ngspice_waveform(fitted):
+    from impel import ngspice
+    from impel.verify.transient import cell_netlist
+
+    cell = _cell("sky130_fd_sc_hd__a221oi_1")
+    arc = build_arc(cell, fitted, "A1", dict(A2=1, B1=1, B2=0, C1=0), "rise", 1.8)
+    node = arc.circuit.nodes.index("a_204_47")
+    result = integrated.integrate(arc.circuit, arc.initial[None, :], np.array([10e-12 / 0.6]), np.array([0.5e-15]),
+                                  arc.vin_start, arc.vin_end, [0.36, 0.9, 1.44], False)
+    model_half, model_upper = result.states[0, 1, node], result.states[0, 2, node]
+
+    deck = SIDE_DECK.format(models=kits.kit("sky130A").models, netlist=cell_netlist("sky130_fd_sc_hd__a221oi_1").text)
+    measured = ngspice.run(deck, "side-node-a221oi_1", expect=("side_half", "side_upper")).values
+    # read off the waveform: the node lags Y at the 50 % crossing and stops near a threshold below
+    # the rail, where a node that swung with Y would stand at 1.44 V at the 80 % crossing
+    assert 0.6 < measured["side_half"] < 0.9 and 0.8 < measured["side_upper"] < 1.2
+    assert model_half == pytest.approx(measured["side_half"], abs=0.08)
+    assert model_upper == pytest.approx(measured["side_upper"], abs=0.08)

@@ -541,3 +541,44 @@ def test_duality_walk_limit():
     assert analyse(nand(16)).function == "!(" + "&".join(f"I{index}" for index in range(16)) + ")"
     with pytest.raises(NetworkError, match="17 inputs, over the 16"):
         analyse(nand(17))
+
+
+# MANY-VECTOR CELLS
+# The functions are read off the kit netlists: a221oi_1 has the nfet pairs A1-A2 and B1-B2
+# beside the single C1 nfet, o311ai_1 the parallel A1, A2 and A3 nfets under B1 and C1.
+MANY = {
+    "a221oi_1": (["A1", "A2", "B1", "B2", "C1"], "!((A1&A2)|(B1&B2)|C1)",
+                 lambda A1, A2, B1, B2, C1: not ((A1 and A2) or (B1 and B2) or C1),
+                 dict(A1=3, A2=3, B1=3, B2=3, C1=9)),
+    "o311ai_1": (["A1", "A2", "A3", "B1", "C1"], "!((A1|A2|A3)&B1&C1)",
+                 lambda A1, A2, A3, B1, C1: not ((A1 or A2 or A3) and B1 and C1),
+                 dict(A1=1, A2=1, A3=1, B1=7, C1=7)),
+}
+
+
+@pytest.mark.parametrize("name", MANY)
+def test_many_vector_function_by_truth_table(name):
+    inputs, function, formula, _ = MANY[name]
+    cell = kit_cell(name)
+    assert cell.inputs == inputs and cell.function == function
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        values = dict(zip(inputs, bits))
+        assert cell.evaluate(values) is formula(**values), values
+
+
+@pytest.mark.parametrize("name", MANY)
+def test_many_vector_counts_by_hand(name):
+    # a221oi_1: A1 needs A2 = 1, C1 = 0 and B1 & B2 false (3 ways); C1 needs both pairs false (3 x 3)
+    # o311ai_1: A1 needs A2 = A3 = 0 and B1 = C1 = 1; B1 needs C1 = 1 and any A high (7 ways)
+    inputs, _, formula, counts = MANY[name]
+    cell = kit_cell(name)
+    found = {pin: len(cell.vectors(pin)) for pin in inputs}
+    assert found == counts
+    assert sum(found.values()) == {"a221oi_1": 21, "o311ai_1": 17}[name]
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for vector in cell.vectors(pin):
+            assert sorted(vector.side) == others
+            low = formula(**vector.side, **{pin: 0})
+            high = formula(**vector.side, **{pin: 1})
+            assert low != high and vector.sense == "negative_unate", (pin, vector.when)

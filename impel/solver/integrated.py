@@ -24,6 +24,7 @@ class Crossings:
     times: np.ndarray  # (points, levels) in s, from the start of the input ramp
     steps: int
     halvings: int = 0  # steps retried with half the size, over every point
+    states: np.ndarray = None  # (points, levels, nodes) in V, every reduced node at each crossing
 
 
 class StepError(SolverError):
@@ -88,6 +89,7 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
     output = circuit.nodes.index(circuit.output)
     levels = np.asarray(levels, dtype=float)
     crossings = np.full((points, len(levels)), np.nan)
+    crossing_states = np.full((points, len(levels), state.shape[1]), np.nan)
     time = np.zeros(points)
     rate = np.zeros(points)
     retry = np.full(points, np.inf)
@@ -180,6 +182,8 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
             if np.any(fresh):
                 fraction = (level - before[fresh]) / (after[fresh] - before[fresh])
                 crossings[index[fresh], column] = sub_time[fresh] + fraction * step[fresh]
+                crossing_states[index[fresh], column] = (sub_state[fresh]
+                                                         + fraction[:, None] * (new_state[fresh] - sub_state[fresh]))
 
         rate[index] = np.abs(new_state - sub_state).max(axis=1) / step
         state[index] = new_state
@@ -188,7 +192,7 @@ def integrate(circuit, initial, tin, loads, vin_start, vin_end, levels, falling,
         passed = ~np.isnan(crossings[index]).any(axis=1) & (end_time >= sub_tin)
         done[index[passed]] = True
         if done.all():
-            return Crossings(crossings, step_count, halvings)
+            return Crossings(crossings, step_count, halvings, crossing_states)
 
     missing = np.nonzero(~done)[0]
     raise StepError(f"the output did not pass every level within {max_steps} steps at {len(missing)} points", missing)

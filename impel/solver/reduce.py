@@ -139,9 +139,9 @@ def build_arc(cell, fit, pin, side, edge, vdd):
     for node in _all_nodes(cell):
         if node in reduced or node in builder.projections or node in rails or node == pin:
             continue
-        anchor = _anchor(cell, node, rails, side, pin, reduced)
+        anchor, passes = _anchor(cell, node, rails, side, pin, reduced)
         if anchor in reduced:
-            builder.projections[node] = Projection(0.0, {anchor: 1.0})
+            _side_node(builder, cell, fit, passes, reduced)
         elif anchor in rails:
             builder.projections[node] = Projection(rails[anchor])
         else:
@@ -182,11 +182,11 @@ def _all_nodes(cell):
 
 
 def _anchor(cell, node, rails, side, pin, reduced):
-    """The reduced node or rail that a node is joined to through on devices, else None."""
+    """The reduced node or rail that a node is joined to through on devices, else None, and those devices."""
     seen = {node}
-    frontier = [node]
+    frontier = [(node, [])]
     while frontier:
-        current = frontier.pop()
+        current, path = frontier.pop()
         for device in cell.subckt.transistors:
             if current not in (device.drain, device.source) or device.gate == pin:
                 continue
@@ -196,11 +196,32 @@ def _anchor(cell, node, rails, side, pin, reduced):
                 continue
             other = device.source if device.drain == current else device.drain
             if other in reduced or other in (cell.power, cell.ground):
-                return other
+                return other, path + [device]
             if other not in seen:
                 seen.add(other)
-                frontier.append(other)
-    return None
+                frontier.append((other, path + [device]))
+    return None, []
+
+
+def _side_node(builder, cell, fit, passes, reduced):
+    """A node joined to a reduced node through on devices, solved as a reduced node itself.
+
+    An nfet passes a high level only to about a threshold below its gate and a pfet a low one to about
+    a threshold above, and the pass devices delay the node's charge, so the node moves by the pass
+    devices' own currents rather than with the node it hangs on.
+    """
+    for device in passes:
+        for name in (device.drain, device.source):
+            if name not in builder.rails and name not in builder.nodes:
+                builder.nodes.append(name)
+                reduced.add(name)
+    for device in passes:
+        pair = {device.drain, device.source}
+        width = sum(other.w for other in cell.subckt.transistors
+                    if {other.drain, other.source} == pair and other.gate == device.gate)
+        law = fit.device(device.model, device.w, device.l)
+        builder.elements.append(Element(law, width, device.drain, device.gate, device.source, device.bulk,
+                                        f"side_{device.name}"))
 
 
 def initial_state(cell, fit, rails, pin, side, vin, vdd, start=None):

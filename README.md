@@ -18,7 +18,8 @@ make lib      # creates .venv, installs the package, fits the devices, writes bu
 make check    # unit tests, the library, signoff/pending, impel verify --spice on every cell, then signoff run
 ```
 
-The cells are listed in cells.txt: inv_8, nand4_1, nor3_2, nand2_1 and nor2_1.
+The cells are listed in cells.txt: inv_8, nand4_1, nor3_2, nand2_1, nor2_1, a221oi_1
+and o311ai_1.
 
 `make lib` writes one Liberty file per cell in build/lib/tt_025C_1v80/ and the
 merged library build/lib/impel_sky130_fd_sc_hd__tt_025C_1v80.lib. The merge
