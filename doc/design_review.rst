@@ -292,8 +292,8 @@ was read then; the table gives what holds today.
 Cases from the cost work
 ------------------------
 
-``impel char`` now costs about 6 CPU seconds an arc, against 80 before
-(reports/performance.md). Its integration step takes one mass matrix and one Jacobian,
+``impel char`` cost about 6 CPU seconds an arc on the five cells of this change,
+against 80 before, and 7.5 on the seven cells of reports/performance.md today. Its integration step takes one mass matrix and one Jacobian,
 a single Newton iteration for the trapezoidal stage and an acceptance rule for the BDF2
 stage, and the grid refinement judges its later passes on a cubic estimate. Rows 22 and
 23 began as our own probes. A reviewer that had no part in the change then read the
