@@ -216,19 +216,26 @@ def _candidates(dense, estimated, dense_slews, dense_loads, room, rel, abs_ns):
 
 def _ratios(values, rel, abs_ns):
     """Error of bilinear interpolation over its limit at every midpoint and centre of a dense table, and the axis it inserts into."""
+    error, limit, axes = interpolation_errors(values, rel, abs_ns)
+    return error / limit, axes
+
+
+def interpolation_errors(values, rel, abs_ns):
+    """Error of bilinear interpolation at every midpoint and cell centre of a dense table (zero at grid
+    points), its limit, and the axis a failure there inserts into: its own, or for a centre the one with
+    the larger one-axis error (the slew axis on a tie)."""
     limit = np.maximum(rel * np.abs(values), abs_ns)
     along_slew = np.zeros(values.shape)
     along_load = np.zeros(values.shape)
     along_slew[1:-1:2, :] = np.abs(values[1:-1:2, :] - 0.5 * (values[:-2:2, :] + values[2::2, :]))
     along_load[:, 1:-1:2] = np.abs(values[:, 1:-1:2] - 0.5 * (values[:, :-2:2] + values[:, 2::2]))
     error = np.where(np.arange(values.shape[0])[:, None] % 2 == 1, along_slew, along_load)
-    centre = np.abs(
+    error[1::2, 1::2] = np.abs(
         values[1::2, 1::2] - 0.25 * (values[:-2:2, :-2:2] + values[2::2, :-2:2] + values[:-2:2, 2::2] + values[2::2, 2::2])
     )
-    error[1::2, 1::2] = centre
     axes = np.where(np.arange(values.shape[0])[:, None] % 2 == 1, "slew", "load").repeat(values.shape[1], axis=1)
     axes[1::2, 1::2] = np.where(along_slew[1::2, 1::2] >= along_load[1::2, 1::2], "slew", "load")
-    return error / limit, axes
+    return error, limit, axes
 
 
 def midpoint_weights(axis):
@@ -274,47 +281,21 @@ def failures(dense, slews, loads, rel, abs_ns, estimated=None):
 
     Points marked as estimated are not judged.
     """
-    slew_insert = {}
-    load_insert = {}
+    insert = {"slew": {}, "load": {}}
     worst = {}
     worst_ratio = {"slew": 0.0, "load": 0.0}
-    rows, columns = next(iter(dense.values())).shape
-
     for name, values in dense.items():
-        limit = np.maximum(rel * np.abs(values), abs_ns)
-        along_slew = np.full(values.shape, np.nan)
-        along_load = np.full(values.shape, np.nan)
-        along_slew[1:-1:2, :] = np.abs(values[1:-1:2, :] - 0.5 * (values[:-2:2, :] + values[2::2, :]))
-        along_load[:, 1:-1:2] = np.abs(values[:, 1:-1:2] - 0.5 * (values[:, :-2:2] + values[:, 2::2]))
-        centre = np.full(values.shape, np.nan)
-        centre[1::2, 1::2] = np.abs(
-            values[1::2, 1::2] - 0.25 * (values[:-2:2, :-2:2] + values[2::2, :-2:2] + values[:-2:2, 2::2] + values[2::2, 2::2])
-        )
-
-        for row in range(rows):
-            for column in range(columns):
-                on_slew = row % 2 == 0
-                on_load = column % 2 == 0
-                if on_slew and on_load:
-                    continue
-                if estimated is not None and estimated[row, column]:
-                    continue
-                if on_load:
-                    error = along_slew[row, column]
-                elif on_slew:
-                    error = along_load[row, column]
-                else:
-                    error = centre[row, column]
-                ratio = error / limit[row, column]
-                if ratio <= 1.0:
-                    continue
-                if on_load or (not on_slew and along_slew[row, column] >= along_load[row, column]):
-                    axis = "slew"
-                    slew_insert[row] = max(slew_insert.get(row, 0.0), ratio)
-                else:
-                    axis = "load"
-                    load_insert[column] = max(load_insert.get(column, 0.0), ratio)
-                if ratio > worst_ratio[axis]:
-                    worst_ratio[axis] = ratio
-                    worst[axis] = (name, slews[row], loads[column], error, limit[row, column])
-    return slew_insert, load_insert, worst
+        error, limit, axes = interpolation_errors(values, rel, abs_ns)
+        ratios = error / limit
+        failing = ratios > 1.0
+        if estimated is not None:
+            failing &= ~estimated
+        for row, column in np.argwhere(failing):
+            axis = str(axes[row, column])
+            ratio = ratios[row, column]
+            position = row if axis == "slew" else column
+            insert[axis][position] = max(insert[axis].get(position, 0.0), ratio)
+            if ratio > worst_ratio[axis]:
+                worst_ratio[axis] = ratio
+                worst[axis] = (name, slews[row], loads[column], error[row, column], limit[row, column])
+    return insert["slew"], insert["load"], worst

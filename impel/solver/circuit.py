@@ -4,7 +4,7 @@ import numpy as np
 
 from impel.device import laws
 from impel.device.model import Device
-from impel.solver.terminals import SWAP, channel_current, instance_polarity, terminal_matrix
+from impel.solver.terminals import SWAP, channel_current, instance_polarity, oriented, terminal_matrix
 
 INPUT = "in"
 PROBE = 1e-4  # V, step for the slopes of a junction's placement
@@ -276,7 +276,8 @@ class _Placements:
 
 
 def _base(device):
-    return getattr(device, "device", device) if hasattr(device, "factor") else device
+    """The device law under a merged stack, which carries its stack factor on top of it."""
+    return device.device if hasattr(device, "factor") else device
 
 
 def _shared_axes(instances):
@@ -286,14 +287,6 @@ def _shared_axes(instances):
     first = tables[0]
     return all(np.array_equal(table.vgs, first.vgs) and np.array_equal(table.vds, first.vds)
                and np.array_equal(table.vsb, first.vsb) for table in tables)
-
-
-def _oriented(sign, vd, vg, vs, vb):
-    """Source-referred magnitudes of every row, with drain and source exchanged where the channel runs backwards."""
-    forward = sign * (vd - vs) >= 0.0
-    source = np.where(forward, vs, vd)
-    drain = np.where(forward, vd, vs)
-    return forward, sign * (vg - source), sign * (drain - source), sign * (source - vb)
 
 
 class _CurrentPlan:
@@ -321,7 +314,7 @@ class _CurrentPlan:
     def currents(self, circuit, state, vin):
         voltages = circuit._terminal_voltages(self.mapping, state, vin)
         vd, vg, vs, vb = np.moveaxis(voltages.reshape(len(self.widths), 4, -1), 1, 0)
-        forward, vgs, vds, vsb = _oriented(self.sign, vd, vg, vs, vb)
+        forward, vgs, vds, vsb = oriented(self.sign, vd, vg, vs, vb)
         with np.errstate(divide="ignore", invalid="ignore"):
             magnitude = np.exp(laws.log_joined(self.params, vgs, vds, vsb, self.widths, self.ut))
         for row, stack in self.stacks:
@@ -359,7 +352,7 @@ class _CapacitancePlan:
                        if any(isinstance(circuit.projections.get(name), Junction)
                               for name in (physical.drain, physical.gate, physical.source, physical.bulk))]
         self.fixed = [index for index in range(len(physicals)) if index not in self.moving]
-        _, weights, inputs, _ = circuit._linear_map(names)
+        _, weights, inputs, _ = self.mapping
         self.weights = weights.reshape(len(physicals), 4, -1)[self.fixed]
         self.inputs = inputs.reshape(len(physicals), 4)[self.fixed]
         self.transposed = np.swapaxes(self.weights, 1, 2)
@@ -367,7 +360,7 @@ class _CapacitancePlan:
     def matrices(self, circuit, state, vin, placements=None):
         voltages = circuit._terminal_voltages(self.mapping, state, vin, placements)
         vd, vg, vs, vb = np.moveaxis(voltages.reshape(len(self.sign), 4, -1), 1, 0)
-        forward, vgs, vds, vsb = _oriented(self.sign, vd, vg, vs, vb)
+        forward, vgs, vds, vsb = oriented(self.sign, vd, vg, vs, vb)
 
         # trilinear, held at the edges of the grid
         base = self.rows * self.block
