@@ -415,3 +415,98 @@ part of the project. The committed checks are named in the table.
      - tests/test_integrated.py::test_side_node_against_an_ngspice_waveform
        and test_side_nodes_are_solved_with_their_pass_devices; dense
        verification of a221oi_1 and o311ai_1 in ``make check``
+
+Bottom positions of deep stacks
+-------------------------------
+
+nand4_1 D fall was out of the library at -13.7 % and the same class was measured at
+the bottom of a2111oi_2's four-high pfet stack. The figures below are the integrated
+evaluation against our own ngspice transients of nand4_1 D fall at 0.5 fF, with
+crossing times and internal nodes read from the waveforms, run on 2026-12-20 with
+scripts that are not part of the project. Times are from the input's 50 % crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 18 18 20 20
+
+   * - slew
+     - ngspice delay
+     - merged stack, delay error
+     - error when the output leaves 95 % (1.71 V)
+     - top device's source solved, delay error
+     - a_277_47 reaches 1.0 V, after a_109_47 (ngspice)
+   * - 10 ps
+     - 48.66 ps
+     - -6.14 ps
+     - -5.6 ps
+     - -2.47 ps
+     - 11.4 ps
+   * - 82 ps
+     - 64.58 ps
+     - -3.92 ps
+     - -3.7 ps
+     - -0.9 ps
+     - 23.1 ps
+   * - 182 ps
+     - 78.20 ps
+     - -3.87 ps
+     - -4.5 ps
+     - -0.7 ps
+     - 34.8 ps
+   * - 680 ps
+     - 97.48 ps
+     - -7.15 ps
+     - -9.3 ps
+     - -2.2 ps
+     - 78.1 ps
+   * - 1500 ps
+     - 70.09 ps
+     - -9.65 ps
+     - -14.9 ps
+     - -3.52 ps
+     - 135.2 ps
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 27
+     - The devices above a bottom switch were one merged element whose
+       junctions sat where the stack's DC balance puts them. In the real stack
+       the junctions start charged from the output (about 1.5 V in nand4_1)
+       and drain through upper devices that the body effect holds near
+       threshold, so the top device's source lags the switch's drain by 11 ps
+       at 10 ps and by 135 ps at 1.5 ns. The merge let the top device conduct
+       at once, and the whole delay error arose before the output left 95 %,
+       at every slew (table above). The other candidates were measured and
+       ruled out: at the output's 50 % crossing the merged junctions stood
+       within 16 mV of ngspice, and the merged element's current equalled an
+       exact DC balance of the three devices within 0.1 % (86.28 against
+       86.33 uA at 10 ps), so neither the stack factor's bias point nor the
+       junction capacitance along the swing was the cause. At 124.5 fF and
+       10 ps the error was -12.2 ps, half of it before the output moved and
+       half along the swing, where the merged stack carried 0.6 % more than
+       ngspice's top device (87.66 against 87.13 uA at the 50 % crossing).
+     - high
+     - The device of a merged stack that touches the output keeps its own
+       source node, solved like any reduced node, and the devices below it
+       stay merged by equation 10 with the stack factor. This applies to
+       both networks, so it also mends the parasitic stacks that a falling
+       output drains. nand4_1 D fall is then -2.47 ps (-5.1 %) at 10 ps and
+       -3.52 ps (-5.0 %) at 1.5 ns at 0.5 fF, and -7.8 ps (-0.6 %) at
+       124.5 fF. In dense verification every bottom and intermediate arc of
+       the eight cells is within 5 % except nand4_1 D fall (-5.1 %) and
+       a2111oi_2 A1 and A2 rise (-7.0 % and -5.9 %, both at 10 ps and
+       0.5 fF), where the junctions below the solved source still follow the
+       DC balance. They meet the 10 % class bound and stay out by 'tool:'
+       rows. The stack_width_sum fault still moves nand4_1 D fall by -35 %
+       at 124.5 fF, through the merge of B and C. Char CPU per arc did not
+       rise (6.05 s an arc over the eight cells).
+     - tests/test_integrated.py::test_bottom_of_nand4_1_against_ngspice_at_the_smallest_load
+       and test_intermediate_arc_of_a2111oi_2_against_an_ngspice_waveform;
+       dense verification in ``make check``

@@ -12,7 +12,7 @@ from impel.cell.network import analyse
 from impel.files import write_atomic
 from impel.liberty.shipped import read_cell_grids
 from impel.liberty.table import interpolate
-from impel.ngspice import BUILD, children_cpu, workers
+from impel.ngspice import BUILD, children_cpu, run_many, workers
 from impel.verify.spice import VerifyPoint, liberty_arcs, predicted_end, read_cell
 from impel.verify.transient import measure_points, stimulus
 
@@ -86,6 +86,11 @@ def ngspice_cpu(cell_name, stimuli, header, corner, tag, sessions=None):
         raise BenchError(f"no ngspice session reported its CPU for {cell_name} ({tag})")
     return (sum(session["cpu_seconds"] for session in measured),
             sum(session["transient_seconds"] for session in measured))
+
+
+def arc_session(job):
+    name, stimuli, header, corner, tag = job
+    return ngspice_cpu(name, stimuli, header, corner, tag, sessions=1)
 
 
 # CI STEPS
@@ -259,22 +264,26 @@ def main(argv=None):
         shutil.rmtree(folder, ignore_errors=True)
         char_seconds, summary = run_char(args.cells, args.corner, args.fit, folder)
 
-        rows = []
-        load_seconds = None
+        # one session per arc, the arcs spread over the workers, and one session of a single point for the model load
+        jobs, arcs = [], []
         for name in names:
             header, cell = read_cell(folder / args.corner / f"{name}.lib", name)
             grids = read_cell_grids(kit.liberty(args.corner), name)
             for arc in liberty_arcs(cell, analyse(read_spice(kit.spice, name))):
                 stimuli = grid_stimuli(arc, header, grids["index_1"], grids["index_2"])
                 tag = f"bench-{name.split('__')[-1]}-{arc.pin}-{arc.edge}"
-                _, transient_seconds = ngspice_cpu(name, stimuli, header, args.corner, tag, sessions=1)
-                if load_seconds is None:
-                    session, transient = ngspice_cpu(name, stimuli[:1], header, args.corner, "bench-one-point", sessions=1)
-                    load_seconds = session - transient
-                model_seconds, points = arc_cpu(summary, name, arc)
-                rows.append({"cell": name, "arc": arc.label, "position": arc.position, "points": points,
-                             "model_seconds": model_seconds, "transients": len(stimuli),
-                             "transient_seconds": transient_seconds})
+                if not jobs:
+                    jobs.append((name, stimuli[:1], header, args.corner, "bench-one-point"))
+                jobs.append((name, stimuli, header, args.corner, tag))
+                arcs.append((name, arc, len(stimuli)))
+        measured = run_many(arc_session, jobs)
+        session, transient = measured[0]
+        load_seconds = session - transient
+        rows = []
+        for (name, arc, count), (_, transient_seconds) in zip(arcs, measured[1:]):
+            model_seconds, points = arc_cpu(summary, name, arc)
+            rows.append({"cell": name, "arc": arc.label, "position": arc.position, "points": points,
+                         "model_seconds": model_seconds, "transients": count, "transient_seconds": transient_seconds})
         absent = [cell for cell in FAULT_CELLS if cell not in summary]
         if absent:
             raise BenchError(f"the planted faults rebuild {', '.join(absent)}, which the cell list lacks")

@@ -259,3 +259,78 @@ def test_side_node_against_an_ngspice_waveform(fitted):
     assert 0.6 < measured["side_half"] < 0.9 and 0.8 < measured["side_upper"] < 1.2
     assert model_half == pytest.approx(measured["side_half"], abs=0.08)
     assert model_upper == pytest.approx(measured["side_upper"], abs=0.08)
+
+
+
+# BOTTOM AND INTERMEDIATE POSITIONS
+RAMP_DECK = """* {cell} with {pin} ramping in {slew} ps and every other input held
+.lib "{models}" tt
+.temp 25
+.options method=trap reltol=1e-5 abstol=1e-13 vntol=1e-7 gmin=1e-18
+{netlist}
+Vdd vdd 0 1.8
+{sources}
+X1 {ports} 0 0 vdd vdd out {cell}
+Cload out 0 0.5f
+.control
+tran {step}p {stop}p 0 {step}p
+meas tran tin when v({ramp})=0.9 {input_edge}=1
+meas tran tout when v(out)=0.9 {output_edge}=1
+meas tran node find v(x1.{node}#) when v(out)={level} {output_edge}=1
+print tin tout node
+.endc
+.end
+"""
+
+
+def _ramp(cell_name, pin, side, input_edge, slew_ps, node, level):
+    """ngspice delay in s and one internal node's voltage at an output level, for one ramp into 0.5 fF."""
+    from impel import ngspice
+    from impel.verify.transient import cell_netlist
+
+    tin = slew_ps / 0.6
+    start, end = (0.0, 1.8) if input_edge == "rise" else (1.8, 0.0)
+    sources = [f"V{name} {name.lower()} 0 {1.8 * value}" for name, value in side.items()]
+    sources.append(f"V{pin} {pin.lower()} 0 pwl(0 {start} {tin:.4f}p {end})")
+    deck = RAMP_DECK.format(cell=cell_name, pin=pin, slew=slew_ps, models=kits.kit("sky130A").models,
+                            netlist=cell_netlist(cell_name).text, sources="\n".join(sources),
+                            ports=" ".join(name.lower() for name in _cell(cell_name).inputs), step=tin / 400,
+                            stop=tin + 1000, ramp=pin.lower(), node=node, level=level, input_edge=input_edge,
+                            output_edge="fall" if input_edge == "rise" else "rise")
+    values = ngspice.run(deck, f"ramp-{cell_name.removeprefix('sky130_fd_sc_hd__')}-{pin}-{slew_ps}",
+                         expect=("tin", "tout", "node")).values
+    return values["tout"] - values["tin"], values["node"]
+
+
+def _model(arc, slew_ps, node, levels):
+    """Delay in s at the output's 50 % crossing (the second level) and the node at the first level."""
+    tin = slew_ps * 1e-12 / 0.6
+    result = integrated.integrate(arc.circuit, arc.initial[None, :], np.array([tin]), np.array([0.5e-15]),
+                                  arc.vin_start, arc.vin_end, levels, arc.edge == "fall")
+    return result.times[0, 1] - tin / 2, result.states[0, 0, arc.circuit.nodes.index(node)]
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("slew_ps", [10.0, 1500.0])
+def test_bottom_of_nand4_1_against_ngspice_at_the_smallest_load(fitted, slew_ps):
+    side = dict(A=1, B=1, C=1)
+    arc = build_arc(_cell("sky130_fd_sc_hd__nand4_1"), fitted, "D", side, "fall", 1.8)
+    assert arc.position == "bottom" and "a_277_47" in arc.circuit.nodes
+    delay, source = _model(arc, slew_ps, "a_277_47", [1.71, 0.9])
+    measured, measured_source = _ramp("sky130_fd_sc_hd__nand4_1", "D", side, "rise", slew_ps, "a_277_47", 1.71)
+    # read off the waveform: when the output leaves 95 % the top device's source has fallen from
+    # about 1.5 V to 0.56 V at 10 ps and to 0.86 V at 1.5 ns, and the model's solved node follows it
+    assert abs(delay - measured) <= max(0.10 * measured, 2e-12)
+    assert source == pytest.approx(measured_source, abs=0.03)
+
+
+@pytest.mark.ngspice
+def test_intermediate_arc_of_a2111oi_2_against_an_ngspice_waveform(fitted):
+    side = dict(A1=0, A2=0, C1=0, D1=0)
+    arc = build_arc(_cell("sky130_fd_sc_hd__a2111oi_2"), fitted, "B1", side, "rise", 1.8)
+    assert arc.position == "intermediate"
+    delay, source = _model(arc, 10.0, "a_115_297", [0.9, 0.9])
+    measured, measured_source = _ramp("sky130_fd_sc_hd__a2111oi_2", "B1", side, "fall", 10.0, "a_115_297", 0.9)
+    # read off the waveform: D1's source starts near 0.29 V and stands at 1.36 V at the output's 50 % crossing
+    assert abs(delay - measured) <= max(0.10 * measured, 2e-12)
+    assert source == pytest.approx(measured_source, abs=0.03)

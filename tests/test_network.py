@@ -94,6 +94,14 @@ def test_vector_counts_a221oi_1():
     assert {pin: len(cell.vectors(pin)) for pin in cell.inputs} == dict(A1=3, A2=3, B1=3, B2=3, C1=9)
 
 
+def test_vector_counts_a2111oi_2():
+    # A1 needs A2=1 and B1=C1=D1=0: one way, likewise A2.
+    # B1 needs C1=D1=0 and the A pair incomplete (00, 01 or 10): 3 ways, likewise C1 and D1.
+    cell = kit_cell("a2111oi_2")
+    counts = {pin: len(cell.vectors(pin)) for pin in cell.inputs}
+    assert counts == dict(A1=1, A2=1, B1=3, C1=3, D1=3) and sum(counts.values()) == 11
+
+
 @pytest.mark.parametrize(
     "name, counts",
     [
@@ -259,6 +267,14 @@ def test_a2111oi_2_split_branches_fold():
     assert [element.pin for element in up.children[:3]] == ["D1", "C1", "B1"]
     assert up.nodes == [("a_115_297", "a_287_297"), ("a_28_297",), ("a_467_297",)]
     assert cell.merged_nodes("a_287_297") == ("a_115_297", "a_287_297")
+
+    # by hand from the netlist: 20 devices, each of the nine branches two fingers of 0.65 um or 1 um
+    assert [(leaf.width, len(leaf.devices)) for leaf in up.children[:3]] == [(2.0, 2)] * 3
+    pair = up.children[3]
+    assert isinstance(pair, Parallel)
+    assert [(leaf.pin, leaf.width, len(leaf.devices)) for leaf in pair.children] == [("A1", 2.0, 2), ("A2", 2.0, 2)]
+    assert [len(leaf.devices) for leaf in leaves(down)] == [2] * 5
+    assert sum(len(leaf.devices) for leaf in leaves(down) + leaves(up)) == 20
 
 
 def test_case_split_branches_fold():

@@ -37,20 +37,18 @@ def test_record_missing_garbled_or_reseeded_fails(tmp_path):
             read_record(tmp_path, CELL)
 
 
-def test_projection_by_hand():
-    # 100 s over 100 transients in 2 sessions with a 10 s load: 0.8 s a transient without the loads;
-    # 3300 of them and 42 loads make (2640 + 420) / 60 = 51.0 CPU minutes, over 17
+def test_cost_by_hand():
+    # 100 s over 100 transients in 2 sessions with a 10 s load: 0.8 s a transient without the loads
     text = render([record()], 10.0, "python -m impel.verify.report", "2026-12-19 00:00 UTC")
     assert "a transient took 0.800 s on average" in text
-    assert "that is 51.0 CPU minutes, over the architecture's budget" in text
+    assert "| inv_8 | 1 | 26 | 100 | 2 | 100.0 | 1.000 |" in text
+    assert "The 1 cells took 1.7 CPU minutes of ngspice, within the architecture's budget" in text
 
 
-def test_projection_just_within_the_budget():
-    # per transient p with 3300 p + 42 x 1 s = 17 x 60 s gives p = 0.296364 s
-    per_transient = (17 * 60 - 42 * 1.0) / 3300
-    text = render([record(cpu=100 * per_transient * 0.9999 + 2.0)], 1.0, "command", "date")
+def test_minutes_just_within_the_budget():
+    text = render([record(cpu=17 * 60 * 0.9999)], 1.0, "command", "date")
     assert ", within the architecture's budget" in text
-    text = render([record(cpu=100 * per_transient * 1.0001 + 2.0)], 1.0, "command", "date")
+    text = render([record(cpu=17 * 60 * 1.0001)], 1.0, "command", "date")
     assert ", over the architecture's budget" in text
 
 

@@ -233,7 +233,8 @@ def test_default_group_that_is_the_slowest_passes(tmp_path, fake_ngspice):
     assert {point.slowest["delay"] for point in fall} == {SLOWEST_FALL}
     assert {point.slowest["delay"] for point in rise} == {SLOWEST_RISE}
     assert {point.slowest["transition"] for point in rise} == {SLOWEST_RISE_TRANSITION}
-    assert len(fall) * 3 + len(rise) * 3 + sum(len(item.points) for item in result.results[:6]) == result.sessions[0]["points"]
+    asked = len(fall) * 3 + len(rise) * 3 + sum(len(item.points) for item in result.results[:6])
+    assert result.sessions[0]["points"] == result.transients < asked
 
 
 def test_default_group_below_the_slowest_fails(tmp_path, fake_ngspice):
@@ -247,8 +248,9 @@ def test_default_group_below_the_slowest_fails(tmp_path, fake_ngspice):
     assert set(found.values()) == {"PASS"}
     assert not result.passed
     text = spice.render_text(result)
-    assert (f"FAIL {A221OI_1} A1 fall default group: delay at slew 1500.00 ps and load 50.00 fF "
-            f"(corner, slowest when {SLOWEST_FALL}) -100.00 ps") in text
+    # the planted corner pulls the interpolated table down at the sweep point nearest to it
+    assert (f"FAIL {A221OI_1} A1 fall default group: delay at slew 1397.48 ps and load 15.69 fF "
+            f"(sweep, slowest when {SLOWEST_FALL}) -28.27 ps") in text
 
 
 def rows_file(tmp_path, keys):
@@ -331,9 +333,9 @@ def test_left_out_default_worse_than_its_row_exits_1(tmp_path, fake_ngspice, cap
     assert f"LEFT OUT {A221OI_1} A1 fall default group" in capsys.readouterr().out
 
     worse = tmp_path / "worse"
-    worse.write_text(f"arc:{A221OI_1}/A1/fall/{SLOWEST_FALL}  worst delay -99.00 ps\n")
+    worse.write_text(f"arc:{A221OI_1}/A1/fall/{SLOWEST_FALL}  worst delay -28.00 ps\n")
     assert dense(tmp_path, "--pending", str(worse)) == 1
-    assert "worst delay -100.00 ps is over the -99.00 ps its arc row records" in capsys.readouterr().out
+    assert "worst delay -28.27 ps is over the -28.00 ps its arc row records" in capsys.readouterr().out
 
 
 def test_record_and_report_of_a_default_group(tmp_path, fake_ngspice, monkeypatch):
@@ -346,3 +348,47 @@ def test_record_and_report_of_a_default_group(tmp_path, fake_ngspice, monkeypatc
     assert len(arc["points"][0]["vectors_ngspice"]) == 3
     text = report.render([record], 1.0, "command", "date")
     assert "| a221oi_1 A1 rise default group | default | 10 % |" in text  # every vector at the bottom
+
+
+# SHARED TRANSIENTS
+def test_default_group_adds_only_its_zero_crossings(tmp_path, fake_ngspice, monkeypatch):
+    fake_ngspice.update(vector_tables(place(tmp_path)))
+    asked = []
+    measure = spice.measure_points
+
+    def counting(cell, stimuli, **options):
+        asked.append(list(stimuli))
+        return measure(cell, stimuli, **options)
+
+    monkeypatch.setattr(spice, "measure_points", counting)
+    result = spice.verify_cell("a221oi_1", lib_dir=tmp_path, pins=["A1"])
+    (distinct,) = asked
+    default = [item for item in result.results if item.arc.vectors]
+    vectors = [item for item in result.results if not item.arc.vectors]
+    own = {(tuple(sorted(item.arc.side.items())), item.arc.edge, point.slew, point.load)
+           for item in vectors for point in item.points}
+    extra = sum(len(group.arc.vectors) for group in default for point in group.points
+                if point.kind not in ("corner", "sweep"))
+    assert result.transients == len(distinct) <= len(own) + extra
+    for group in default:
+        for point in group.points:
+            if point.kind in ("corner", "sweep"):
+                for member in group.arc.vectors:
+                    assert (tuple(sorted(member.side.items())), member.edge, point.slew, point.load) in own
+
+
+def copy(predicted_end, slew=0.1):
+    return spice.stimulus("A1", {"A2": 1}, "fall", slew, 0.001, "rise", predicted_end)
+
+
+@pytest.mark.parametrize("ends", [(0.5, 0.8), (0.8, 0.5)])
+def test_shared_stimulus_keeps_the_latest_end_in_either_order(ends):
+    distinct, where = spice.shared_stimuli([copy(ends[0]), copy(0.3, slew=0.2), copy(ends[1])])
+    assert [item.slew for item in distinct] == [0.1, 0.2] and where == [0, 1, 0]
+    assert distinct[0].predicted_end == 0.8
+
+
+def test_stimuli_of_other_vectors_are_not_shared():
+    other = spice.stimulus("A1", {"A2": 0}, "fall", 0.1, 0.001, "rise", 0.5)
+    distinct, where = spice.shared_stimuli([copy(0.5), other])
+    assert len(distinct) == 2 and where == [0, 1]

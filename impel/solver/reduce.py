@@ -25,7 +25,7 @@ class Arc:
     vin_end: float
     conducting: object  # ConductingPath of the conducting network
     parasitic: object  # ConductingPath of the parasitic network
-    groups: dict  # reduced element name -> (device, width, leaves)
+    groups: dict  # element or merged part name -> (device, width, leaves)
 
 
 def element_width(element):
@@ -81,7 +81,19 @@ class _Builder:
         if above:
             top = switching.top
             self._node(top)
-            self._group(f"{label}_above", above, path.nodes[: path.switching - 1], self.cell.output, top, on_gate, body)
+            self.groups[f"{label}_above"] = self._merged(above)
+            upper, junctions = self.cell.output, path.nodes[: path.switching - 1]
+            if len(above) > 1:
+                # The device at the output keeps its own source node. The stack's junctions start
+                # charged from the output and drain through upper devices that the body effect holds
+                # near threshold, so a source placed by the stack's DC balance would let the top
+                # device conduct before that charge has gone.
+                upper = path.nodes[0][0]
+                self._node(upper)
+                self._group(f"{label}_top", above[:1], [], self.cell.output, upper, on_gate, body)
+                self._alias(path.nodes[0])
+                above, junctions = above[1:], junctions[1:]
+            self._group(f"{label}_upper", above, junctions, upper, top, on_gate, body)
             self._alias(path.nodes[path.switching - 1])
         bottom = rail
         if below:
@@ -101,13 +113,17 @@ class _Builder:
         if name not in self.nodes:
             self.nodes.append(name)
 
-    def _group(self, name, parts, junctions, top, bottom, gate, body):
-        widths = [element_width(part) for part in parts]
-        width = series_width(widths)
+    def _merged(self, parts):
+        """Device, equation 10 width and leaves of parts in series."""
+        width = series_width([element_width(part) for part in parts])
         leaves = [leaf for part in parts for leaf in _leaves(part)]
         device = _law(self.fit, leaves)
         if len(parts) > 1:
             device = MergedStack(device, len(parts), self.vdd)
+        return device, width, leaves
+
+    def _group(self, name, parts, junctions, top, bottom, gate, body):
+        device, width, leaves = self._merged(parts)
         self.elements.append(Element(device, width, top, gate, bottom, body, name))
         self.groups[name] = (device, width, leaves)
 

@@ -1,6 +1,5 @@
 import argparse
 import json
-import math
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -8,35 +7,25 @@ from pathlib import Path
 from impel import kit as kits
 from impel.files import write_atomic
 from impel.ngspice import BUILD
-from impel.verify import transient
 from impel.verify.points import DEFAULT_SEED
 from impel.verify.spice import BINS, FIGURES, bin_labels
 from impel.verify.transient import measure_points, stimulus
 
-FIRST_RELEASE_TRANSIENTS = 3300  # eight plain first-release cells, about 27 points on each of 122 arcs
 BUDGET_MINUTES = 17  # CPU, the plain share of the architecture's verify line
 
 CLASS_REASON = """\
 Arcs switched at the bottom or an intermediate position of a stack carry a class bound of 10 % (with the
 2 ps floor). The method merges the devices between the output and the switching device into one element
-of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor).
-That element carries the stack's DC current, while in the real stack the internal nodes are still
-discharging, so each lower device carries more than the one above it and the merged element draws too
-much from the output. We measured this on 2026-12-19 on a copy of the solver in which every device of the
-stack was its own element and every junction a solved node (a change that is not part of the project),
-at the 42 points per arc of the first-cells report:
-
-| nand4_1 arc | position | merged, worst delay | every junction solved, worst delay |
-|---|---|---:|---:|
-| D fall | bottom | -9.61 ps (-13.7 %) at 1500 ps, 0.50 fF | +1.46 ps (+1.9 %) at 181.90 ps, 0.50 fF |
-| C fall | intermediate | -3.82 ps (-5.7 %) at 1500 ps, 0.50 fF | +0.92 ps (+1.4 %) at 107.34 ps, 0.50 fF |
-| B fall | intermediate | +0.87 ps (+1.2 %) at 181.90 ps, 0.50 fF | +0.94 ps (+1.2 %) at 236.80 ps, 0.50 fF |
-| A fall | top | +1.26 ps (+3.1 %) at 1500 ps, 0.50 fF | +1.21 ps (+3.0 %) at 1500 ps, 0.50 fF |
-
-At 10 ps and 0.50 fF the merged D fall stack drew 86.6 uA at the output's 50 % crossing, where the solved
-stack's four devices carried 82.3 to 91.5 uA. The merge below the switching device moves the delay by
-under 1 ps. signoff holds every arc to 5 % and has no class bound, so an arc inside the class bound but
-over 5 % stays out of the library by an arc row whose reason starts with 'tool:'."""
+of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor),
+except that the device at the output keeps its own source node. The junctions of a stack start charged
+from the output and drain through upper devices that the body effect holds near threshold, so a merged
+top device would conduct before that charge has gone. In nand4_1 D fall at 0.5 fF the merged model left
+95 % of the swing 5.6 ps early at 10 ps (its delay error was -6.14 ps) and 14.9 ps early at 1.5 ns (-9.65
+ps), while the top device's source reached 1.0 V 11.4 ps and 135.2 ps after the switch's drain (design
+review row 27). The junctions below the solved source still follow the stack's DC balance, which leaves the
+bottom arcs of the deepest stacks fast at 10 ps and the smallest load. signoff holds every arc to 5 % and
+has no class bound, so an arc inside the class bound but over 5 % stays out of the library by an arc row
+whose reason starts with 'tool:'."""
 
 
 class ReportError(Exception):
@@ -96,6 +85,10 @@ def worst_cells(arc, evaluation):
     transition, transition_at = worst_cell(summary["transition"])
     over = max(summary[figure]["misses"] for figure in FIGURES)
     return f"{delay} | {delay_at} | {transition} | {transition_at} | {over}", over
+
+
+def record_points(record):
+    return sum(len(arc["points"]) for arc in record["arcs"])
 
 
 def render(records, load_seconds, command, date):
@@ -158,29 +151,29 @@ def render(records, load_seconds, command, date):
     sessions = sum(len(record["sessions"]) for record in records)
     cpu = sum(record["cpu_seconds"] for record in records)
     per_transient = (cpu - sessions * load_seconds) / transients
-    projected_sessions = math.ceil(FIRST_RELEASE_TRANSIENTS / transient.POINTS_PER_SESSION)
-    projected = (FIRST_RELEASE_TRANSIENTS * per_transient + projected_sessions * load_seconds) / 60.0
     lines += ["", "## Cost", "",
               "CPU times are those of the ngspice processes, read from the operating system for each session. The "
-              "one-point session was run by this report, in the same run, to measure the model load.", "",
-              "| cell | arcs | transients | sessions | ngspice CPU (s) | mean per transient (s) |",
-              "|---|---:|---:|---:|---:|---:|"]
+              "one-point session was run by this report, in the same run, to measure the model load. A pin's vectors "
+              "share their points on each edge, so its default group is judged on their transients and adds only its "
+              "own zero crossings.", "",
+              "| cell | arcs | points | transients | sessions | ngspice CPU (s) | mean per transient (s) |",
+              "|---|---:|---:|---:|---:|---:|---:|"]
     for record in records:
-        lines.append(f"| {short(record['cell'])} | {len(record['arcs'])} | {record['transients']} | "
-                     f"{len(record['sessions'])} | {record['cpu_seconds']:.1f} | "
+        lines.append(f"| {short(record['cell'])} | {len(record['arcs'])} | {record_points(record)} | "
+                     f"{record['transients']} | {len(record['sessions'])} | {record['cpu_seconds']:.1f} | "
                      f"{record['cpu_seconds'] / record['transients']:.3f} |")
-    lines.append(f"| all | {sum(len(record['arcs']) for record in records)} | {transients} | {sessions} | {cpu:.1f} | "
+    lines.append(f"| all | {sum(len(record['arcs']) for record in records)} | "
+                 f"{sum(record_points(record) for record in records)} | {transients} | {sessions} | {cpu:.1f} | "
                  f"{cpu / transients:.3f} |")
-    verdict = "within" if projected <= BUDGET_MINUTES else "over"
+    minutes = cpu / 60.0
+    verdict = "within" if minutes <= BUDGET_MINUTES else "over"
     lines += ["",
               f"A session with one point took {load_seconds:.1f} s, so the model loads took about "
               f"{sessions * load_seconds:.0f} s of the {cpu:.0f} s, and a transient took {per_transient:.3f} s on average "
               "without them.",
               "",
-              f"The eight plain first-release cells need about {FIRST_RELEASE_TRANSIENTS} transients. At "
-              f"{per_transient:.3f} s each in {projected_sessions} sessions of {transient.POINTS_PER_SESSION} points, with "
-              f"one model load per session, that is {projected:.1f} CPU minutes, {verdict} the architecture's budget of "
-              f"about {BUDGET_MINUTES} CPU minutes for plain netlists.",
+              f"The {len(records)} cells took {minutes:.1f} CPU minutes of ngspice, {verdict} the architecture's budget "
+              f"of about {BUDGET_MINUTES} CPU minutes for the plain netlists of the eight first-release cells.",
               ""]
     return "\n".join(lines)
 

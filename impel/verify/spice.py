@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -200,7 +200,8 @@ def arc_points(cell_name, arc, solved, fit, header, seed):
     solved pairs each vector of the arc (the arc itself, or the vectors of a default group) with its solver arc."""
     slews, loads = arc.delay.index_1, arc.delay.index_2
     found = corner_points(slews, loads)
-    found += swept_points(slews, loads, seed, f"{cell_name}/{arc.pin}/{arc.when}/{arc.edge}")
+    # keyed without the when, so that the vectors of a pin and its default group share their sweep
+    found += swept_points(slews, loads, seed, f"{cell_name}/{arc.pin}/{arc.edge}")
     notes = []
     for column in (0, len(loads) - 1):
         load = loads[column]
@@ -352,9 +353,10 @@ class CellResult:
     results: list
     sessions: list  # {"log", "points", "cpu_seconds"}
     same: list = field(default_factory=list)  # a line for each default group edge equal to its only vector
+    transients: int = 0  # simulated, each shared by every point that asks for the same stimulus
 
     @property
-    def transients(self):
+    def points(self):
         return sum(len(result.points) for result in self.results)
 
     @property
@@ -432,10 +434,12 @@ def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build
     # NGSPICE
     sessions = []
     short = cell_name.removeprefix(kit.prefix)
-    measured = measure_points(cell_name, stimuli, corner=corner, variant=VARIANT, thresholds=header,
+    distinct, where = shared_stimuli(stimuli)
+    measured = measure_points(cell_name, distinct, corner=corner, variant=VARIANT, thresholds=header,
                               tag=f"verify-{short}", cache=False, kit_name=kit_name, sessions_cpu=sessions)
-    if len(measured) != len(stimuli):
-        raise VerifyError(f"ngspice gave {len(measured)} results for {len(stimuli)} transients of {cell_name}")
+    if len(measured) != len(distinct):
+        raise VerifyError(f"ngspice gave {len(measured)} results for {len(distinct)} transients of {cell_name}")
+    measured = [measured[index] for index in where]
     taken = 0
     for result in results:
         count = len(result.arc.vectors) or 1
@@ -446,7 +450,25 @@ def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build
                 take_slowest(result.arc, point, found)
             else:
                 point.reference = found[0]
-    return CellResult(cell_name, corner, seed, str(path), [result.summarise() for result in results], sessions, same)
+    return CellResult(cell_name, corner, seed, str(path), [result.summarise() for result in results], sessions, same,
+                      len(distinct))
+
+
+def shared_stimuli(stimuli):
+    """One transient for each distinct stimulus, with the latest predicted end of its copies, and for every stimulus
+    the index of its transient."""
+    distinct, index, where = [], {}, []
+    for item in stimuli:
+        key = (item.pin, item.side, item.input_edge, item.output_edge, item.slew, item.load)
+        if key not in index:
+            index[key] = len(distinct)
+            distinct.append(item)
+        else:
+            kept = distinct[index[key]]
+            if kept.predicted_end is not None and (item.predicted_end is None or item.predicted_end > kept.predicted_end):
+                distinct[index[key]] = replace(kept, predicted_end=item.predicted_end)
+        where.append(index[key])
+    return distinct, where
 
 
 # TEXT
@@ -478,8 +500,8 @@ def bin_labels():
 
 
 def render_text(result):
-    lines = [f"impel verify {result.cell} --spice: {result.corner}, seed {result.seed}, {result.transients} transients "
-             f"in {len(result.sessions)} ngspice sessions, {result.cpu_seconds:.1f} s of ngspice CPU",
+    lines = [f"impel verify {result.cell} --spice: {result.corner}, seed {result.seed}, {result.points} points on "
+             f"{result.transients} transients in {len(result.sessions)} ngspice sessions, {result.cpu_seconds:.1f} s of ngspice CPU",
              f"Liberty: {result.liberty}",
              f"bound: {RELATIVE * 100:g} % of |ngspice| or {FLOOR * 1e3:g} ps, whichever is larger; "
              f"{CLASS_BOUND * 100:g} % at {' and '.join(CLASS_POSITIONS)} positions", ""]
@@ -536,6 +558,7 @@ def document(result):
         "options": transient.OPTIONS,
         "divisions": transient.DIVISIONS,
         "bound": {"relative": RELATIVE, "floor_ps": FLOOR * 1e3, "class": CLASS_BOUND, "class_positions": list(CLASS_POSITIONS)},
+        "points": result.points,
         "transients": result.transients,
         "sessions": result.sessions,
         "cpu_seconds": result.cpu_seconds,

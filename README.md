@@ -18,8 +18,8 @@ make lib      # creates .venv, installs the package, fits the devices, writes bu
 make check    # unit tests, the library, signoff/pending, impel verify --spice on every cell, then signoff run
 ```
 
-The cells are listed in cells.txt: inv_8, nand4_1, nor3_2, nand2_1, nor2_1, a221oi_1
-and o311ai_1.
+The cells are listed in cells.txt: inv_8, nand4_1, nor3_2, nand2_1, nor2_1, a221oi_1,
+o311ai_1 and a2111oi_2.
 
 `make lib` writes one Liberty file per cell in build/lib/tt_025C_1v80/ and the
 merged library build/lib/impel_sky130_fd_sc_hd__tt_025C_1v80.lib. The merge
@@ -55,7 +55,7 @@ unmet figure and every part of the specification not built yet.
 | `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
 | `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
 | `make reports` | reports/first-cells.md and reports/verify-tt.md |
-| `make bench` | reports/performance.md: per arc, the CPU of `impel char` per written table point against ngspice per transient on the shipped 7 x 7 grid, the CPU of `impel char` for the cell list and its projection to the eight first-release cells, and the step table of the last `.ci/run` |
+| `make bench` | reports/performance.md: per arc, the CPU of `impel char` per written table point against ngspice per transient on the shipped 7 x 7 grid, the CPU of `impel char` for the cell list and its projection to the eight first-release cells with the fault rebuilds, and the step table of the last `.ci/run` |
 
 Every command needs `PDK_ROOT`. `IMPEL_JOBS` sets the number of worker processes
 and ngspice sessions run at once (default: the number of cores), and each ngspice
