@@ -327,7 +327,8 @@ the project; the committed check is the reference test named in the table.
        versions gave the same axes but for one load of nand4_1 A, and the
        same worst, 0.65 of the allowance, over the 4,440 shared table points.
        A reference evaluation made with commit 8fbbd86 is held at top,
-       intermediate and bottom positions.
+       intermediate and bottom positions. It was made again with the change
+       of row 27, which moves the bottom arc by design.
      - tests/test_integrated.py::test_evaluation_holds_the_reference_at_every_position
    * - 23
      - After the first pass the refinement judges the interpolation rule on a
@@ -506,7 +507,11 @@ scripts that are not part of the project. Times are from the input's 50 % crossi
        DC balance. They meet the 10 % class bound and stay out by 'tool:'
        rows. The stack_width_sum fault still moves nand4_1 D fall by -35 %
        at 124.5 fF, through the merge of B and C. Char CPU per arc did not
-       rise (6.05 s an arc over the eight cells).
+       rise (6.05 s an arc over the eight cells). The reference evaluation
+       of row 22 was made again with commit b605886, because nand4_1 D fall
+       moves there by +3.27 and +5.82 ps by design. The other arcs of that
+       reference had moved by at most 0.11 ps since commit 8fbbd86, within
+       the allowance.
      - tests/test_integrated.py::test_bottom_of_nand4_1_against_ngspice_at_the_smallest_load
        and test_intermediate_arc_of_a2111oi_2_against_an_ngspice_waveform;
        dense verification in ``make check``
