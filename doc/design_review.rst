@@ -494,24 +494,24 @@ scripts that are not part of the project. Times are from the input's 50 % crossi
        half along the swing, where the merged stack carried 0.6 % more than
        ngspice's top device (87.66 against 87.13 uA at the 50 % crossing).
      - high
-     - The device of a merged stack that touches the output keeps its own
-       source node, solved like any reduced node, and the devices below it
-       stay merged by equation 10 with the stack factor. This applies to
-       both networks, so it also mends the parasitic stacks that a falling
-       output drains. nand4_1 D fall is then -2.47 ps (-5.1 %) at 10 ps and
-       -3.52 ps (-5.0 %) at 1.5 ns at 0.5 fF, and -7.8 ps (-0.6 %) at
-       124.5 fF. In dense verification every bottom and intermediate arc of
-       the eight cells is within 5 % except nand4_1 D fall (-5.1 %) and
-       a2111oi_2 A1 and A2 rise (-7.0 % and -5.9 %, both at 10 ps and
-       0.5 fF), where the junctions below the solved source still follow the
-       DC balance. They meet the 10 % class bound and stay out by 'tool:'
-       rows. The stack_width_sum fault still moves nand4_1 D fall by -35 %
-       at 124.5 fF, through the merge of B and C. Char CPU per arc did not
-       rise (6.05 s an arc over the eight cells). The reference evaluation
-       of row 22 was made again with commit b605886, because nand4_1 D fall
-       moves there by +3.27 and +5.82 ps by design. The other arcs of that
-       reference had moved by at most 0.11 ps since commit 8fbbd86, within
-       the allowance.
-     - tests/test_integrated.py::test_bottom_of_nand4_1_against_ngspice_at_the_smallest_load
-       and test_intermediate_arc_of_a2111oi_2_against_an_ngspice_waveform;
+     - In every merged group, above or below the switch and in both
+       networks, the device nearest the output is solved on its own with its
+       lower node as a reduced node, and the devices below it stay merged by
+       equation 10 with the stack factor. nand4_1 D fall is then -2.47 ps
+       (-5.1 %) at 10 ps and -3.52 ps (-5.0 %) at 1.5 ns at 0.5 fF, and
+       -7.8 ps (-0.6 %) at 124.5 fF. The same rule below the switch brought
+       a221oi_1 C1 rise, two top arcs that were out at +7.6 % and +6.0 %,
+       within 1.1 %. Evaluated at every point of the dense verification of
+       the eight cells, every arc is within 5 % except nand4_1 D fall
+       (-5.1 %) and a2111oi_2 A1 and A2 rise (-7.0 % and -5.9 %, all at
+       10 ps and 0.5 fF), where the junctions below the solved node still
+       follow the DC balance. They meet the 10 % class bound and stay out by
+       'tool:' rows. The stack_width_sum fault still moves nand4_1 D fall by
+       -35 % at 124.5 fF, through the merge of B and C. The reference evaluation of row 22 was
+       made again with this change, because nand4_1 D fall moves there by
+       +3.27 and +5.82 ps by design. The other arcs of that reference had
+       moved by at most 0.11 ps since commit 8fbbd86, within the allowance.
+     - tests/test_integrated.py::test_bottom_of_nand4_1_against_ngspice_at_the_smallest_load,
+       test_intermediate_arc_of_a2111oi_2_against_an_ngspice_waveform and
+       test_merged_groups_keep_the_device_nearest_the_output_apart;
        dense verification in ``make check``

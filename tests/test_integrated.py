@@ -311,6 +311,26 @@ def _model(arc, slew_ps, node, levels):
 
 
 @pytest.mark.ngspice
+def test_merged_groups_keep_the_device_nearest_the_output_apart(fitted):
+    cell = _cell("sky130_fd_sc_hd__nand4_1")
+    arc = build_arc(cell, fitted, "D", dict(A=1, B=1, C=1), "fall", 1.8)
+    elements = {element.name: element for element in arc.circuit.elements}
+    top, rest = elements["conducting_above_top"], elements["conducting_above_rest"]
+    assert (top.drain, top.source, top.width) == ("Y", "a_277_47", 0.65)
+    # B and C stay one element of equation 10 width with their stack factor
+    assert (rest.drain, rest.source, rest.width) == ("a_277_47", "a_109_47", pytest.approx(0.325))
+    assert isinstance(rest.device, stack.MergedStack) and rest.device.count == 2
+    assert "a_193_47" in arc.circuit.projections and "a_193_47" not in arc.circuit.nodes
+    assert arc.groups["conducting_above"][1] == pytest.approx(0.65 / 3)  # the closed forms' view
+
+    # below the switch: with A switching, B is solved apart and C and D stay merged
+    arc = build_arc(cell, fitted, "A", dict(B=1, C=1, D=1), "fall", 1.8)
+    elements = {element.name: element for element in arc.circuit.elements}
+    assert elements["conducting_below_top"].source == "a_193_47"
+    assert "a_193_47" in arc.circuit.nodes and isinstance(elements["conducting_below_rest"].device, stack.MergedStack)
+
+
+@pytest.mark.ngspice
 @pytest.mark.parametrize("slew_ps", [10.0, 1500.0])
 def test_bottom_of_nand4_1_against_ngspice_at_the_smallest_load(fitted, slew_ps):
     side = dict(A=1, B=1, C=1)

@@ -81,25 +81,13 @@ class _Builder:
         if above:
             top = switching.top
             self._node(top)
-            self.groups[f"{label}_above"] = self._merged(above)
-            upper, junctions = self.cell.output, path.nodes[: path.switching - 1]
-            if len(above) > 1:
-                # The device at the output keeps its own source node. The stack's junctions start
-                # charged from the output and drain through upper devices that the body effect holds
-                # near threshold, so a source placed by the stack's DC balance would let the top
-                # device conduct before that charge has gone.
-                upper = path.nodes[0][0]
-                self._node(upper)
-                self._group(f"{label}_top", above[:1], [], self.cell.output, upper, on_gate, body)
-                self._alias(path.nodes[0])
-                above, junctions = above[1:], junctions[1:]
-            self._group(f"{label}_upper", above, junctions, upper, top, on_gate, body)
+            self._chain(f"{label}_above", above, path.nodes[: path.switching - 1], self.cell.output, top, on_gate, body)
             self._alias(path.nodes[path.switching - 1])
         bottom = rail
         if below:
             bottom = switching.bottom
             self._node(bottom)
-            self._group(f"{label}_below", below, path.nodes[path.switching + 1 :], bottom, rail, on_gate, body)
+            self._chain(f"{label}_below", below, path.nodes[path.switching + 1 :], bottom, rail, on_gate, body)
             self._alias(path.nodes[path.switching])
         device = _law(self.fit, [switching])
         self.elements.append(Element(device, switching.width, top, INPUT, bottom, body, f"{label}_switching"))
@@ -121,6 +109,23 @@ class _Builder:
         if len(parts) > 1:
             device = MergedStack(device, len(parts), self.vdd)
         return device, width, leaves
+
+    def _chain(self, name, parts, junctions, top, bottom, gate, body):
+        """Parts in series from top to bottom, recorded under name as one element of equation 10 width.
+
+        The part nearest the output is solved on its own and its lower node is a reduced node. A junction
+        placed by the stack's DC balance moves at once with the stack's ends, while the real one must first
+        gain or lose its charge through devices that the body effect holds near threshold, so the device
+        above it would conduct too early.
+        """
+        self.groups[name] = self._merged(parts)
+        if len(parts) > 1:
+            node = junctions[0][0]
+            self._node(node)
+            self._group(f"{name}_top", parts[:1], [], top, node, gate, body)
+            self._alias(junctions[0])
+            parts, junctions, top, name = parts[1:], junctions[1:], node, f"{name}_rest"
+        self._group(name, parts, junctions, top, bottom, gate, body)
 
     def _group(self, name, parts, junctions, top, bottom, gate, body):
         device, width, leaves = self._merged(parts)

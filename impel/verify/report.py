@@ -17,12 +17,12 @@ CLASS_REASON = """\
 Arcs switched at the bottom or an intermediate position of a stack carry a class bound of 10 % (with the
 2 ps floor). The method merges the devices between the output and the switching device into one element
 of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor),
-except that the device at the output keeps its own source node. The junctions of a stack start charged
-from the output and drain through upper devices that the body effect holds near threshold, so a merged
-top device would conduct before that charge has gone. In nand4_1 D fall at 0.5 fF the merged model left
+and likewise the devices below it, except that in each group the device nearest the output is solved on
+its own. The junctions of a stack start charged from the output and drain through upper devices that
+the body effect holds near threshold, so a merged top device would conduct before that charge has gone. In nand4_1 D fall at 0.5 fF the merged model left
 95 % of the swing 5.6 ps early at 10 ps (its delay error was -6.14 ps) and 14.9 ps early at 1.5 ns (-9.65
 ps), while the top device's source reached 1.0 V 11.4 ps and 135.2 ps after the switch's drain (design
-review row 27). The junctions below the solved source still follow the stack's DC balance, which leaves the
+review row 27). The junctions below the solved node still follow the stack's DC balance, which leaves the
 bottom arcs of the deepest stacks fast at 10 ps and the smallest load. signoff holds every arc to 5 % and
 has no class bound, so an arc inside the class bound but over 5 % stays out of the library by an arc row
 whose reason starts with 'tool:'."""
