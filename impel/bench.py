@@ -269,9 +269,10 @@ def main(argv=None):
         for name in names:
             header, cell = read_cell(folder / args.corner / f"{name}.lib", name)
             grids = read_cell_grids(kit.liberty(args.corner), name)
-            for arc in liberty_arcs(cell, analyse(read_spice(kit.spice, name))):
+            for number, arc in enumerate(liberty_arcs(cell, analyse(read_spice(kit.spice, name)))):
                 stimuli = grid_stimuli(arc, header, grids["index_1"], grids["index_2"])
-                tag = f"bench-{name.split('__')[-1]}-{arc.pin}-{arc.edge}"
+                # the vectors of a pin share its name and edge, and each session needs a run folder of its own
+                tag = f"bench-{name.split('__')[-1]}-{arc.pin}-{arc.edge}-{number}"
                 if not jobs:
                     jobs.append((name, stimuli[:1], header, args.corner, "bench-one-point"))
                 jobs.append((name, stimuli, header, args.corner, tag))

@@ -17,7 +17,7 @@ VARIANTS = ("plain", "extracted")
 # reltol 1e-5 stays within 0.04 ps of delay and 0.2 ps of transition of runs with a tenfold finer step.
 OPTIONS = "method=trap reltol=1e-5 abstol=1e-13 vntol=1e-7 gmin=1e-18"
 DIVISIONS = 200  # step Tin/200 on the ramp, window/200 after it
-POINTS_PER_SESSION = 80  # a model load costs about as much CPU as 80 transients
+POINTS_PER_SESSION = 400  # a model load costs about 60 transients of CPU, a seventh of such a session
 
 # The estimate pass opens its window with a resistance and a self load no hd cell exceeds.
 DRIVE_BOUND = 50e3  # ohm
