@@ -1,6 +1,6 @@
 # Dense verification against ngspice at tt
 
-Made by `python -m impel.verify.report --corner tt_025C_1v80 --cells cells.txt -o reports/verify-tt.md` on 2026-12-20 12:53 UTC, from the records that `impel verify CELL --spice --pending signoff/pending` wrote with the default seed (1).
+Made by `python -m impel.verify.report --corner tt_025C_1v80 --cells cells.txt -o reports/verify-tt.md` on 2026-12-20 13:18 UTC, from the records that `impel verify CELL --spice --pending signoff/pending` wrote with the default seed (1).
 
 Each arc of the written per-cell Liberty is compared with ngspice transients of the kit's netlist at its four table corners, at 20 slews spread in log scale over the grid's slews and moved off the grid, each with a load drawn the same way, and at the smallest and largest load where the table's delay crosses zero and 2 % either side of the closed forms' Tinref. The Liberty value between grid points is bilinear interpolation, as OpenSTA does it. A point passes when |Liberty - ngspice| is at most 5 % of |ngspice| or 2 ps, whichever is larger, for the delay and the transition separately. The closed forms are reported beside the tables and gate nothing.
 
@@ -612,16 +612,16 @@ CPU times are those of the ngspice processes, read from the operating system for
 
 | cell | arcs | points | transients | sessions | ngspice CPU (s) | mean per transient (s) |
 |---|---:|---:|---:|---:|---:|---:|
-| inv_8 | 2 | 55 | 55 | 1 | 13.6 | 0.247 |
-| nand4_1 | 8 | 208 | 208 | 3 | 49.1 | 0.236 |
-| nor3_2 | 6 | 163 | 163 | 3 | 50.7 | 0.311 |
-| nand2_1 | 4 | 106 | 106 | 2 | 26.8 | 0.253 |
-| nor2_1 | 4 | 109 | 109 | 2 | 24.2 | 0.222 |
-| a221oi_1 | 52 | 1510 | 1637 | 8 | 333.8 | 0.204 |
-| o311ai_1 | 38 | 1157 | 1621 | 8 | 334.0 | 0.206 |
-| a2111oi_2 | 28 | 796 | 707 | 8 | 214.2 | 0.303 |
-| all | 142 | 4104 | 4606 | 35 | 1046.3 | 0.227 |
+| inv_8 | 2 | 55 | 55 | 1 | 15.5 | 0.282 |
+| nand4_1 | 8 | 208 | 208 | 1 | 33.0 | 0.158 |
+| nor3_2 | 6 | 163 | 163 | 1 | 27.7 | 0.170 |
+| nand2_1 | 4 | 106 | 106 | 1 | 11.6 | 0.110 |
+| nor2_1 | 4 | 109 | 109 | 1 | 11.0 | 0.101 |
+| a221oi_1 | 52 | 1510 | 1637 | 5 | 308.8 | 0.189 |
+| o311ai_1 | 38 | 1157 | 1621 | 5 | 339.3 | 0.209 |
+| a2111oi_2 | 28 | 796 | 707 | 2 | 166.9 | 0.236 |
+| all | 142 | 4104 | 4606 | 17 | 913.8 | 0.198 |
 
-A session with one point took 9.5 s, so the model loads took about 331 s of the 1046 s, and a transient took 0.155 s on average without them.
+A session with one point took 5.0 s, so the model loads took about 86 s of the 914 s, and a transient took 0.180 s on average without them.
 
-The 8 cells took 17.4 CPU minutes of ngspice, over the architecture's budget of about 17 CPU minutes for the plain netlists of the eight first-release cells.
+The 8 cells took 15.2 CPU minutes of ngspice, within the architecture's budget of about 17 CPU minutes for the plain netlists of the eight first-release cells.
