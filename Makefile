@@ -15,7 +15,7 @@ VDD := 1.80
 CELLS := cells.txt
 LIBRARY := build/lib/impel_sky130_fd_sc_hd__$(CORNER).lib
 
-.PHONY: all venv fit char char-only lib merge check test verify verify-cells signoff pending reports verify-report bench clean
+.PHONY: all venv fit char char-only lib merge check test verify verify-cells signoff pending reports verify-report stack-bench bench clean
 
 all: lib
 
@@ -90,6 +90,9 @@ reports: lib verify-report
 
 verify-report: verify
 	$(BIN)/python -m impel.verify.report --corner $(CORNER) --cells $(CELLS) -o reports/verify-tt.md
+
+stack-bench: fit
+	$(IMPEL) study stack --corner $(CORNER) -o reports/stack-bench.md
 
 bench: fit
 	$(BIN)/python -m impel.bench --corner $(CORNER) --cells $(CELLS) -o reports/performance.md $(if $(wildcard $(STEPS)),--steps $(STEPS))

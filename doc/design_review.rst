@@ -266,7 +266,11 @@ was read then; the table gives what holds today.
      - The architecture gives leakage its own share, sweeps to negative Vgs
        and bounds the current at the off-state bias points. Not built yet;
        no written value uses the off-state current today.
-     - ``todo:law/off-state-bias`` and ``todo:leakage`` on signoff/pending
+     - ``todo:law/off-state-bias`` and ``todo:leakage`` on signoff/pending.
+       The stacked-device bench shows the effect on node voltages: our
+       balance is +12.4 to +57.8 mV from ngspice .op on nfet stacks and
+       -30.1 to -93.5 mV on pfet stacks (reports/stack-bench.md, made by
+       ``make stack-bench`` on 2026-12-20).
    * - 20
      - A smoothed alpha-power law has a weak-inversion slope of alpha / 2nUt,
        about 35 % low, where the low-voltage corner switches.

@@ -39,6 +39,12 @@ def command_verify(args):
     return check.main(args)
 
 
+def command_study(args):
+    from impel.study import stack
+
+    return stack.main(args)
+
+
 ENVIRONMENT = """environment:
   PDK_ROOT    folder that holds sky130A (required)
   IMPEL_JOBS  number of worker processes for ngspice and characterisation
@@ -124,6 +130,25 @@ def build_parser():
                              "default seed, none otherwise)")
     verify.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
     verify.set_defaults(handler=command_verify)
+
+    # STUDY
+    study = commands.add_parser(
+        "study", help="rebuild a bench of the paper on the kit",
+        description="stack: the stacked-device bench of Section III.C (Table 1). A top device over 1 to 4 bottom\n"
+                    "devices, in parallel and in series, every gate off, for the hd cells' nfet and pfet. Writes the\n"
+                    "top device's source voltage from our current balance and from ngspice .op, with the top\n"
+                    "device's threshold, into the report.",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog="environment:\n  PDK_ROOT    folder that holds sky130A (required)\n",
+    )
+    study.add_argument("bench", choices=["stack"], help="the bench to rebuild")
+    study.add_argument("--corner", default="tt_025C_1v80",
+                       help="corner, named as the kit names its Liberty files: process, temperature in degrees C "
+                            "and supply in V (default: %(default)s)")
+    study.add_argument("--fit", default="build/fit", help="folder of the device fits made by impel fit (default: %(default)s)")
+    study.add_argument("-o", "--output", default="reports/stack-bench.md", help="report (default: %(default)s)")
+    study.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
+    study.set_defaults(handler=command_study)
     return parser
 
 

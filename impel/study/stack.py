@@ -1,0 +1,192 @@
+import math
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+from impel import kit as kits
+from impel import ngspice
+from impel.char import fit_path
+from impel.device import model as device_model
+from impel.files import write_atomic
+from impel.solver.offstack import GMIN, solve_dc
+
+COUNTS = (1, 2, 3, 4)
+TOPOLOGIES = ("parallel", "series")
+DEVICES = {"n": ("sky130_fd_pr__nfet_01v8", 0.65), "p": ("sky130_fd_pr__pfet_01v8_hvt", 1.0)}  # the hd cells' widths
+LENGTH = 0.15  # um
+PAPER = ((1, 0.252, 0.571), (2, 0.268, 0.566), (3, 0.278, 0.563), (4, 0.285, 0.561))  # N, Vdrop, Vtn_top at 1 V
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass
+class Stack:
+    """A top device over count bottom devices, every gate off, the top's drain at the output level."""
+
+    polarity: str
+    topology: str
+    count: int
+
+    @property
+    def label(self):
+        return f"{self.polarity}-{self.topology}-{self.count}"
+
+    def levels(self, vdd):
+        """Output, rail, gate and bulk voltages."""
+        if self.polarity == "n":
+            return vdd, 0.0, 0.0, 0.0
+        return 0.0, vdd, vdd, vdd
+
+    def devices(self):
+        """(name, drain, source) of every device; the top device's source is node s0."""
+        found = [("top", "out", "s0")]
+        for index in range(1, self.count + 1):
+            if self.topology == "parallel":
+                found.append((f"b{index}", "s0", "rail"))
+            else:
+                below = "rail" if index == self.count else f"s{index}"
+                found.append((f"b{index}", f"s{index - 1}", below))
+        return found
+
+
+def stacks():
+    return [Stack(polarity, topology, count) for polarity in DEVICES for topology in TOPOLOGIES for count in COUNTS]
+
+
+# MODEL
+def model_voltage(stack, fit, vdd):
+    """The top device's source from the current balance of the off stack (equation 13, generalised)."""
+    name, width = DEVICES[stack.polarity]
+    law = fit.device(name, width, LENGTH)
+    output, rail, gate, bulk = stack.levels(vdd)
+    fixed = {"out": output, "rail": rail, "gate": gate, "bulk": bulk}
+    channels = [(law, width, drain, "gate", source, "bulk") for _, drain, source in stack.devices()]
+    guess = {f"s{index}": vdd / 2 for index in range(stack.count)}
+    return solve_dc(channels, fixed, guess)["s0"]
+
+
+# NGSPICE
+def deck(stack_list, kit, corner):
+    settings = kits.parse_corner(corner)
+    lines = [f"* IMPEL stacked-device bench {corner}", f'.lib "{kit.models}" {settings.process}',
+             f".temp {settings.temp:g}", f".option gmin={GMIN:g}"]
+    for number, stack in enumerate(stack_list):
+        name, width = DEVICES[stack.polarity]
+        output, rail, gate, bulk = stack.levels(settings.vdd)
+        prefix = f"c{number}_"
+        lines += [f"* {stack.label}",
+                  f"v{prefix}out {prefix}out 0 {output:g}", f"v{prefix}rail {prefix}rail 0 {rail:g}",
+                  f"v{prefix}gate {prefix}gate 0 {gate:g}", f"v{prefix}bulk {prefix}bulk 0 {bulk:g}"]
+        for device, drain, source in stack.devices():
+            lines.append(f"x{prefix}{device} {prefix}{drain} {prefix}gate {prefix}{source} {prefix}bulk {name} "
+                         f"w={width * 1e6:.0f}u l={LENGTH * 1e6:.0f}u")
+    lines += [".control", "op"]
+    for number, stack in enumerate(stack_list):
+        name, _ = DEVICES[stack.polarity]
+        lines += [f"let node{number} = v(c{number}_s0)", f"let vth{number} = @m.xc{number}_top.m{name}[vth]",
+                  f"print node{number} vth{number}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(stack_list, kit, corner):
+    """ngspice .op of every stack in one session: the top device's source and its threshold, by stack."""
+    names = [f"{kind}{number}" for number in range(len(stack_list)) for kind in ("node", "vth")]
+    result = ngspice.run(deck(stack_list, kit, corner), f"study-stack-{corner}", expect=tuple(names))
+    return [(result.values[f"node{number}"], abs(result.values[f"vth{number}"])) for number in range(len(stack_list))]
+
+
+# REPORT
+@dataclass
+class Row:
+    stack: Stack
+    model: float  # V
+    ngspice: float  # V
+    threshold: float  # V, magnitude of the top device's threshold at the .op bias
+
+    def estimate(self, vdd):
+        """Where the argued-against rule puts the node: a threshold below the output for an nfet, above it for a pfet."""
+        return vdd - self.threshold if self.stack.polarity == "n" else self.threshold
+
+
+def run_study(corner, fit_dir, pdk):
+    kit = kits.kit(pdk)
+    settings = kit.corner(corner)
+    fit = device_model.load(fit_path(fit_dir, corner, "plain"))
+    if fit.corner != corner:
+        raise StudyError(f"the device fit at {fit_dir} was made for {fit.corner}, not {corner}")
+    stack_list = stacks()
+    measured = measure(stack_list, kit, corner)
+    rows = []
+    for stack, (node, threshold) in zip(stack_list, measured):
+        if not all(math.isfinite(value) for value in (node, threshold)):
+            raise StudyError(f"ngspice gave no finite node voltage and threshold for {stack.label}")
+        rows.append(Row(stack, model_voltage(stack, fit, settings.vdd), node, threshold))
+    return settings.vdd, rows
+
+
+def render(rows, vdd, corner, command, date):
+    lines = [
+        "# Stacked-device bench",
+        "",
+        f"Made by `{command}` on {date}, at {corner}.",
+        "",
+        "The bench of Section III.C of \"Delay Model for Static CMOS Complex Gates\" (Table 1), rebuilt on sky130: a "
+        "top device over N bottom devices, every gate off and the top device's drain at the output level (Vdd for "
+        "nfets, 0 V for pfets), so that the stack carries only leakage. The text copy of the paper lacks its Figure "
+        "2, so both readings are built: the bottom devices in parallel on the top device's source, and in series "
+        "below it as in the off stacks of nand4_1. Widths are those of the hd cells (nfet_01v8 0.65 um, "
+        "pfet_01v8_hvt 1 um, both 0.15 um long).",
+        "",
+        "Each row gives the top device's source voltage from our current balance (the fitted law, every internal node "
+        "solved), from ngspice .op at gmin 1e-18, the position the Vdd - Vt rule gives (a threshold from the output, "
+        "as a pass device would leave it), and the magnitude of the top device's threshold that ngspice reports at "
+        "that bias.",
+        "",
+        "| device | bottom devices | N | ours (mV) | ngspice (mV) | ours - ngspice (mV) | Vdd - Vt rule (mV) | top Vt (mV) |",
+        "|---|---|---:|---:|---:|---:|---:|---:|",
+    ]
+    for row in rows:
+        name, _ = DEVICES[row.stack.polarity]
+        lines.append(f"| {name.removeprefix('sky130_fd_pr__')} | {row.stack.topology} | {row.stack.count} | "
+                     f"{row.model * 1e3:.1f} | {row.ngspice * 1e3:.1f} | {(row.model - row.ngspice) * 1e3:+.1f} | "
+                     f"{row.estimate(vdd) * 1e3:.0f} | {row.threshold * 1e3:.0f} |")
+    lines += ["", "The paper's Table 1, at a supply of 1 V:", "", "| N | Vdrop (V) | Vtn_top (V) |", "|---:|---:|---:|"]
+    lines += [f"| {count} | {drop:.3f} | {threshold:.3f} |" for count, drop, threshold in PAPER]
+
+    by_polarity = {}
+    for row in rows:
+        by_polarity.setdefault(row.stack.polarity, []).append(row)
+    spans = {polarity: [abs(row.ngspice - row.stack.levels(vdd)[1]) for row in found] for polarity, found in by_polarity.items()}
+    rule = {polarity: [abs(row.estimate(vdd) - row.stack.levels(vdd)[1]) for row in found] for polarity, found in by_polarity.items()}
+    paper_rail = min(min(drop, 1.0 - drop) for _, drop, _ in PAPER)
+    paper_rule = min(min(abs(drop - (1.0 - threshold)), abs(1.0 - drop - (1.0 - threshold))) for _, drop, threshold in PAPER)
+    worst = max(rows, key=lambda row: abs(row.model - row.ngspice))
+    lines += [
+        "",
+        f"Read either way (the node at Vdrop, or Vdrop below the 1 V output), the paper's node stood at least "
+        f"{paper_rail:.2f} V from the rail and {paper_rule:.2f} V from where the Vdd - Vt rule puts it. In sky130 at "
+        f"{vdd:g} V the node stays within {min(spans['n']) * 1e3:.0f} to {max(spans['n']) * 1e3:.0f} mV of ground for "
+        f"nfets and {min(spans['p']) * 1e3:.0f} to {max(spans['p']) * 1e3:.0f} mV of Vdd for pfets in ngspice, while "
+        f"the rule puts it {min(rule['n']):.2f} V and {min(rule['p']):.2f} V from the rail, so neither the rule nor "
+        "the paper's fixed Vdrop carries over, and the node must come from the current balance.",
+        "",
+        f"Our balance is furthest from ngspice on the {worst.stack.polarity}fet {worst.stack.topology} stack of "
+        f"{worst.stack.count}, at {(worst.model - worst.ngspice) * 1e3:+.1f} mV. That is the law's error at "
+        "off-state bias, where the subthreshold sweeps of the fit do not reach (signoff/pending, "
+        "todo:law/off-state-bias).",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(args):
+    vdd, rows = run_study(args.corner, Path(args.fit), args.pdk)
+    command = f"impel study stack --corner {args.corner} --fit {args.fit} -o {args.output}"
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    write_atomic(args.output, render(rows, vdd, args.corner, command, date))
+    print(f"wrote {args.output}")
+    return 0
+

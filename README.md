@@ -55,6 +55,7 @@ unmet figure and every part of the specification not built yet.
 | `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
 | `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
 | `make reports` | reports/first-cells.md and reports/verify-tt.md |
+| `make stack-bench` | reports/stack-bench.md: the stacked-device bench of the paper's Section III.C on sky130, our current balance against ngspice .op |
 | `make bench` | reports/performance.md: per arc, the CPU of `impel char` per written table point against ngspice per transient on the shipped 7 x 7 grid, the CPU of `impel char` for the cell list and its projection to the eight first-release cells with the fault rebuilds, and the step table of the last `.ci/run` |
 
 Every command needs `PDK_ROOT`. `IMPEL_JOBS` sets the number of worker processes
