@@ -519,3 +519,38 @@ scripts that are not part of the project. Times are from the input's 50 % crossi
        test_intermediate_arc_of_a2111oi_2_against_an_ngspice_waveform and
        test_merged_groups_keep_the_device_nearest_the_output_apart;
        dense verification in ``make check``
+
+Leakage probes
+--------------
+
+Before the leakage work we compared our channel-only current balance with ngspice
+.op at gmin 1e-18 on every input state of nand4_1 and on single off devices, on
+2026-12-20 with scripts that are not part of the project. Nothing of it is written
+into a library yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 28
+     - An off pfet leaks mostly by GIDL, which the law leaves out by design
+       (it is fitted to the source current). A pfet_01v8_hvt of 1 um at
+       Vgs = 0 and Vds = 1.8 V carries 4.57 fA in its channel (the law gives
+       4.29 fA) and 1.499 pA of GIDL to its body, with 10 fA of drain
+       junction current. nand4_1 with every input high draws 10.90 pW in
+       ngspice and 0.031 pW in our balance. An off nfet_01v8 of 0.65 um has
+       no GIDL there and 113.1 fA in its channel, where the law gives
+       74.2 fA (-34 %). The other 15 states of nand4_1 draw 0.055 to
+       0.272 pW in ngspice, under the 1 pW floor, and our balance is 40 to
+       94 % low on them, with internal nodes up to 87.5 mV off.
+     - high
+     - Leakage needs the GIDL and junction currents of every device at its
+       terminal voltages, beside the channel law, and the law at off-state
+       bias (row 19). Not built yet.
+     - ``todo:leakage``, ``todo:node-voltages`` and
+       ``todo:law/off-state-bias`` on signoff/pending
