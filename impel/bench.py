@@ -264,7 +264,7 @@ def main(argv=None):
         shutil.rmtree(folder, ignore_errors=True)
         char_seconds, summary = run_char(args.cells, args.corner, args.fit, folder)
 
-        # one session per arc, the arcs spread over the workers, and one session of a single point for the model load
+        # one session per arc, the arcs spread over the workers
         jobs, arcs = [], []
         for name in names:
             header, cell = read_cell(folder / args.corner / f"{name}.lib", name)
@@ -273,11 +273,12 @@ def main(argv=None):
                 stimuli = grid_stimuli(arc, header, grids["index_1"], grids["index_2"])
                 # the vectors of a pin share its name and edge, and each session needs a run folder of its own
                 tag = f"bench-{name.split('__')[-1]}-{arc.pin}-{arc.edge}-{number}"
-                if not jobs:
-                    jobs.append((name, stimuli[:1], header, args.corner, "bench-one-point"))
                 jobs.append((name, stimuli, header, args.corner, tag))
                 arcs.append((name, arc, len(stimuli)))
-        measured = run_many(arc_session, jobs)
+
+        # and one session of a single point, for the model load
+        name, stimuli, header, corner, _ = jobs[0]
+        measured = run_many(arc_session, [(name, stimuli[:1], header, corner, "bench-one-point")] + jobs)
         session, transient = measured[0]
         load_seconds = session - transient
         rows = []

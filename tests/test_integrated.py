@@ -302,11 +302,11 @@ def _ramp(cell_name, pin, side, input_edge, slew_ps, node, level):
     return values["tout"] - values["tin"], values["node"]
 
 
-def _model(arc, slew_ps, node, levels):
-    """Delay in s at the output's 50 % crossing (the second level) and the node at the first level."""
+def _model(arc, slew_ps, node, level):
+    """Delay in s at the output's 50 % crossing, and one node's voltage where the output passes level."""
     tin = slew_ps * 1e-12 / 0.6
     result = integrated.integrate(arc.circuit, arc.initial[None, :], np.array([tin]), np.array([0.5e-15]),
-                                  arc.vin_start, arc.vin_end, levels, arc.edge == "fall")
+                                  arc.vin_start, arc.vin_end, [level, 0.9], arc.edge == "fall")
     return result.times[0, 1] - tin / 2, result.states[0, 0, arc.circuit.nodes.index(node)]
 
 
@@ -336,7 +336,7 @@ def test_bottom_of_nand4_1_against_ngspice_at_the_smallest_load(fitted, slew_ps)
     side = dict(A=1, B=1, C=1)
     arc = build_arc(_cell("sky130_fd_sc_hd__nand4_1"), fitted, "D", side, "fall", 1.8)
     assert arc.position == "bottom" and "a_277_47" in arc.circuit.nodes
-    delay, source = _model(arc, slew_ps, "a_277_47", [1.71, 0.9])
+    delay, source = _model(arc, slew_ps, "a_277_47", 1.71)
     measured, measured_source = _ramp("sky130_fd_sc_hd__nand4_1", "D", side, "rise", slew_ps, "a_277_47", 1.71)
     # read off the waveform: when the output leaves 95 % the top device's source has fallen from
     # about 1.5 V to 0.56 V at 10 ps and to 0.86 V at 1.5 ns, and the model's solved node follows it
@@ -349,7 +349,7 @@ def test_intermediate_arc_of_a2111oi_2_against_an_ngspice_waveform(fitted):
     side = dict(A1=0, A2=0, C1=0, D1=0)
     arc = build_arc(_cell("sky130_fd_sc_hd__a2111oi_2"), fitted, "B1", side, "rise", 1.8)
     assert arc.position == "intermediate"
-    delay, source = _model(arc, 10.0, "a_115_297", [0.9, 0.9])
+    delay, source = _model(arc, 10.0, "a_115_297", 0.9)
     measured, measured_source = _ramp("sky130_fd_sc_hd__a2111oi_2", "B1", side, "fall", 10.0, "a_115_297", 0.9)
     # read off the waveform: D1's source starts near 0.29 V and stands at 1.36 V at the output's 50 % crossing
     assert abs(delay - measured) <= max(0.10 * measured, 2e-12)

@@ -19,7 +19,7 @@ def record(seed=1, cpu=100.0, transients=100, sessions=2):
     arc = {"pin": "A", "when": "", "side": {}, "edge": "fall", "input_edge": "rise", "position": "top", "relative": 0.05,
            "status": "PASS", "row": None, "reasons": [], "summary": summary, "notes": [],
            "points": [{"slew_ps": 10.0, "load_ff": 0.5}] * 26}
-    return {"cell": CELL, "corner": "tt_025C_1v80", "seed": seed, "arcs": [arc], "transients": transients,
+    return {"cell": CELL, "corner": "tt_025C_1v80", "seed": seed, "arcs": [arc], "points": 26, "transients": transients,
             "sessions": [{"log": "run.log", "points": 50, "cpu_seconds": cpu / sessions}] * sessions,
             "cpu_seconds": cpu, "options": "gmin=1e-18", "divisions": 200, "ngspice": "ngspice-45"}
 
@@ -31,7 +31,9 @@ def write(tmp_path, data):
 def test_record_missing_garbled_or_reseeded_fails(tmp_path):
     with pytest.raises(ReportError, match="no verify record"):
         read_record(tmp_path, CELL)
-    for data in ("{not json", {"arcs": []}, record(seed=2), record(transients=0)):
+    without_points = record()
+    del without_points["points"]
+    for data in ("{not json", {"arcs": []}, record(seed=2), record(transients=0), without_points):
         write(tmp_path, data)
         with pytest.raises(ReportError):
             read_record(tmp_path, CELL)

@@ -118,8 +118,8 @@ class _Builder:
         gain or lose its charge through devices that the body effect holds near threshold, so the device
         above it would conduct too early.
         """
-        self.groups[name] = self._merged(parts)
         if len(parts) > 1:
+            self.groups[name] = self._merged(parts)
             node = junctions[0][0]
             self._node(node)
             self._group(f"{name}_top", parts[:1], [], top, node, gate, body)

@@ -70,25 +70,15 @@ def model_voltage(stack, fit, vdd):
 # NGSPICE
 def deck(stack_list, kit, corner):
     settings = kits.parse_corner(corner)
-    lines = [f"* IMPEL stacked-device bench {corner}", f'.lib "{kit.models}" {settings.process}',
-             f".temp {settings.temp:g}", f".option gmin={GMIN:g}"]
-    for number, stack in enumerate(stack_list):
+    entries = []
+    for stack in stack_list:
         name, width = DEVICES[stack.polarity]
         output, rail, gate, bulk = stack.levels(settings.vdd)
-        prefix = f"c{number}_"
-        lines += [f"* {stack.label}",
-                  f"v{prefix}out {prefix}out 0 {output:g}", f"v{prefix}rail {prefix}rail 0 {rail:g}",
-                  f"v{prefix}gate {prefix}gate 0 {gate:g}", f"v{prefix}bulk {prefix}bulk 0 {bulk:g}"]
-        for device, drain, source in stack.devices():
-            lines.append(f"x{prefix}{device} {prefix}{drain} {prefix}gate {prefix}{source} {prefix}bulk {name} "
-                         f"w={width * 1e6:.0f}u l={LENGTH * 1e6:.0f}u")
-    lines += [".control", "op"]
-    for number, stack in enumerate(stack_list):
-        name, _ = DEVICES[stack.polarity]
-        lines += [f"let node{number} = v(c{number}_s0)", f"let vth{number} = @m.xc{number}_top.m{name}[vth]",
-                  f"print node{number} vth{number}"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        entries.append({"label": stack.label, "output": f"{output:g}", "rail": f"{rail:g}", "gate": f"{gate:g}",
+                        "bulk": f"{bulk:g}", "devices": stack.devices(), "model": name,
+                        "size": f"w={width * 1e6:.0f}u l={LENGTH * 1e6:.0f}u"})
+    return ngspice.render("stack_bench.sp.j2", corner=corner, models=kit.models, process=settings.process,
+                          temp=f"{settings.temp:g}", gmin=f"{GMIN:g}", stacks=entries)
 
 
 def measure(stack_list, kit, corner):

@@ -18,14 +18,14 @@ Arcs switched at the bottom or an intermediate position of a stack carry a class
 2 ps floor). The method merges the devices between the output and the switching device into one element
 of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor),
 and likewise the devices below it, except that in each group the device nearest the output is solved on
-its own. The junctions of a stack start charged from the output and drain through upper devices that
-the body effect holds near threshold, so a merged top device would conduct before that charge has gone. In nand4_1 D fall at 0.5 fF the merged model left
-95 % of the swing 5.6 ps early at 10 ps (its delay error was -6.14 ps) and 14.9 ps early at 1.5 ns (-9.65
-ps), while the top device's source reached 1.0 V 11.4 ps and 135.2 ps after the switch's drain (design
-review row 27). The junctions below the solved node still follow the stack's DC balance, which leaves the
-bottom arcs of the deepest stacks fast at 10 ps and the smallest load. signoff holds every arc to 5 % and
-has no class bound, so an arc inside the class bound but over 5 % stays out of the library by an arc row
-whose reason starts with 'tool:'."""
+its own. The junctions of a stack start charged from the output and drain through upper devices that the
+body effect holds near threshold, so a merged top device would conduct before that charge has gone. In
+nand4_1 D fall at 0.5 fF the merged model left 95 % of the swing 5.6 ps early at 10 ps (its delay error
+was -6.14 ps) and 14.9 ps early at 1.5 ns (-9.65 ps), while the top device's source reached 1.0 V 11.4 ps
+and 135.2 ps after the switch's drain (design review row 27). The junctions below the solved node still
+follow the stack's DC balance, which leaves the bottom arcs of the deepest stacks fast at 10 ps and the
+smallest load. signoff holds every arc to 5 % and has no class bound, so an arc inside the class bound
+but over 5 % stays out of the library by an arc row whose reason starts with 'tool:'."""
 
 
 class ReportError(Exception):
@@ -38,7 +38,7 @@ def read_record(folder, cell):
         raise ReportError(f"no verify record {path}; run impel verify {cell} --spice first")
     try:
         record = json.loads(path.read_text())
-        record["arcs"], record["transients"], record["cpu_seconds"], record["sessions"]
+        record["arcs"], record["points"], record["transients"], record["cpu_seconds"], record["sessions"]
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{path} is not a verify record ({error})") from None
     if record.get("seed") != DEFAULT_SEED:
@@ -85,10 +85,6 @@ def worst_cells(arc, evaluation):
     transition, transition_at = worst_cell(summary["transition"])
     over = max(summary[figure]["misses"] for figure in FIGURES)
     return f"{delay} | {delay_at} | {transition} | {transition_at} | {over}", over
-
-
-def record_points(record):
-    return sum(len(arc["points"]) for arc in record["arcs"])
 
 
 def render(records, load_seconds, command, date):
@@ -159,11 +155,11 @@ def render(records, load_seconds, command, date):
               "| cell | arcs | points | transients | sessions | ngspice CPU (s) | mean per transient (s) |",
               "|---|---:|---:|---:|---:|---:|---:|"]
     for record in records:
-        lines.append(f"| {short(record['cell'])} | {len(record['arcs'])} | {record_points(record)} | "
+        lines.append(f"| {short(record['cell'])} | {len(record['arcs'])} | {record['points']} | "
                      f"{record['transients']} | {len(record['sessions'])} | {record['cpu_seconds']:.1f} | "
                      f"{record['cpu_seconds'] / record['transients']:.3f} |")
     lines.append(f"| all | {sum(len(record['arcs']) for record in records)} | "
-                 f"{sum(record_points(record) for record in records)} | {transients} | {sessions} | {cpu:.1f} | "
+                 f"{sum(record['points'] for record in records)} | {transients} | {sessions} | {cpu:.1f} | "
                  f"{cpu / transients:.3f} |")
     minutes = cpu / 60.0
     verdict = "within" if minutes <= BUDGET_MINUTES else "over"

@@ -1,6 +1,6 @@
 # Dense verification against ngspice at tt
 
-Made by `python -m impel.verify.report --corner tt_025C_1v80 --cells cells.txt -o reports/verify-tt.md` on 2026-12-20 13:18 UTC, from the records that `impel verify CELL --spice --pending signoff/pending` wrote with the default seed (1).
+Made by `python -m impel.verify.report --corner tt_025C_1v80 --cells cells.txt -o reports/verify-tt.md` on 2026-12-20 14:27 UTC, from the records that `impel verify CELL --spice --pending signoff/pending` wrote with the default seed (1).
 
 Each arc of the written per-cell Liberty is compared with ngspice transients of the kit's netlist at its four table corners, at 20 slews spread in log scale over the grid's slews and moved off the grid, each with a load drawn the same way, and at the smallest and largest load where the table's delay crosses zero and 2 % either side of the closed forms' Tinref. The Liberty value between grid points is bilinear interpolation, as OpenSTA does it. A point passes when |Liberty - ngspice| is at most 5 % of |ngspice| or 2 ps, whichever is larger, for the delay and the transition separately. The closed forms are reported beside the tables and gate nothing.
 
@@ -12,14 +12,14 @@ Arcs switched at the bottom or an intermediate position of a stack carry a class
 2 ps floor). The method merges the devices between the output and the switching device into one element
 of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor),
 and likewise the devices below it, except that in each group the device nearest the output is solved on
-its own. The junctions of a stack start charged from the output and drain through upper devices that
-the body effect holds near threshold, so a merged top device would conduct before that charge has gone. In nand4_1 D fall at 0.5 fF the merged model left
-95 % of the swing 5.6 ps early at 10 ps (its delay error was -6.14 ps) and 14.9 ps early at 1.5 ns (-9.65
-ps), while the top device's source reached 1.0 V 11.4 ps and 135.2 ps after the switch's drain (design
-review row 27). The junctions below the solved node still follow the stack's DC balance, which leaves the
-bottom arcs of the deepest stacks fast at 10 ps and the smallest load. signoff holds every arc to 5 % and
-has no class bound, so an arc inside the class bound but over 5 % stays out of the library by an arc row
-whose reason starts with 'tool:'.
+its own. The junctions of a stack start charged from the output and drain through upper devices that the
+body effect holds near threshold, so a merged top device would conduct before that charge has gone. In
+nand4_1 D fall at 0.5 fF the merged model left 95 % of the swing 5.6 ps early at 10 ps (its delay error
+was -6.14 ps) and 14.9 ps early at 1.5 ns (-9.65 ps), while the top device's source reached 1.0 V 11.4 ps
+and 135.2 ps after the switch's drain (design review row 27). The junctions below the solved node still
+follow the stack's DC balance, which leaves the bottom arcs of the deepest stacks fast at 10 ps and the
+smallest load. signoff holds every arc to 5 % and has no class bound, so an arc inside the class bound
+but over 5 % stays out of the library by an arc row whose reason starts with 'tool:'.
 
 ## Arcs
 
@@ -622,6 +622,6 @@ CPU times are those of the ngspice processes, read from the operating system for
 | a2111oi_2 | 28 | 796 | 707 | 2 | 166.9 | 0.236 |
 | all | 142 | 4104 | 4606 | 17 | 913.8 | 0.198 |
 
-A session with one point took 5.0 s, so the model loads took about 86 s of the 914 s, and a transient took 0.180 s on average without them.
+A session with one point took 6.0 s, so the model loads took about 101 s of the 914 s, and a transient took 0.176 s on average without them.
 
 The 8 cells took 15.2 CPU minutes of ngspice, within the architecture's budget of about 17 CPU minutes for the plain netlists of the eight first-release cells.
