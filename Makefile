@@ -14,9 +14,13 @@ TEMP := 25
 VDD := 1.80
 CELLS := cells.txt
 LIBRARY := build/lib/impel_sky130_fd_sc_hd__$(CORNER).lib
+EXTRACTED_CELLS := cells_extracted.txt
+EXTRACTED_LIBRARY := build/lib/impel_sky130_fd_sc_hd__$(CORNER)_extracted.lib
 
 .PHONY: all venv fit char char-only char-leakage lib merge check test verify verify-cells verify-leakage signoff pending \
-	reports verify-report leakage-report stack-bench bench clean
+	reports verify-report leakage-report stack-bench bench clean \
+	extracted fit-extracted char-extracted char-leakage-extracted merge-extracted verify-extracted \
+	verify-leakage-extracted signoff-extracted
 
 all: lib
 
@@ -51,6 +55,44 @@ lib: char
 merge: $(STAMP)
 	$(BIN)/python -m impel.liberty.merge --pending signoff/pending --config impel --corner $(PROCESS) \
 		-o $(LIBRARY) $(foreach cell,$(shell grep -v '^#' $(CELLS)),build/lib/$(CORNER)/$(cell).lib)
+
+# EXTRACTED LIBRARY
+extracted: char-extracted
+	$(MAKE) --no-print-directory merge-extracted
+
+fit-extracted: $(STAMP)
+	$(IMPEL) fit --pdk $(PDK) --lib $(PROCESS) --temp $(TEMP) --vdd $(VDD) --netlist extracted --cells $(EXTRACTED_CELLS)
+
+char-extracted: $(STAMP)
+	$(IMPEL) char $(EXTRACTED_CELLS) -o build/lib --corner $(CORNER) --netlist extracted $(foreach cell,$(ONLY),--only $(cell))
+
+char-leakage-extracted: $(STAMP)
+	$(IMPEL) char $(EXTRACTED_CELLS) -o build/lib --corner $(CORNER) --netlist extracted --leakage-only \
+		$(foreach cell,$(ONLY),--only $(cell))
+
+merge-extracted: $(STAMP)
+	$(BIN)/python -m impel.liberty.merge --pending signoff/pending --config impel_extracted --corner $(PROCESS) \
+		-o $(EXTRACTED_LIBRARY) \
+		$(foreach cell,$(shell grep -v '^#' $(EXTRACTED_CELLS)),build/lib/$(CORNER)_extracted/$(cell).lib)
+
+verify-extracted:
+	@failed=""; \
+	for cell in $$(grep -v '^#' $(EXTRACTED_CELLS)); do \
+		$(IMPEL) verify $$cell --spice --netlist extracted --corner $(CORNER) --pending signoff/pending \
+			|| failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "impel verify --netlist extracted: an arc misses in$$failed"; exit 1; fi
+
+verify-leakage-extracted:
+	@failed=""; \
+	for cell in $$(grep -v '^#' $(EXTRACTED_CELLS)); do \
+		$(IMPEL) verify $$cell --leakage --netlist extracted --corner $(CORNER) --pending signoff/pending \
+			|| failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "impel verify --leakage --netlist extracted: a state or node misses in$$failed"; exit 1; fi
+
+signoff-extracted: extracted
+	signoff run signoff/impel_extracted.toml
 
 # CHECKS
 test: $(STAMP)

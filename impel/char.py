@@ -9,7 +9,7 @@ import numpy as np
 from impel import kit as kits
 from impel import ngspice
 from impel.files import write_json
-from impel.cell.netlist import read_spice
+from impel.cell.netlist import NetlistError, read_variant
 from impel.cell.network import analyse
 from impel.device import model as device_model
 from impel.liberty import grid
@@ -33,6 +33,10 @@ def netlist_digest(subckts):
     # by name, so a reordered cell list or a repeated cell keeps its fit
     texts = {subckt.name: subckt.text for subckt in subckts}
     return hashlib.sha256("".join(texts[name] for name in sorted(texts)).encode()).hexdigest()
+
+
+def library_folder(out_dir, corner, variant):
+    return Path(out_dir) / (corner if variant == "plain" else f"{corner}_{variant}")
 
 
 def fit_path(fit_dir, corner, variant):
@@ -146,7 +150,7 @@ def characterise_pin(job):
     """Tables of every vector and edge of one input, run in its own worker process."""
     start = time.process_time()
     kit = kits.kit(job.pdk)
-    cell = analyse(read_spice(kit.spice, job.cell))
+    cell = analyse(read_variant(kit, job.cell, job.variant))
     fit = device_model.load(job.fit_path)
     header = read_header(kit.liberty(job.corner))
     grids = read_cell_grids(kit.liberty(job.corner), job.cell)
@@ -199,7 +203,7 @@ def characterise_leakage(job):
     """Leakage of every input state of one cell, run in its own worker process."""
     start = time.process_time()
     kit = kits.kit(job.pdk)
-    cell = analyse(read_spice(kit.spice, job.cell))
+    cell = analyse(read_variant(kit, job.cell, job.variant))
     fit = device_model.load(job.fit_path)
     vdd = kits.parse_corner(job.corner).vdd
     states = leakage.cell_leakage(cell, fit, vdd)
@@ -245,9 +249,10 @@ def prepare(cells, corner, variant, pdk, fit_dir, only):
     kit = kits.kit(pdk)
     kit.corner(corner)
     names = list(dict.fromkeys(kit.full_name(cell) for cell in kits.read_cell_list(cells)))
-    if variant != "plain":
-        raise CharError(f"netlist variant {variant} is not built yet; only plain is")
-    subckts = [read_spice(kit.spice, name) for name in names]
+    try:
+        subckts = [read_variant(kit, name, variant) for name in names]
+    except NetlistError as error:
+        raise CharError(str(error)) from None
     load_fit(fit_dir, corner, variant, subckts)
     chosen = names
     if only:
@@ -300,7 +305,7 @@ def run_char(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
     leakages = {result.cell: result for result in results[:len(leakage_jobs)]}
     pins = [result for result in results[len(leakage_jobs):] if not isinstance(result, Failure)]
 
-    folder = Path(out_dir) / corner
+    folder = library_folder(out_dir, corner, variant)
     folder.mkdir(parents=True, exist_ok=True)
     report = {}
     for name in setup.chosen:
@@ -321,7 +326,7 @@ def run_char(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
         output = OutputPin(cell.output, cell.function, timing, None)
         model = CellModel(name, read_lef_area(kit.lef, name), inputs, output, groups, mean)
         target = folder / f"{name}.lib"
-        write_cell_library(target, header, model, f"impel_{name}__{corner}")
+        write_cell_library(target, header, model, f"impel_{name}__{folder.name}")
         report[name] = summary
         print(f"impel char: wrote {target}")
 
@@ -337,7 +342,7 @@ def run_char(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
 def run_leakage_only(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
     """Leakage groups and cell_leakage_power of the chosen cells, written into the Liberty files of a full run."""
     setup = prepare(cells, corner, variant, pdk, fit_dir, only)
-    folder = Path(out_dir) / corner
+    folder = library_folder(out_dir, corner, variant)
     libraries, scales = {}, {}
     for name in setup.chosen:
         target = folder / f"{name}.lib"

@@ -52,8 +52,8 @@ ENVIRONMENT = """environment:
               (default: the core count)
 """
 
-NETLIST_HELP = ("netlist variant, plain being the kit's SPICE netlist; extracted comes with the Magic "
-                "extraction, which is not built yet (default: %(default)s)")
+NETLIST_HELP = ("netlist variant: plain is the kit's SPICE netlist, extracted the Magic extraction that "
+                "impel extract writes to build/extracted/CELL.spice (default: %(default)s)")
 
 
 def build_parser():
@@ -79,7 +79,7 @@ def build_parser():
     fit.add_argument("--vdd", type=float, default=1.80, help="supply in V (default: %(default)s)")
     fit.add_argument("--cells", default="cells.txt",
                      help="cell list, one cell a line, # starts a comment (default: %(default)s)")
-    fit.add_argument("--netlist", choices=["plain"], default="plain", help=NETLIST_HELP)
+    fit.add_argument("--netlist", choices=["plain", "extracted"], default="plain", help=NETLIST_HELP)
     fit.add_argument("--out", default="build/fit", help="folder of the device fits (default: %(default)s)")
     fit.set_defaults(handler=command_fit)
 
@@ -98,7 +98,7 @@ def build_parser():
     char.add_argument("--corner", default="tt_025C_1v80",
                       help="corner, named as the kit names its Liberty files: process, temperature in degrees C "
                            "and supply in V (default: %(default)s)")
-    char.add_argument("--netlist", choices=["plain"], default="plain", help=NETLIST_HELP)
+    char.add_argument("--netlist", choices=["plain", "extracted"], default="plain", help=NETLIST_HELP)
     char.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
     char.add_argument("--fit", default="build/fit", help="folder of the device fits (default: %(default)s)")
     char.add_argument("--only", action="append", metavar="CELL",
@@ -143,7 +143,13 @@ def build_parser():
                         help="with --spice, one point of one arc instead of the dense set: output edge rise or fall, "
                              "slew in ns, load in pF (default: the dense set)")
     verify.add_argument("--corner", default="tt_025C_1v80", help="corner, named as the kit names its Liberty files (default: %(default)s)")
-    verify.add_argument("--lib-dir", default="build/lib", help="folder that holds CORNER/CELL.lib (default: %(default)s)")
+    verify.add_argument("--lib-dir", default="build/lib",
+                        help="folder that holds CORNER/CELL.lib, or CORNER_extracted/CELL.lib for --netlist extracted "
+                             "(default: %(default)s)")
+    verify.add_argument("--netlist", choices=["plain", "extracted"], default="plain",
+                        help="netlist variant that the Liberty was characterised on and that ngspice simulates: plain "
+                             "is the kit's SPICE netlist, extracted the Magic extraction in build/extracted/CELL.spice "
+                             "(default: %(default)s)")
     verify.add_argument("--fit", default="build/fit",
                         help="folder of the device fits, for the closed forms and Tinref (--spice) and the leakage "
                              "balance (--leakage) (default: %(default)s)")

@@ -5,17 +5,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 EDGES = ("rise", "fall")
-ARC_KEY = re.compile(r"^arc:(?P<cell>[^/]+)/(?P<pin>[^/]+)/(?P<edge>[^/]+)/(?P<when>[^/]+)$")
-ARC_FORM = "arc:CELL/PIN/EDGE/WHEN, WHEN being the group's when as written or - for a pin without conditions"
+VARIANTS = ("plain", "extracted")
+ARC_KEY = re.compile(r"^arc:(?:(?P<variant>extracted)/)?(?P<cell>[^/]+)/(?P<pin>[^/]+)/(?P<edge>[^/]+)/(?P<when>[^/]+)$")
+ARC_FORM = ("arc:CELL/PIN/EDGE/WHEN for the plain netlists or arc:extracted/CELL/PIN/EDGE/WHEN for the extracted ones, "
+            "WHEN being the group's when as written or - for a pin without conditions")
 NO_CONDITION = "-"
 FIGURE = re.compile(r"\bworst (?P<figure>delay|transition) (?P<error>[+-]?\d+(?:\.\d+)?) ps\b")
-LEAK_KEY = re.compile(r"^leak:(?P<cell>\w+)$")
+LEAK_KEY = re.compile(r"^leak:(?:(?P<variant>extracted)/)?(?P<cell>\w+)$")
 WHEN = r"!?[A-Za-z_]\w*(?:&!?[A-Za-z_]\w*)*"
 LEAK_REASON = re.compile(
     rf"^worst state (?P<state>\d+\.\d\d) pW \((?P<percent>[+-]\d+\.\d) %\) when (?P<when>{WHEN}), "
     rf"(?:worst node (?P<node>\w+) (?P<node_error>\d+\.\d) mV when (?P<node_when>{WHEN})|no internal node)"
     r"(?:; (?P<note>\S.*))?$")
-LEAK_FORM = ("leak:CELL with the reason 'worst state E pW (P %) when WHEN, worst node NODE N mV when WHEN', or "
+LEAK_FORM = ("leak:CELL (leak:extracted/CELL for the extracted netlists) with the reason 'worst state E pW (P %) when WHEN, worst node NODE N mV when WHEN', or "
              "'..., no internal node' for a cell without one, and an optional '; ' and note; E is |Liberty - ngspice| "
              "in pW with two decimals, P its signed share of ngspice in % with one, N |model - ngspice| in mV with one")
 
@@ -42,10 +44,12 @@ class ArcRow:
     when: str  # as the Liberty writes it, empty for a pin without conditions
     reason: str
     figures: dict  # delay or transition -> recorded worst error in ps
+    variant: str = "plain"
 
     @property
     def key(self):
-        return f"arc:{self.cell}/{self.pin}/{self.edge}/{self.when or NO_CONDITION}"
+        prefix = "" if self.variant == "plain" else f"{self.variant}/"
+        return f"arc:{prefix}{self.cell}/{self.pin}/{self.edge}/{self.when or NO_CONDITION}"
 
 
 @dataclass(frozen=True)
@@ -58,10 +62,11 @@ class LeakRow:
     node: str | None  # None for a cell without internal nodes
     node_error: float | None  # mV, |model - ngspice| of the worst node
     node_when: str | None
+    variant: str = "plain"
 
     @property
     def key(self):
-        return f"leak:{self.cell}"
+        return f"leak:{'' if self.variant == 'plain' else self.variant + '/'}{self.cell}"
 
 
 def leak_reason(state_error, state_percent, state_when, node=None, node_error=None, node_when=None):
@@ -89,9 +94,18 @@ def read_pending(path):
     return rows
 
 
-def arc_rows(rows, path):
-    """Every arc: row, keyed by (cell, pin, output edge, when), with the worst errors that its reason records."""
+def config_variant(config_name):
+    """The netlist variant of a sign-off configuration: impel_extracted is characterised on the extracted netlists."""
+    return "extracted" if config_name.endswith("_extracted") else "plain"
+
+
+def arc_rows(rows, path, variant="plain"):
+    """The arc: rows of one netlist variant, keyed by (cell, pin, output edge, when), with the worst errors that
+    each reason records. Every row is read, so a garbled row of the other variant fails too."""
+    if variant not in VARIANTS:
+        raise PendingError(f"unknown netlist variant '{variant}', available: {', '.join(VARIANTS)}")
     found = {}
+    seen = set()
     for row in rows:
         if not row.key.startswith("arc:") or "*" in row.key:
             continue
@@ -108,16 +122,22 @@ def arc_rows(rows, path):
                 raise PendingError(f"{path}:{row.line}: arc row '{row.key}' records its worst {figure.group('figure')} twice")
             figures[figure.group("figure")] = float(figure.group("error"))
         when = match.group("when")
+        row_variant = match.group("variant") or "plain"
         key = (match.group("cell"), match.group("pin"), match.group("edge"), "" if when == NO_CONDITION else when)
-        if key in found:
+        if (row_variant, key) in seen:
             raise PendingError(f"{path}:{row.line}: arc row '{row.key}' is given twice")
-        found[key] = ArcRow(*key, row.reason, figures)
+        seen.add((row_variant, key))
+        if row_variant == variant:
+            found[key] = ArcRow(*key, row.reason, figures, row_variant)
     return found
 
 
-def leak_rows(rows, path):
-    """Every leak: row by cell, with the worst state and node figures that its reason records."""
+def leak_rows(rows, path, variant="plain"):
+    """The leak: rows of one netlist variant by cell, with the worst state and node figures that each reason records."""
+    if variant not in VARIANTS:
+        raise PendingError(f"unknown netlist variant '{variant}', available: {', '.join(VARIANTS)}")
     found = {}
+    seen = set()
     for row in rows:
         if not row.key.startswith("leak:"):
             continue
@@ -128,12 +148,16 @@ def leak_rows(rows, path):
         if not figures:
             raise PendingError(f"{path}:{row.line}: leak row '{row.key}' has a reason that is not {LEAK_FORM}: {row.reason}")
         cell = match.group("cell")
-        if cell in found:
+        row_variant = match.group("variant") or "plain"
+        if (row_variant, cell) in seen:
             raise PendingError(f"{path}:{row.line}: leak row '{row.key}' is given twice")
+        seen.add((row_variant, cell))
+        if row_variant != variant:
+            continue
         node = figures.group("node")
         found[cell] = LeakRow(cell, row.reason, float(figures.group("state")), float(figures.group("percent")),
                               figures.group("when"), node, None if node is None else float(figures.group("node_error")),
-                              figures.group("node_when"))
+                              figures.group("node_when"), row_variant)
     return found
 
 

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from impel.device import capmatrix
 from impel.device.capmatrix import CapacitanceError, CapacitanceMatrix, parse
 
 AXIS = [0.0, 0.6, 1.2, 1.8]
@@ -60,3 +61,34 @@ def test_missing_run_values_fail():
 def test_unreadable_line_fails():
     with pytest.raises(CapacitanceError, match="unreadable"):
         parse("@@ 0 d 0 0 0 1e-16 x 0 0\n", 1, 1.8)
+
+
+# DRAIN AND SOURCE EXCHANGED
+def test_swapped_signature_trades_areas_and_perimeters():
+    signature = ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 0.3, 0.165, 2.6, 1.33)
+    assert capmatrix.swapped(signature) == ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15, 0.165, 0.3, 1.33, 2.6)
+    assert capmatrix.swapped(capmatrix.swapped(signature)) == signature
+
+
+def test_backward_device_reads_its_twins_table():
+    # forward table: drain row 1 fF on the diagonal; twin: 3 fF, so a backwards device puts 3 fF on its source terminal
+    from impel.solver.terminals import terminal_matrix
+
+    axis = np.array([0.0, 1.8])
+    forward = np.zeros((2, 2, 2, 4, 4))
+    forward[..., 0, 0] = 1e-15
+    twin = np.zeros((2, 2, 2, 4, 4))
+    twin[..., 0, 0] = 3e-15
+
+    class Instance:
+        polarity = "n"
+        terminal_matrix = capmatrix.CapacitanceMatrix(axis, axis, axis, forward)
+        reverse_matrix = capmatrix.CapacitanceMatrix(axis, axis, axis, twin)
+
+        def matrix(self, vgs, vds, vsb):
+            return self.terminal_matrix.matrix(vgs, vds, vsb)
+
+    ahead = terminal_matrix(Instance(), 1.0, 1.8, 0.0, 0.0)
+    behind = terminal_matrix(Instance(), 0.0, 1.8, 1.0, 0.0)
+    assert ahead[0, 0] == pytest.approx(1e-15) and ahead[2, 2] == 0.0
+    assert behind[2, 2] == pytest.approx(3e-15) and behind[0, 0] == 0.0

@@ -65,6 +65,19 @@ def test_char_refuses_other_variant(tmp_path):
         char.load_fit(fit_dir, "tt_025C_1v80", "plain", subckts)
 
 
+def test_char_refuses_a_plain_fit_for_the_extracted_variant(tmp_path):
+    subckts = [read_kit_cell("sky130_fd_sc_hd__inv_8")]
+    fit_dir = _fit_copy(tmp_path, digest=char.netlist_digest(subckts))
+    shutil.copytree(fit_dir / "tt_025C_1v80" / "plain", fit_dir / "tt_025C_1v80" / "extracted")
+    with pytest.raises(char.CharError, match="not tt_025C_1v80 extracted"):
+        char.load_fit(fit_dir, "tt_025C_1v80", "extracted", subckts)
+
+
+def test_extracted_library_has_its_own_folder():
+    assert char.library_folder("build/lib", "tt_025C_1v80", "plain") == Path("build/lib/tt_025C_1v80")
+    assert char.library_folder("build/lib", "tt_025C_1v80", "extracted") == Path("build/lib/tt_025C_1v80_extracted")
+
+
 def test_char_accepts_matching_digest(tmp_path):
     subckts = [read_kit_cell("sky130_fd_sc_hd__inv_8")]
     fit_dir = _fit_copy(tmp_path, digest=char.netlist_digest(subckts))

@@ -53,13 +53,27 @@ def test_top_help_names_the_environment(capsys):
 
 # ARGUMENTS
 @pytest.mark.parametrize("argv", [
-    ["fit", "--netlist", "extracted"],
-    ["char", CASES / "cells_pair.txt", "--netlist", "extracted"],
+    ["fit", "--netlist", "nokit"],
+    ["char", CASES / "cells_pair.txt", "--netlist", "nokit"],
+    ["verify", "sky130_fd_sc_hd__nand4_1", "--spice", "--netlist", "nokit"],
 ])
-def test_extracted_netlist_is_a_usage_error(capsys, argv):
+def test_unknown_netlist_variant_is_a_usage_error(capsys, argv):
     status, error = usage_error(capsys, *argv)
     assert status == 2
-    assert "invalid choice: 'extracted'" in error
+    assert "invalid choice: 'nokit'" in error
+
+
+@pytest.mark.parametrize("argv, status", [
+    (["char", CASES / "cells_pair.txt", "--netlist", "extracted"], 1),
+    (["verify", "sky130_fd_sc_hd__nand4_1", "--spice", "--netlist", "extracted"], 2),
+    (["verify", "sky130_fd_sc_hd__nand4_1", "--leakage", "--netlist", "extracted"], 2),
+])
+def test_extracted_variant_without_its_netlist_names_impel_extract(capsys, tmp_path, monkeypatch, argv, status):
+    monkeypatch.setenv("IMPEL_BUILD", str(tmp_path))
+    found, error = run(capsys, *argv, *(["--lib-dir", tmp_path] if argv[0] == "verify" else ["-o", tmp_path]))
+    assert found == status
+    assert len(error.splitlines()) == 1
+    assert "no extracted netlist" in error and "run `impel extract" in error
 
 
 def test_temperature_must_be_a_number(capsys):

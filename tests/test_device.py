@@ -39,7 +39,7 @@ def test_earlier_format_fails(tmp_path):
     document["format"] = 1
     path = tmp_path / "devices.json"
     path.write_text(json.dumps(document))
-    with pytest.raises(FitError, match="format 1 where 3"):
+    with pytest.raises(FitError, match="format 1 where 4"):
         model.load(path)
 
 

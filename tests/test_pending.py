@@ -65,6 +65,28 @@ def test_same_arc_on_two_vectors_stands(tmp_path):
     assert len(found) == 2
 
 
+def test_arc_rows_of_each_variant_stand_apart():
+    text = ("arc:nand4_1/D/fall/A&B&C  worst delay -4.00 ps\n"
+            "arc:extracted/nand4_1/D/fall/A&B&C  worst delay -6.00 ps\n"
+            "arc:extracted/nand4_1/C/fall/A&B&D  worst delay -3.00 ps\n")
+    plain = arc_rows(*rows_of(text))
+    extracted = arc_rows(*rows_of(text), "extracted")
+    assert list(plain) == [("nand4_1", "D", "fall", "A&B&C")]
+    assert plain["nand4_1", "D", "fall", "A&B&C"].figures == {"delay": -4.0}
+    assert sorted(extracted) == [("nand4_1", "C", "fall", "A&B&D"), ("nand4_1", "D", "fall", "A&B&C")]
+    assert extracted["nand4_1", "D", "fall", "A&B&C"].figures == {"delay": -6.0}
+    assert extracted["nand4_1", "D", "fall", "A&B&C"].key == "arc:extracted/nand4_1/D/fall/A&B&C"
+
+
+def test_arc_row_given_twice_in_one_variant_fails_and_an_unknown_variant_fails():
+    with pytest.raises(PendingError, match="given twice"):
+        arc_rows(*rows_of("arc:extracted/nand4_1/D/fall/A&B&C  a\narc:extracted/nand4_1/D/fall/A&B&C  b\n"), "plain")
+    with pytest.raises(PendingError, match="unknown netlist variant 'nokit'"):
+        arc_rows(*rows_of("arc:nand4_1/D/fall/A&B&C  a\n"), "nokit")
+    with pytest.raises(PendingError, match="is not arc:CELL"):
+        arc_rows(*rows_of("arc:drawn/nand4_1/D/fall/A&B&C  a\n"))
+
+
 def test_row_without_reason_and_missing_list_fail(tmp_path):
     with pytest.raises(PendingError):
         rows(tmp_path, "arc:nand4_1/D/fall/A&B&C\n")

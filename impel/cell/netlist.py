@@ -1,4 +1,5 @@
 import hashlib
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -177,6 +178,26 @@ def read_spice(path, cell):
 def read_kit_cell(cell, kit_name="sky130A"):
     kit = kits.kit(kit_name)
     return read_spice(kit.spice, kit.full_name(cell))
+
+
+# VARIANTS
+VARIANTS = ("plain", "extracted")
+
+
+def variant_path(kit, cell, variant, build=None):
+    """The netlist of a cell: the kit's SPICE (plain), or the Magic extraction under build/extracted/."""
+    if variant == "plain":
+        return Path(kit.spice)
+    if variant == "extracted":
+        path = Path(build if build is not None else os.environ.get("IMPEL_BUILD", "build")) / "extracted" / f"{cell}.spice"
+        if not path.is_file():
+            raise NetlistError(f"no extracted netlist {path} for {cell}; run `impel extract {cell}` first")
+        return path
+    raise NetlistError(f"unknown netlist variant '{variant}', available: {', '.join(VARIANTS)}")
+
+
+def read_variant(kit, cell, variant):
+    return read_spice(variant_path(kit, cell, variant), cell)
 
 
 def _read(path, cell, dialect):

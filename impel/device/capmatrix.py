@@ -65,6 +65,12 @@ class CapacitanceMatrix:
             raise CapacitanceError(f"capacitance table lacks {error}") from error
 
 
+def swapped(signature):
+    """The same instance with drain and source exchanged: its areas and perimeters trade places."""
+    model, w, l, ad, as_, pd, ps = signature
+    return (model, w, l, as_, ad, ps, pd)
+
+
 def _parameters(signature):
     model, w, l, ad, as_, pd, ps = signature
     return f"w={w:g} l={l:g} ad={ad:g} as={as_:g} pd={pd:g} ps={ps:g}"
@@ -104,7 +110,20 @@ def parse(text, count, vdd, log_path="run.log"):
     return [CapacitanceMatrix(axis, axis, body_axis, table) for table in tables]
 
 
+def _measure_one(job):
+    signature, index, corner, variant, models, process, temp, vdd = job
+    text = deck([signature], corner, variant, models, process, temp, vdd)
+    result = ngspice.cached_run(text, f"device-capacitance-{corner}-{variant}-{index}")
+    return parse(result.log.read_text(errors="replace"), 1, vdd, result.log)[0]
+
+
 def measure(signatures, corner, variant, models, process, temp, vdd):
-    text = deck(signatures, corner, variant, models, process, temp, vdd)
-    result = ngspice.cached_run(text, f"device-capacitance-{corner}-{variant}")
-    return parse(result.log.read_text(errors="replace"), len(signatures), vdd, result.log)
+    """The forward table of every signature, and of its exchanged twin, by signature.
+
+    The tables are measured with Vds of one sign from the terminal named drain, so a device that
+    conducts backwards takes the table of its twin, whose drain junction is the one it really has
+    on that side. One ngspice run per table, so the runs share the cores.
+    """
+    wanted = sorted(set(signatures) | {swapped(signature) for signature in signatures})
+    jobs = [(signature, index, corner, variant, models, process, temp, vdd) for index, signature in enumerate(wanted)]
+    return dict(zip(wanted, ngspice.run_many(_measure_one, jobs)))

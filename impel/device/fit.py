@@ -9,7 +9,7 @@ import numpy as np
 
 from impel import kit as kits
 from impel import ngspice
-from impel.cell.netlist import read_spice
+from impel.cell.netlist import NetlistError, read_spice, variant_path
 from impel.cell.network import analyse
 from impel.files import write_atomic
 from impel.device import bounds, capmatrix, laws, playback, sweeps
@@ -543,15 +543,10 @@ def capacitance_tables(instance):
 
 # NETLISTS
 def netlist_paths(kit, cells, variant):
-    if variant == "plain":
-        return {cell: kit.spice for cell in cells}
-    if variant == "extracted":
-        paths = {cell: ngspice.BUILD / "extracted" / f"{cell}.spice" for cell in cells}
-        for cell, path in paths.items():
-            if not path.is_file():
-                raise FitError(f"no extracted netlist {path} for {cell}; run `impel extract {cell}` first")
-        return paths
-    raise FitError(f"unknown netlist variant '{variant}', available: plain, extracted")
+    try:
+        return {cell: variant_path(kit, cell, variant, ngspice.BUILD) for cell in cells}
+    except NetlistError as error:
+        raise FitError(str(error)) from error
 
 
 def read_netlists(kit, cells, variant):
@@ -701,9 +696,10 @@ def run_fit(pdk="sky130A", lib="tt", temp=25.0, vdd=1.80, cells=Path("cells.txt"
         "devices": fitted,
         "instances": [
             {"signature": list(instance.signature), "polarity": instance.polarity, "caps": capacitance_tables(instance),
-             "matrix": matrix.to_json(), "junction": junction,
+             "matrix": matrices[instance.signature].to_json(),
+             "reverse_matrix": matrices[capmatrix.swapped(instance.signature)].to_json(), "junction": junction,
              "junction_report": junction_report(junction, instance, ut)}
-            for instance, matrix, junction in zip(instances, matrices, junctions)
+            for instance, junction in zip(instances, junctions)
         ],
     }
     text = report_text(document, failures, cpu_time() - start)

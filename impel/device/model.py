@@ -7,7 +7,7 @@ import numpy as np
 from impel.device import laws
 from impel.device.capmatrix import CapacitanceError, CapacitanceMatrix
 
-FORMAT = 3
+FORMAT = 4
 PARAMETERS = tuple(laws.STRONG) + tuple(laws.SUBTHRESHOLD) + tuple(laws.MODERATE) + tuple(laws.JOINED) + tuple(laws.GIDL)
 CAPACITANCES = ("cgg", "cgd", "cgs", "cdb", "csb")
 
@@ -79,6 +79,8 @@ class Instance:
         self.junction_law = {name: float(entry["junction"][name]) for name in laws.JUNCTION}
         self.ut = laws.thermal_voltage(temp)
         self.terminal_matrix = CapacitanceMatrix.from_json(entry["matrix"])
+        # the table of the exchanged instance, for a device that conducts from its drain terminal
+        self.reverse_matrix = CapacitanceMatrix.from_json(entry["reverse_matrix"])
 
     def matrix(self, vgs, vds, vsb):
         return self.terminal_matrix.matrix(vgs, vds, vsb)

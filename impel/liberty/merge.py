@@ -7,7 +7,7 @@ from pathlib import Path
 from impel.liberty.reader import read_library
 from impel.liberty.shipped import LibertyError
 from impel.liberty.writer import write_library
-from impel.pending import NO_CONDITION, PendingError, arc_rows, leak_rows, read_pending
+from impel.pending import NO_CONDITION, PendingError, arc_rows, config_variant, leak_rows, read_pending
 
 
 @dataclass
@@ -30,8 +30,8 @@ def left_out(rows, config_name, corner_short, path):
         if match and "*" not in row.key:
             cells[match.group("cell")] = row.reason
     try:
-        arcs = arc_rows(rows, path)
-        leaks = leak_rows(rows, path)
+        arcs = arc_rows(rows, path, config_variant(config_name))
+        leaks = leak_rows(rows, path, config_variant(config_name))
     except PendingError as error:
         raise LibertyError(str(error)) from None
     return cells, arcs, leaks

@@ -32,5 +32,13 @@ def pin_capacitance(cell, fit, pin, side, vdd):
             steps = np.array([after[name] - before[name] for name in names])
             matrix = terminal_matrix(instance, *middle)
             charge += float(matrix[1] @ steps)
+
+    # wiring capacitors of an extracted netlist, charged by the pin against their other node
+    first, last = states[0], states[-1]
+    for capacitor in cell.subckt.capacitors:
+        if capacitor.node_a == capacitor.node_b or pin not in (capacitor.node_a, capacitor.node_b):
+            continue
+        other = capacitor.node_b if capacitor.node_a == pin else capacitor.node_a
+        charge += capacitor.farads * ((last[pin] - last[other]) - (first[pin] - first[other]))
     capacitance = charge / vdd
     return capacitance, capacitance

@@ -41,6 +41,15 @@ class Physical:
 
 
 @dataclass
+class Wire:
+    """A linear capacitor of the extracted wiring between two nodes."""
+
+    node_a: str
+    node_b: str
+    farads: float
+
+
+@dataclass
 class Projection:
     """A node voltage as constant + sum of weights times reduced nodes + weight times the input."""
 
@@ -73,6 +82,7 @@ class ReducedCircuit:
     projections: dict
     load_node: str
     output: str
+    wires: list = field(default_factory=list)
 
     # NODE VOLTAGES
     def voltage(self, name, state, vin):
@@ -194,6 +204,10 @@ class ReducedCircuit:
         if plan is None:
             return self.capacitance_each(state, vin, load)
         matrix, coupling = plan.capacitance(self, state, vin)
+        if self.wires:
+            wire_matrix, wire_coupling = self.wire_capacitance(state, vin)
+            matrix += wire_matrix
+            coupling += wire_coupling
         load_weights, _ = self._coefficients(self.load_node)
         matrix += load[:, None, None] * np.outer(load_weights, load_weights)[None, :, :]
         return matrix, coupling
@@ -212,8 +226,47 @@ class ReducedCircuit:
                 continue
             matrix += weights.T @ terminals @ weights
             coupling += (weights.T @ (terminals @ inputs)[..., None])[..., 0]
+        if self.wires:
+            wire_matrix, wire_coupling = self.wire_capacitance(state, vin)
+            matrix += wire_matrix
+            coupling += wire_coupling
         load_weights, _ = self._coefficients(self.load_node)
         matrix += load[:, None, None] * np.outer(load_weights, load_weights)[None, :, :]
+        return matrix, coupling
+
+    # WIRING
+    def _wire_constants(self):
+        """Summed matrix and coupling of the wires between fixed-weight nodes, and the wires on junctions."""
+        if getattr(self, "_wire_cache", None) is None:
+            count = len(self.nodes)
+            matrix = np.zeros((count, count))
+            coupling = np.zeros(count)
+            moving = []
+            for wire in self.wires:
+                if any(isinstance(self.projections.get(name), Junction) for name in (wire.node_a, wire.node_b)):
+                    moving.append(wire)
+                    continue
+                weights_a, input_a = self._coefficients(wire.node_a)
+                weights_b, input_b = self._coefficients(wire.node_b)
+                difference = weights_a - weights_b
+                matrix += wire.farads * np.outer(difference, difference)
+                coupling += wire.farads * difference * (input_a - input_b)
+            self._wire_cache = (matrix, coupling, moving)
+        return self._wire_cache
+
+    def wire_capacitance(self, state, vin):
+        """Mass matrix and input coupling of the wiring capacitors alone."""
+        matrix, coupling, moving = self._wire_constants()
+        points = state.shape[0]
+        matrix = np.repeat(matrix[None, :, :], points, axis=0)
+        coupling = np.repeat(coupling[None, :], points, axis=0)
+        placements = _Placements()
+        for wire in moving:
+            weights, inputs = self._moving_weights((wire.node_a, wire.node_b), state, vin, placements)
+            difference = weights[:, 0, :] - weights[:, 1, :]
+            input_difference = inputs[:, 0] - inputs[:, 1]
+            matrix += wire.farads * difference[:, :, None] * difference[:, None, :]
+            coupling += wire.farads * difference * input_difference[:, None]
         return matrix, coupling
 
     # BATCHED EVALUATION
@@ -282,6 +335,7 @@ def _base(device):
 
 def _shared_axes(instances):
     tables = [getattr(instance, "terminal_matrix", None) for instance in instances]
+    tables += [getattr(instance, "reverse_matrix", None) or getattr(instance, "terminal_matrix", None) for instance in instances]
     if any(table is None for table in tables):
         return False
     first = tables[0]
@@ -329,12 +383,18 @@ class _CapacitancePlan:
     def __init__(self, circuit):
         physicals = circuit.physicals
         tables = []
-        self.rows = []
-        for physical in physicals:
-            table = physical.instance.terminal_matrix
+
+        def row_of(table):
             if not any(table is known for known in tables):
                 tables.append(table)
-            self.rows.append(next(index for index, known in enumerate(tables) if known is table))
+            return next(index for index, known in enumerate(tables) if known is table)
+
+        self.rows = []
+        self.reverse_rows = []
+        for physical in physicals:
+            forward = physical.instance.terminal_matrix
+            self.rows.append(row_of(forward))
+            self.reverse_rows.append(row_of(getattr(physical.instance, "reverse_matrix", None) or forward))
         first = tables[0]
         self.axes = (first.vgs, first.vds, first.vsb)
         shape = first.values.shape[:3]
@@ -344,6 +404,7 @@ class _CapacitancePlan:
         self.offsets = np.array([g * self.strides[0] + d * self.strides[1] + b
                                  for g in (0, 1) for d in (0, 1) for b in (0, 1)])
         self.rows = np.array(self.rows)[:, None]
+        self.reverse_rows = np.array(self.reverse_rows)[:, None]
         self.sign = np.array([[1.0 if instance_polarity(physical.instance) == "n" else -1.0] for physical in physicals])
         self.scale = np.array([physical.scale for physical in physicals])[:, None, None, None]
         names = [name for physical in physicals for name in (physical.drain, physical.gate, physical.source, physical.bulk)]
@@ -362,8 +423,8 @@ class _CapacitancePlan:
         vd, vg, vs, vb = np.moveaxis(voltages.reshape(len(self.sign), 4, -1), 1, 0)
         forward, vgs, vds, vsb = oriented(self.sign, vd, vg, vs, vb)
 
-        # trilinear, held at the edges of the grid
-        base = self.rows * self.block
+        # trilinear, held at the edges of the grid; a device conducting backwards reads its exchanged twin's table
+        base = np.where(forward, self.rows, self.reverse_rows) * self.block
         fractions = []
         for axis, value, stride in zip(self.axes, (vgs, vds, vsb), self.strides):
             clipped = np.minimum(np.maximum(value, axis[0]), axis[-1])

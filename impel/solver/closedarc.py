@@ -76,6 +76,7 @@ def node_capacitance(arc, node):
         voltages = [circuit.voltage(name, state, vin) for name in names]
         matrix = terminal_matrix(physical.instance, *voltages)[0] * physical.scale
         total += sum(float(matrix[index, index]) for index, name in enumerate(names) if name == node)
+    total += sum(wire.farads for wire in circuit.wires if node in (wire.node_a, wire.node_b))
     return total
 
 

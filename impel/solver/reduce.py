@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from impel.cell.network import Leaf, Series
-from impel.solver.circuit import INPUT, Element, Junction, Physical, Projection, ReducedCircuit, SolverError
+from impel.solver.circuit import INPUT, Element, Junction, Physical, Projection, ReducedCircuit, SolverError, Wire
 from impel.solver.leakage import balance, cell_nodes
 from impel.solver.stack import MergedStack, parallel_width, series_width
 
@@ -169,7 +169,8 @@ def build_arc(cell, fit, pin, side, edge, vdd):
             builder.projections[node] = Projection(dc[node])
 
     physicals = _physicals(cell, fit, pin)
-    circuit = ReducedCircuit(builder.nodes, rails, builder.elements, physicals, builder.projections, cell.output, cell.output)
+    circuit = ReducedCircuit(builder.nodes, rails, builder.elements, physicals, builder.projections, cell.output, cell.output,
+                             _wires(cell, pin))
     initial = np.array([dc[node] for node in builder.nodes])
     return Arc(cell.name, pin, dict(side), edge, conducting.position, vdd, circuit, initial, dc,
                vin_start, vin_end, conducting, parasitic, builder.groups)
@@ -187,6 +188,13 @@ def _physicals(cell, fit, pin):
         merged[key] = Physical(fit.instance(device.signature), _name(drain, pin), _name(device.gate, pin),
                                _name(source, pin), device.bulk, 1.0, device.name)
     return list(merged.values())
+
+
+def _wires(cell, pin):
+    """The netlist's capacitors that can carry charge: two distinct nodes and a non-zero value."""
+    return [Wire(_name(capacitor.node_a, pin), _name(capacitor.node_b, pin), capacitor.farads)
+            for capacitor in cell.subckt.capacitors
+            if capacitor.farads != 0.0 and capacitor.node_a != capacitor.node_b]
 
 
 def _name(node, pin):

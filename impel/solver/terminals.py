@@ -63,7 +63,9 @@ def terminal_matrix(instance, vd, vg, vs, vb):
     sign = 1.0 if instance_polarity(instance) == "n" else -1.0
     forward, vgs, vds, vsb = oriented(sign, vd, vg, vs, vb)
     matrix = instance.matrix(vgs, vds, vsb)
-    exchanged = matrix[..., SWAP, :][..., :, SWAP]
+    reverse = getattr(instance, "reverse_matrix", None)
+    backward = matrix if reverse is None else reverse.matrix(vgs, vds, vsb)
+    exchanged = backward[..., SWAP, :][..., :, SWAP]
     return np.where(forward[..., None, None], matrix, exchanged)
 
 

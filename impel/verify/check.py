@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from impel import kit as kits
-from impel.cell.netlist import read_spice
+from impel.char import library_folder
 from impel.cell.network import analyse
 from impel.files import write_json
 from impel.liberty.table import interpolate
@@ -39,7 +39,7 @@ def parse_point(text):
     return Point(pin, edge, slew, load)
 
 
-def check_point(cell, analysed, header, point, corner):
+def check_point(cell, analysed, header, point, corner, variant="plain"):
     """Liberty against one ngspice transient at one point of every vector of an arc, at the arc's bound, and the pin's
     default group against the slowest of them where its tables are not those of its only vector."""
     pin_arcs = liberty_arcs(cell, analysed, [point.pin])
@@ -51,7 +51,7 @@ def check_point(cell, analysed, header, point, corner):
     measured = []
     for arc in arcs:
         measured.append(measure_arc(cell.name, point.pin, arc.side, arc.input_edge, [(point.slew, point.load)],
-                                    corner=corner, thresholds=header, output_edge=arc.edge,
+                                    corner=corner, variant=variant, thresholds=header, output_edge=arc.edge,
                                     tag=f"check-{cell.name}-{point.pin}-{point.edge}")[0])
         relative = relative_bound(arc.position)
         for figure, table, reference in (("delay", arc.delay, measured[-1].delay),
@@ -71,15 +71,15 @@ def check_point(cell, analysed, header, point, corner):
 
 def check_points(args, cell_name):
     points = [parse_point(text) for text in args.point]
-    path = Path(args.lib_dir) / args.corner / f"{cell_name}.lib"
+    analysed = analyse(spice.cell_subckt(kits.kit(args.pdk), cell_name, args.netlist))
+    path = library_folder(args.lib_dir, args.corner, args.netlist) / f"{cell_name}.lib"
     header, cell = read_cell(path, cell_name)
     if args.pending:
         # the point check applies no row, but a list that the dense check would refuse stops it too
-        spice.cell_rows(cell, arc_rows(read_pending(args.pending), args.pending))
-    analysed = analyse(read_spice(kits.kit(args.pdk).spice, cell_name))
+        spice.cell_rows(cell, arc_rows(read_pending(args.pending), args.pending, args.netlist))
     failed = 0
     for point in points:
-        verdicts, same = check_point(cell, analysed, header, point, args.corner)
+        verdicts, same = check_point(cell, analysed, header, point, args.corner, args.netlist)
         for line in same:
             print(line)
         for group, figure, verdict in verdicts:
@@ -115,9 +115,9 @@ def main(args):
 
     pending = Path(args.pending) if args.pending else None
     result = spice.verify_cell(cell_name, corner=args.corner, lib_dir=args.lib_dir, fit_dir=args.fit, seed=args.seed,
-                               pins=args.pin or None, pending=pending, kit_name=args.pdk)
+                               pins=args.pin or None, pending=pending, kit_name=args.pdk, variant=args.netlist)
     print(spice.render_text(result))
-    target = Path(args.json) if args.json else BUILD / "verify" / args.corner / f"{cell_name}.json"
+    target = Path(args.json) if args.json else BUILD / "verify" / library_folder("", args.corner, args.netlist) / f"{cell_name}.json"
     # a narrowed or reseeded run leaves the default record alone unless told where to write
     if args.json or (not args.pin and args.seed == spice.DEFAULT_SEED):
         write_json(target, spice.document(result))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from impel import kit as kits
 from impel import ngspice
-from impel.cell.netlist import read_spice
+from impel.char import library_folder
 from impel.cell.network import analyse
 from impel.files import write_json
 from impel.liberty.shipped import LibertyError
@@ -16,7 +16,7 @@ from impel.solver.leakage import cell_leakage, full_states, input_states, when_s
 from impel.verify import operating
 from impel.solver.leakage import KIND_NAMES
 from impel.verify.operating import GMINS, LeakageCell
-from impel.verify.spice import load_fit, read_cell
+from impel.verify.spice import cell_subckt, load_fit, read_cell
 from impel.verify.transient import cell_netlist
 
 RELATIVE = 0.05  # of ngspice
@@ -307,24 +307,24 @@ class LeakageResult:
 
 # CELL
 def verify_leakage(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build/fit", pending=None,
-                   kit_name="sky130A"):
+                   kit_name="sky130A", variant="plain"):
     kit = kits.kit(kit_name)
     cell_name = kit.full_name(cell)
     settings = kit.corner(corner)
-    subckt = read_spice(kit.spice, cell_name)
+    subckt = cell_subckt(kit, cell_name, variant)
     analysed = analyse(subckt)
-    liberty = read_liberty_leakage(Path(lib_dir) / corner / f"{cell_name}.lib", cell_name, analysed.inputs)
+    liberty = read_liberty_leakage(library_folder(lib_dir, corner, variant) / f"{cell_name}.lib", cell_name, analysed.inputs)
     row = None
     if pending is not None:
-        row = leak_rows(read_pending(pending), pending).get(cell_name)
-    fit = load_fit(fit_dir, corner, subckt)
+        row = leak_rows(read_pending(pending), pending, variant).get(cell_name)
+    fit = load_fit(fit_dir, corner, subckt, variant)
     model_states = cell_leakage(analysed, fit, settings.vdd)
     ports = set(subckt.ports)
     if row is not None:
         internal = sorted({node for state in model_states for node in state.nodes if node not in ports})
         check_row(row, analysed, internal, pending)
 
-    netlist = cell_netlist(cell_name, "plain", kit_name).text
+    netlist = cell_netlist(cell_name, variant, kit_name).text
     found, sessions = operating.measure([LeakageCell(analysed, netlist, input_states(analysed))], corner, kit_name)
     if len(found) != 1:
         raise LeakageError(f"ngspice gave {len(found)} cells of .op results for {cell_name}")
@@ -463,9 +463,9 @@ def main(args):
     """0 when every figure passes or stays within the cell's leak row, 1 on a miss; a stop before a verdict raises."""
     pending = Path(args.pending) if args.pending else None
     result = verify_leakage(args.cell, corner=args.corner, lib_dir=args.lib_dir, fit_dir=args.fit, pending=pending,
-                            kit_name=args.pdk)
+                            kit_name=args.pdk, variant=args.netlist)
     print(render_text(result))
-    target = Path(args.json) if args.json else BUILD / "verify" / args.corner / f"{result.cell}.leakage.json"
+    target = Path(args.json) if args.json else BUILD / "verify" / library_folder("", args.corner, args.netlist) / f"{result.cell}.leakage.json"
     write_json(target, document(result))
     print(f"wrote {target}")
     return 0 if result.passed else 1

@@ -7,9 +7,9 @@ import numpy as np
 
 from impel import kit as kits
 from impel import ngspice
-from impel.cell.netlist import read_spice
+from impel.cell.netlist import NetlistError, read_variant
 from impel.cell.network import analyse
-from impel.char import fit_path
+from impel.char import fit_path, library_folder
 from impel.device import model as device_model
 from impel.liberty.merge import named_groups, supplies
 from impel.liberty.reader import read_library
@@ -29,7 +29,6 @@ EDGES = ("rise", "fall")
 DEFAULT_POSITION = "default"  # a pin's group without a condition, judged against the slowest of its vectors
 BINS = (-math.inf, -1.0, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0, math.inf)  # signed error over its bound
 ROW_DIGITS = 0.005  # ps, half the last digit of a figure on an arc row
-VARIANT = "plain"
 
 
 class VerifyError(Exception):
@@ -322,16 +321,24 @@ class ArcResult:
 
 
 # CELL
-def load_fit(fit_dir, corner, subckt):
-    path = fit_path(fit_dir, corner, VARIANT)
+def load_fit(fit_dir, corner, subckt, variant="plain"):
+    path = fit_path(fit_dir, corner, variant)
     if not path.is_file():
-        raise VerifyError(f"no device fit at {path}; run impel fit first")
+        raise VerifyError(f"no device fit at {path}; run impel fit --netlist {variant} first")
     fit = device_model.load(path)
-    if fit.corner != corner or fit.variant != VARIANT:
-        raise VerifyError(f"{path} was fitted for {fit.corner} {fit.variant}, not {corner} {VARIANT}")
+    if fit.corner != corner or fit.variant != variant:
+        raise VerifyError(f"{path} was fitted for {fit.corner} {fit.variant}, not {corner} {variant}")
     if fit.cell_digests.get(subckt.name) != subckt.digest:
-        raise VerifyError(f"{path} was not fitted for the kit's {subckt.name}; run impel fit with that cell")
+        raise VerifyError(f"{path} was not fitted for the {variant} netlist of {subckt.name} ({subckt.path}); "
+                          f"run impel fit --netlist {variant} with that cell")
     return fit
+
+
+def cell_subckt(kit, cell_name, variant):
+    try:
+        return read_variant(kit, cell_name, variant)
+    except NetlistError as error:
+        raise VerifyError(str(error)) from None
 
 
 def read_cell(path, cell_name):
@@ -354,6 +361,7 @@ class CellResult:
     sessions: list  # {"log", "points", "cpu_seconds"}
     same: list = field(default_factory=list)  # a line for each default group edge equal to its only vector
     transients: int = 0  # simulated, each shared by every point that asks for the same stimulus
+    variant: str = "plain"
 
     @property
     def points(self):
@@ -395,20 +403,20 @@ def cell_rows(cell, rows):
 
 
 def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build/fit", seed=DEFAULT_SEED, pins=None,
-                pending=None, kit_name="sky130A"):
+                pending=None, kit_name="sky130A", variant="plain"):
     kit = kits.kit(kit_name)
     cell_name = kit.full_name(cell)
     settings = kit.corner(corner)
-    path = Path(lib_dir) / corner / f"{cell_name}.lib"
+    subckt = cell_subckt(kit, cell_name, variant)
+    path = library_folder(lib_dir, corner, variant) / f"{cell_name}.lib"
     header, liberty_cell = read_cell(path, cell_name)
     own_rows, default_rows = {}, {}
     if pending is not None:
-        own_rows, default_rows = cell_rows(liberty_cell, arc_rows(read_pending(pending), pending))
-    subckt = read_spice(kit.spice, cell_name)
+        own_rows, default_rows = cell_rows(liberty_cell, arc_rows(read_pending(pending), pending, variant))
     analysed = analyse(subckt)
     arcs = liberty_arcs(liberty_cell, analysed, pins)
     defaults, same = default_arcs(liberty_cell, arcs, pins)
-    fit = load_fit(fit_dir, corner, subckt)
+    fit = load_fit(fit_dir, corner, subckt, variant)
 
     # POINTS
     # A default group is simulated on every vector of its pin at each of its points.
@@ -435,8 +443,8 @@ def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build
     sessions = []
     short = cell_name.removeprefix(kit.prefix)
     distinct, where = shared_stimuli(stimuli)
-    measured = measure_points(cell_name, distinct, corner=corner, variant=VARIANT, thresholds=header,
-                              tag=f"verify-{short}", cache=False, kit_name=kit_name, sessions_cpu=sessions)
+    measured = measure_points(cell_name, distinct, corner=corner, variant=variant, thresholds=header,
+                              tag=f"verify-{short}" if variant == "plain" else f"verify-{short}-{variant}", cache=False, kit_name=kit_name, sessions_cpu=sessions)
     if len(measured) != len(distinct):
         raise VerifyError(f"ngspice gave {len(measured)} results for {len(distinct)} transients of {cell_name}")
     measured = [measured[index] for index in where]
@@ -451,7 +459,7 @@ def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build
             else:
                 point.reference = found[0]
     return CellResult(cell_name, corner, seed, str(path), [result.summarise() for result in results], sessions, same,
-                      len(distinct))
+                      len(distinct), variant)
 
 
 def shared_stimuli(stimuli):
@@ -500,7 +508,7 @@ def bin_labels():
 
 
 def render_text(result):
-    lines = [f"impel verify {result.cell} --spice: {result.corner}, seed {result.seed}, {result.points} points on "
+    lines = [f"impel verify {result.cell} --spice: {result.corner}, {result.variant} netlist, seed {result.seed}, {result.points} points on "
              f"{result.transients} transients in {len(result.sessions)} ngspice sessions, {result.cpu_seconds:.1f} s of ngspice CPU",
              f"Liberty: {result.liberty}",
              f"bound: {RELATIVE * 100:g} % of |ngspice| or {FLOOR * 1e3:g} ps, whichever is larger; "
@@ -551,6 +559,7 @@ def document(result):
     return {
         "cell": result.cell,
         "corner": result.corner,
+        "netlist": result.variant,
         "seed": result.seed,
         "liberty": result.liberty,
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),

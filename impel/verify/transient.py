@@ -119,11 +119,11 @@ class Netlist:
 
 
 def netlist_path(kit, cell, variant):
-    if variant == "plain":
-        return kit.spice
+    if variant not in VARIANTS:
+        raise TransientError(f"unknown netlist variant '{variant}', available: {', '.join(VARIANTS)}")
     if variant == "extracted":
         return BUILD / "extracted" / f"{cell}.spice"
-    raise TransientError(f"unknown netlist variant '{variant}', available: {', '.join(VARIANTS)}")
+    return kit.spice
 
 
 def cut_subcircuit(text, cell, path):
