@@ -16,7 +16,7 @@ CELLS := cells.txt
 LIBRARY := build/lib/impel_sky130_fd_sc_hd__$(CORNER).lib
 
 .PHONY: all venv fit char char-only char-leakage lib merge check test verify verify-cells verify-leakage signoff pending \
-	reports verify-report leakage-report stack-bench bench clean
+	reports verify-report leakage-report stack-bench bench clean extract
 
 all: lib
 
@@ -51,6 +51,18 @@ lib: char
 merge: $(STAMP)
 	$(BIN)/python -m impel.liberty.merge --pending signoff/pending --config impel --corner $(PROCESS) \
 		-o $(LIBRARY) $(foreach cell,$(shell grep -v '^#' $(CELLS)),build/lib/$(CORNER)/$(cell).lib)
+
+# EXTRACTION
+EXTRACTED_CELLS := cells_extracted.txt
+
+# Every cell is extracted, also after one fails, before the step fails.
+extract: $(STAMP)
+	@failed=""; \
+	for cell in $$(grep -v '^#' $(EXTRACTED_CELLS)); do \
+		echo "$(IMPEL) extract $$cell"; \
+		$(IMPEL) extract $$cell || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "impel extract: failed for$$failed"; exit 1; fi
 
 # CHECKS
 test: $(STAMP)

@@ -40,6 +40,14 @@ def command_verify(args):
     return check.main(args)
 
 
+def command_extract(args):
+    from impel.cell import extract
+
+    result = extract.extract_cell(args.cell, Path(args.output), pdk=args.pdk)
+    print(f"impel extract: {result.path} with {result.transistors} transistors and {result.capacitors} capacitors "
+          f"(Magic {result.magic}), log {result.log}")
+
+
 def command_study(args):
     from impel.study import stack
 
@@ -153,6 +161,22 @@ def build_parser():
                              "otherwise)")
     verify.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
     verify.set_defaults(handler=command_verify)
+
+    # EXTRACT
+    extract = commands.add_parser(
+        "extract", help="extract a cell's layout with Magic",
+        description="Extracts the kit's layout (mag) of one cell with Magic and extract/extract.tcl, with coupling\n"
+                    "and ground capacitance and no resistance, into OUTPUT/CELL.spice, and writes Magic's log to\n"
+                    "OUTPUT/CELL.log. The subckt must match the kit's SPICE netlist of the cell in its ports, its\n"
+                    "device count and every model, w and l. Magic runs in build/runs/extract-CELL.",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog="environment:\n  PDK_ROOT    folder that holds sky130A (required)\n",
+    )
+    extract.add_argument("cell", help="cell name, with or without the kit's prefix")
+    extract.add_argument("-o", "--output", default="build/extracted",
+                         help="folder of the extracted netlists and Magic logs (default: %(default)s)")
+    extract.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
+    extract.set_defaults(handler=command_extract)
 
     # STUDY
     study = commands.add_parser(

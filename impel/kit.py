@@ -18,6 +18,7 @@ KITS = {
         "liberty": "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
         "lef": "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
         "mag": "sky130A/libs.ref/sky130_fd_sc_hd/mag",
+        "magicrc": "sky130A/libs.tech/magic/sky130A.magicrc",
     },
 }
 
@@ -96,6 +97,10 @@ class Kit:
     @property
     def mag(self):
         return self._path("mag")
+
+    @property
+    def magicrc(self):
+        return self._path("magicrc")
 
     @property
     def corners(self):

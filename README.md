@@ -40,6 +40,7 @@ prints them as a table at its end.
 | tool | use |
 |---|---|
 | ngspice 45 | device sweeps, reference transients |
+| Magic 8.3.629 | extraction of the cells' layouts for the extracted netlist variant |
 | `signoff` | the project's sign-off: reading, kit median, delay and slew against ngspice, faults |
 | OpenSTA (`sta`), Yosys | reading the written Liberty (through `signoff`) |
 | Python 3.11 | the package, with numpy, scipy, lmfit, liberty-parser, jinja2 and pytest, all served by PyPI |
@@ -60,6 +61,8 @@ unmet figure and every part of the specification not built yet.
 | `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
 | `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
 | `impel verify CELL --leakage [--pending signoff/pending]` | every leakage_power group and cell_leakage_power of the written Liberty against ngspice .op of every full input state, and every internal node against the leakage balance, build/verify/CORNER/CELL.leakage.json; exits 0 when everything passes, 1 when a state or node misses or a left-out cell is worse than its row, 2 when the check stops before a verdict |
+| `impel extract CELL [-o build/extracted]` | build/extracted/CELL.spice, the cell's layout extracted by Magic with extract/extract.tcl, and Magic's log build/extracted/CELL.log |
+| `make extract` | `impel extract` for every cell of cells_extracted.txt (nand4_1 and a221oi_1) |
 | `make reports` | reports/first-cells.md, reports/verify-tt.md and reports/leakage-tt.md |
 | `make stack-bench` | reports/stack-bench.md: the stacked-device bench of the paper's Section III.C on sky130, our current balance of all three currents against ngspice .op |
 | `python -m impel.liberty.difference BEFORE AFTER [-o FILE] [--note TEXT]` | every table of two builds of a per-cell Liberty (or a folder of them and the later files) compared at their shared grid points, naming each table that moved by more than 0.2 ps or 0.2 %, whichever is larger; exits 1 when one moved |
@@ -68,6 +71,17 @@ unmet figure and every part of the specification not built yet.
 Every command needs `PDK_ROOT`. `IMPEL_JOBS` sets the number of worker processes
 and ngspice sessions run at once (default: the number of cores), and each ngspice
 runs with one thread.
+
+`impel extract` runs Magic on the kit's mag view in build/runs/extract-CELL with a copy of
+the kit's magicrc. The netlist keeps every coupling and ground capacitor (`ext2spice
+cthresh 0`) and no resistance, one line per drawn device (`merge none`), and every
+device's own ad, as, pd and ps in um, as the kit's model library sets scale=1u. Magic
+prints a capacitor below 1 aF as 0. Its capacitor order changes from run to run, so the
+capacitors are sorted by their nodes and numbered again, which keeps the file and its
+digest the same for the same layout. The command fails on a non-zero exit of Magic, on
+any error or warning in its log other than the open-file limit of Tcl 8, on a missing
+or empty netlist, and on a subckt that differs from the kit's SPICE netlist in its
+ports, device count, models, w or l.
 
 An arc that misses is left out of the merged library by an `arc:` row of
 signoff/pending, keyed by cell, pin, output edge and the group's `when` exactly as
@@ -96,7 +110,8 @@ console script `impel` does the same thing from an installed package.
 | path | contents |
 |---|---|
 | impel/device/ | device laws (strong, moderate and subthreshold channel, GIDL and GISL, junctions), the fit, terminal capacitance matrices |
-| impel/cell/ | netlist readers, series-parallel networks, functions and vectors |
+| impel/cell/ | netlist readers, series-parallel networks, functions and vectors, the Magic extraction |
+| extract/ | extract.tcl, the Magic script of `impel extract` |
 | impel/solver/ | stack reduction, the DC balance of all three currents (initial nodes and leakage per state), integrated charge balance, closed forms |
 | impel/liberty/ | shipped header and grids, writer, merge, grid refinement, the difference of two builds |
 | impel/verify/ | transients and .op decks, the points of each arc, the judgement and the reports of `impel verify` |
