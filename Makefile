@@ -16,7 +16,7 @@ CELLS := cells.txt
 LIBRARY := build/lib/impel_sky130_fd_sc_hd__$(CORNER).lib
 
 .PHONY: all venv fit char char-only char-leakage lib merge check test verify verify-cells verify-leakage signoff pending \
-	reports verify-report leakage-report stack-bench bench clean
+	reports verify-report leakage-report compare-report stack-bench bench clean
 
 all: lib
 
@@ -107,6 +107,10 @@ verify-report: verify
 leakage-report: lib
 	$(MAKE) --no-print-directory verify-leakage
 	$(BIN)/python -m impel.verify.leakreport --corner $(CORNER) --cells $(CELLS) -o reports/leakage-tt.md
+
+# reads the signoff runs of impel and impel_extracted as they stand
+compare-report: $(STAMP)
+	$(IMPEL) compare --shipped $(CORNER) --report reports/compare-tt.md
 
 stack-bench: fit
 	$(IMPEL) study stack --corner $(CORNER) -o reports/stack-bench.md

@@ -40,6 +40,12 @@ def command_verify(args):
     return check.main(args)
 
 
+def command_compare(args):
+    from impel import compare
+
+    return compare.main(args)
+
+
 def command_study(args):
     from impel.study import stack
 
@@ -154,6 +160,36 @@ def build_parser():
     verify.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
     verify.set_defaults(handler=command_verify)
 
+    # COMPARE
+    compare = commands.add_parser(
+        "compare", help="histograms of our written tables against the kit's, from signoff's reference table",
+        description="Reads what signoff run signoff/NAME.toml leaves behind for every configuration NAME:\n"
+                    "build/signoff/NAME/models/reference.CORNER.csv, report.json, and the library that the report\n"
+                    "names, for the slew and load of every entry. Prints per cell and arc a histogram of the signed\n"
+                    "error (ours - kit) / |kit| in %, with bin edges at -50, -25, -10, -5, 0, 5, 10, 25 and 50 %.\n"
+                    "Each bin holds its lower edge, so an error of exactly 5 % counts in 5 to 10 and one of exactly\n"
+                    "-5 % in -5 to 0. Then the median of |error| per arc, cell, table kind and configuration, and the\n"
+                    "worst entries. The median over every entry must agree with signoff's figure within 0.001\n"
+                    "percentage points.",
+        epilog="Exit status: 0 when every configuration's median agrees with signoff's figure, 1 when one does not, "
+               "2 when the comparison stops before that (a usage error, a missing configuration folder, report, "
+               "table or library, a garbled line or any other error).\n\n"
+               "environment:\n  PDK_ROOT    folder that holds sky130A (required)\n",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+    )
+    compare.add_argument("--shipped", required=True, metavar="CORNER",
+                         help="corner of the kit's shipped tables, named as the kit names its Liberty files: process, "
+                              "temperature in degrees C and supply in V, such as tt_025C_1v80; its process part is "
+                              "signoff's corner (required; default: none)")
+    compare.add_argument("--config", action="append", metavar="NAME",
+                         help="configuration whose signoff run in build/signoff/NAME is read (repeatable; "
+                              "default: impel and impel_extracted)")
+    compare.add_argument("--report", default=None, metavar="FILE",
+                         help="Markdown report to write as well, whose analysis section is the text of "
+                              "compare-notes.md in the same folder when that file exists (default: none)")
+    compare.add_argument("--pdk", default="sky130A", help="kit under PDK_ROOT (default: %(default)s)")
+    compare.set_defaults(handler=command_compare)
+
     # STUDY
     study = commands.add_parser(
         "study", help="rebuild a bench of the paper on the kit",
@@ -177,16 +213,17 @@ def build_parser():
 
 def main(argv=None):
     args = build_parser().parse_args(argv)
-    # verify keeps 1 for a measured miss, so that a check which never reached its verdict is told apart
-    no_verdict = 2 if args.command == "verify" else 1
+    # verify and compare keep 1 for a verdict, so that a check which never reached one is told apart
+    verdicts = ("verify", "compare")
+    no_verdict = 2 if args.command in verdicts else 1
     try:
         status = args.handler(args)
     except Exception as error:  # every command names what failed and exits non-zero
         name = type(error).__name__
         print(f"impel {args.command}: {name}: {error}", file=sys.stderr)
         return no_verdict
-    if args.command == "verify" and status not in (0, 1):
-        print(f"impel verify: no verdict (the check returned {status!r})", file=sys.stderr)
+    if args.command in verdicts and status not in (0, 1):
+        print(f"impel {args.command}: no verdict (the check returned {status!r})", file=sys.stderr)
         return no_verdict
     return int(status or 0)
 

@@ -60,6 +60,8 @@ unmet figure and every part of the specification not built yet.
 | `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
 | `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
 | `impel verify CELL --leakage [--pending signoff/pending]` | every leakage_power group and cell_leakage_power of the written Liberty against ngspice .op of every full input state, and every internal node against the leakage balance, build/verify/CORNER/CELL.leakage.json; exits 0 when everything passes, 1 when a state or node misses or a left-out cell is worse than its row, 2 when the check stops before a verdict |
+| `impel compare --shipped tt_025C_1v80 [--config NAME] [--report FILE]` | FILE when given, and prints per cell and arc a histogram of the signed error of our tables against the kit's, with the median and the worst entry, and per configuration (default: impel and impel_extracted) the medians per cell and table kind and the five worst entries, all read from build/signoff/NAME as `signoff run` left it; exits 0 when the median over every entry agrees with signoff's figure within 0.001 percentage points, 1 when it does not, 2 when an input is missing or garbled |
+| `make compare-report` | reports/compare-tt.md from `impel compare`, with reports/compare-notes.md as its analysis |
 | `make reports` | reports/first-cells.md, reports/verify-tt.md and reports/leakage-tt.md |
 | `make stack-bench` | reports/stack-bench.md: the stacked-device bench of the paper's Section III.C on sky130, our current balance of all three currents against ngspice .op |
 | `python -m impel.liberty.difference BEFORE AFTER [-o FILE] [--note TEXT]` | every table of two builds of a per-cell Liberty (or a folder of them and the later files) compared at their shared grid points, naming each table that moved by more than 0.2 ps or 0.2 %, whichever is larger; exits 1 when one moved |
