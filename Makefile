@@ -147,6 +147,13 @@ check: $(STAMP)
 	$(call timed,verify) $(MAKE) --no-print-directory verify-cells
 	$(call timed,leakage) $(MAKE) --no-print-directory verify-leakage
 	$(call timed,signoff) signoff run signoff/impel.toml
+	$(call timed,extract) $(MAKE) --no-print-directory extract
+	$(call timed,fit-extracted) $(MAKE) --no-print-directory fit-extracted
+	$(call timed,char-extracted) $(MAKE) --no-print-directory char-extracted
+	$(call timed,merge-extracted) $(MAKE) --no-print-directory merge-extracted
+	$(call timed,verify-extracted) $(MAKE) --no-print-directory verify-extracted verify-leakage-extracted
+	$(call timed,signoff-extracted) signoff run signoff/impel_extracted.toml
+	$(call timed,compare) $(IMPEL) compare --shipped $(CORNER)
 	@$(BIN)/python -m impel.bench --print-steps $(STEPS)
 
 # REPORTS

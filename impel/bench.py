@@ -30,6 +30,13 @@ STEP_NAMES = {
     "verify": "impel verify --spice, every cell",
     "leakage": "impel verify --leakage, every cell",
     "signoff": "signoff run, with the fault rebuilds",
+    "extract": "impel extract, every cell of cells_extracted.txt",
+    "fit-extracted": "impel fit --netlist extracted",
+    "char-extracted": "impel char --netlist extracted",
+    "merge-extracted": "merge of the extracted library",
+    "verify-extracted": "impel verify --spice and --leakage, extracted netlists",
+    "signoff-extracted": "signoff run of the extracted library, with the fault rebuilds",
+    "compare": "impel compare against the kit's tables",
 }
 
 

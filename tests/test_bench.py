@@ -10,6 +10,13 @@ merge 2.0 0.5 3.0
 verify 600.0 10.0 320.0
 leakage 54.0 0.0 30.0
 signoff 350.0 8.0 160.0
+extract 1.0 0.0 1.0
+fit-extracted 1.0 0.0 1.0
+char-extracted 1.0 0.0 1.0
+merge-extracted 1.0 0.0 1.0
+verify-extracted 1.0 0.0 1.0
+signoff-extracted 1.0 0.0 1.0
+compare 1.0 0.0 1.0
 """
 
 
@@ -27,7 +34,7 @@ def test_step_log_is_read(tmp_path):
     table = "\n".join(bench.steps_table(rows, "steps.txt"))
     assert "| impel verify --spice, every cell | 10.2 | 5.3 |" in table
     assert "| impel verify --leakage, every cell | 0.9 | 0.5 |" in table
-    assert "| total | 23.1 | 11.9 |" in table
+    assert "| total | 23.2 | 12.0 |" in table
 
 
 @pytest.mark.parametrize("text", [
@@ -111,7 +118,7 @@ def test_projected_steps_by_hand(tmp_path):
     assert projected["pytest"] == pytest.approx(93.0 / 60)
     table = "\n".join(bench.steps_table(rows, "steps.txt", projected))
     assert projected["leakage"] == pytest.approx(54.0 / 60)
-    assert f"| total | 23.1 | 11.9 | {sum(projected.values()):.1f} |" in table
+    assert f"| total | 23.2 | 12.0 | {sum(projected.values()):.1f} |" in table
 
 
 def test_fault_share_from_the_report(tmp_path):

@@ -73,3 +73,26 @@ def test_pin_to_output_wire_adds_twice_its_value_to_the_pin_capacitance(fitted):
     before, _ = pin_capacitance(plain, fitted, "A", {}, 1.8)
     after, _ = pin_capacitance(wired, fitted, "A", {}, 1.8)
     assert after - before == pytest.approx(2.5 * FEMTO, rel=1e-3)
+
+
+# TERMINALS OF AN EXTRACTED DEVICE
+class _Fit:
+    def instance(self, signature):
+        return signature
+
+
+def test_capacitance_entry_keeps_the_device_orientation_and_merges_mirrored_fingers():
+    from impel.cell.netlist import Transistor
+    from impel.solver.reduce import _physicals
+
+    model = "sky130_fd_pr__pfet_01v8_hvt"
+    first = Transistor("X0", "Y", "B", "VPWR", "VPB", model, 1.0, 0.15, 0.165, 0.135, 1.33, 1.27)
+    mirrored = Transistor("X1", "VPWR", "B", "Y", "VPB", model, 1.0, 0.15, 0.135, 0.165, 1.27, 1.33)
+    other = Transistor("X2", "VPWR", "C", "Y", "VPB", model, 1.0, 0.15, 0.3, 0.165, 2.6, 1.33)
+
+    class Cell:
+        subckt = type("Subckt", (), {"transistors": [first, mirrored, other]})
+
+    found = _physicals(Cell, _Fit(), "A")
+    assert [(item.drain, item.source, item.scale) for item in found] == [("Y", "VPWR", 2.0), ("VPWR", "Y", 1.0)]
+    assert found[0].instance == first.signature and found[1].instance == other.signature

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from impel.cell.network import Leaf, Series
+from impel.device.capmatrix import swapped
 from impel.solver.circuit import INPUT, Element, Junction, Physical, Projection, ReducedCircuit, SolverError, Wire
 from impel.solver.leakage import balance, cell_nodes
 from impel.solver.stack import MergedStack, parallel_width, series_width
@@ -180,13 +181,15 @@ def _physicals(cell, fit, pin):
     """One capacitance entry per signature and terminal nodes; equal fingers share an entry with a scale."""
     merged = {}
     for device in cell.subckt.transistors:
-        drain, source = sorted((device.drain, device.source))
-        key = (device.signature, drain, device.gate, source, device.bulk)
+        # a finger drawn the other way round is the same device with its areas exchanged
+        key = (device.signature, device.drain, device.gate, device.source, device.bulk)
+        if device.source < device.drain:
+            key = (swapped(device.signature), device.source, device.gate, device.drain, device.bulk)
         if key in merged:
             merged[key].scale += 1.0
             continue
-        merged[key] = Physical(fit.instance(device.signature), _name(drain, pin), _name(device.gate, pin),
-                               _name(source, pin), device.bulk, 1.0, device.name)
+        merged[key] = Physical(fit.instance(device.signature), _name(device.drain, pin), _name(device.gate, pin),
+                               _name(device.source, pin), device.bulk, 1.0, device.name)
     return list(merged.values())
 
 

@@ -17,11 +17,15 @@ Two commands set everything up on a fresh machine, from the repository's root:
 
 ```
 make lib      # creates .venv, installs the package, fits the devices, writes build/lib/
-make check    # unit tests, the library, signoff/pending, impel verify --spice and --leakage on every cell, then signoff run
+make check    # unit tests, both libraries, signoff/pending, impel verify on every cell, signoff run, impel compare
 ```
 
 The cells are listed in cells.txt: inv_8, nand4_1, nor3_2, nand2_1, nor2_1, a221oi_1,
-o311ai_1 and a2111oi_2.
+o311ai_1 and a2111oi_2. A second library holds nand4_1 and a221oi_1 (cells_extracted.txt)
+characterised on their layouts extracted by Magic, with every junction area and
+perimeter and every wiring capacitor: `make extract fit-extracted extracted` writes
+build/lib/tt_025C_1v80_extracted/ and build/lib/impel_sky130_fd_sc_hd__tt_025C_1v80_extracted.lib,
+and signoff/impel_extracted.toml points signoff at the same extracted netlists.
 
 `make lib` writes one Liberty file per cell in build/lib/tt_025C_1v80/ and the
 merged library build/lib/impel_sky130_fd_sc_hd__tt_025C_1v80.lib. The merge
@@ -29,7 +33,10 @@ leaves out every cell and arc that signoff/pending lists. `make check` fails whe
 a unit test fails, when a `miss:` row of signoff/pending names one of our accuracy
 gates, when `impel verify --spice` finds an arc of a cell in cells.txt that misses
 its bound, when `impel verify --leakage` finds a state or an internal node that
-misses its bound, or when `signoff run` fails. An arc that an `arc:` row leaves out is
+misses its bound, or when `signoff run` fails, and the same for the extracted library,
+whose own rows are `arc:extracted/CELL/PIN/EDGE/WHEN` and `leak:extracted/CELL`. The
+last step, `impel compare`, fails when its median of our tables against the kit's
+differs from the one signoff reports. An arc that an `arc:` row leaves out is
 still verified, and fails when it is worse than the figure its row records. CI
 runs `.ci/run`, which installs what it uses and then runs `make check`. Each step of
 the run appends its CPU and wall time to build/ci-steps.txt, and `make check`
@@ -54,11 +61,11 @@ unmet figure and every part of the specification not built yet.
 
 | command | writes |
 |---|---|
-| `impel fit --pdk sky130A --lib tt --temp 25 --vdd 1.80 --netlist plain --cells cells.txt` | build/fit/tt_025C_1v80/plain/devices.json, fit-report.txt, devices.sp; the report gives every law's error on its sweeps, each off-state term (channel, GIDL and GISL, junctions) at ngspice's own bias of every transistor in every input state of the listed cells, and every parameter with what it is for |
-| `impel char cells.txt -o build/lib --corner tt_025C_1v80` | build/lib/tt_025C_1v80/CELL.lib with the timing and one `leakage_power` group per input state, and char.json (CPU per pin and arc, and per cell the leakage states, mean and worst power in pW and leakage CPU) |
+| `impel fit --pdk sky130A --lib tt --temp 25 --vdd 1.80 --netlist plain\|extracted --cells cells.txt` | build/fit/tt_025C_1v80/plain/devices.json (extracted/ for the extracted netlists, which need `impel extract` first), fit-report.txt, devices.sp; the report gives every law's error on its sweeps, each off-state term (channel, GIDL and GISL, junctions) at ngspice's own bias of every transistor in every input state of the listed cells, and every parameter with what it is for |
+| `impel char cells.txt -o build/lib --corner tt_025C_1v80 [--netlist plain\|extracted]` | build/lib/tt_025C_1v80/CELL.lib (tt_025C_1v80_extracted/ for the extracted netlists) with the timing and one `leakage_power` group per input state, and char.json (CPU per pin and arc, and per cell the leakage states, mean and worst power in pW and leakage CPU) |
 | `impel char cells.txt --leakage-only [--only CELL]` | the leakage groups and `cell_leakage_power` of CELL.lib rewritten in place, every other line kept; needs the files of a full `impel char` |
 | `make char-leakage ONLY=CELL` | the same through make, as `make char-only ONLY=CELL` is for a full rebuild of one cell |
-| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
+| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending] [--netlist plain\|extracted]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
 | `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
 | `impel verify CELL --leakage [--pending signoff/pending]` | every leakage_power group and cell_leakage_power of the written Liberty against ngspice .op of every full input state, and every internal node against the leakage balance, build/verify/CORNER/CELL.leakage.json; exits 0 when everything passes, 1 when a state or node misses or a left-out cell is worse than its row, 2 when the check stops before a verdict |
 | `impel extract CELL [-o build/extracted]` | build/extracted/CELL.spice, the cell's layout extracted by Magic with extract/extract.tcl, and Magic's log build/extracted/CELL.log |
