@@ -50,8 +50,9 @@ signoff/pending until it lands.
      - high
      - ``impel fit --netlist plain|extracted`` writes one devices.json per
        variant with the digest of its netlists, and char refuses a mismatch.
-     - tests/test_char.py::test_char_refuses_other_netlists; the extracted
-       median is not built yet (``todo:extraction``)
+     - tests/test_char.py::test_char_refuses_other_netlists and
+       test_char_refuses_a_plain_fit_for_the_extracted_variant; ``signoff run
+       signoff/impel_extracted.toml`` in ``make check``
    * - 4
      - Verification ran only off-grid loads and missed both end loads, Tinref
        and the zero crossing, and its time was four times low.
@@ -647,3 +648,78 @@ before the leakage work, and keep that review's numbers. Row 36 is our own.
        check``; the reference evaluation of
        tests/test_integrated.py::test_evaluation_holds_the_reference_at_every_position,
        made again for nand4_1 D fall
+
+Extracted netlists
+------------------
+
+The extracted nand4_1 and a221oi_1 come from ``impel extract`` (Magic 8.3.629,
+C parasitics only). Their first characterisation, on 2026-12-20, put nand4_1 A fall
+at +8.86 ps (+7.8 %) at 1500 ps and 0.50 fF in dense verification, where the plain
+netlist gives +0.3 ps, and signoff's arcs check failed ten a221oi_1 rise tables by
+5.1 to 7.7 %. The rows below are the causes found with our own ngspice runs of the
+extracted netlist: the arc with its wiring capacitors removed, then also its junction
+areas, and the small-signal capacitance of the output against an ngspice AC run.
+Both netlist variants share the code, so each fix holds for the plain cells too,
+whose instances have no junction area and so never showed the faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 37
+     - The capacitance entries of a cell sorted each transistor's drain and
+       source by name so that mirrored fingers merge, and so put a drain
+       junction of an asymmetric extracted device on its source node. The
+       output capacitance of nand4_1 with A low, B, C and D high and the
+       output held at 0.2 V was 1.951 fF in the model against 1.822 fF in
+       an ngspice AC run of the extracted netlist without wiring
+       capacitors; with every junction area removed both gave 1.169 fF.
+     - high
+     - Each entry keeps its device's own drain and source. A finger drawn
+       the other way round merges with its twin under the signature with
+       drain and source areas exchanged. The same case gives 1.823 fF, and
+       nand4_1 A fall at 1500 ps and 0.50 fF is now +1.84 ps (+1.6 %).
+     - tests/test_wires.py::test_capacitance_entry_keeps_the_device_orientation_and_merges_mirrored_fingers;
+       ``impel verify --netlist extracted`` in ``make check``
+   * - 38
+     - The terminal capacitance tables are measured with Vds of one sign
+       from the terminal named drain, and a device that conducts from that
+       terminal took the same table with its rows exchanged, so its drain
+       junction area stood on the other side (nand4_1 X1 has ad = 0.3 and
+       as = 0.165 um^2).
+     - medium
+     - The fit measures every signature and its exchanged twin, one ngspice
+       run each on the shared cores, and a device conducting backwards
+       reads its twin's table. A signature without junction area is its own
+       twin, so the plain tables do not move.
+     - tests/test_capmatrix.py::test_backward_device_reads_its_twins_table
+   * - 39
+     - Wiring capacitors of the extracted netlist (0.84 fF on nand4_1 Y,
+       1.37 fF on a221oi_1 Y, and couplings to the inputs) were read but
+       not charged in the balance or the pin capacitance.
+     - high
+     - Each capacitor with two distinct nodes and a non-zero value joins the
+       mass matrix and the input coupling of every arc, through the
+       junction slopes where a node lies inside a merged stack, and adds its
+       charge over the swing to the pin capacitance. The closed forms add
+       it to the node capacitance.
+     - tests/test_wires.py (mass matrix and coupling by hand, a Miller
+       capacitor on inv_8 adding twice its value to the pin capacitance)
+   * - 40
+     - signoff judged the leakage of the extracted nand4_1 at its own gmin
+       and at 1e-15: when !A&!B&!C&!D it read 3.334 pW and 0.01145 pW
+       against our 0.007673 pW, while our ngspice .op at 1e-18 gives
+       0.007722 pW. The junctions of the extracted devices leak less than
+       the fixed 10 fA that the model takes without ad and as, so gmin
+       dominates the state.
+     - medium
+     - Both sign-off configurations set ngspice's gmin to 1e-18, as our own
+       .op and transient references do, so signoff simulates the same
+       circuit. The state then passes within its factor.
+     - signoff's leakage items of both configurations; ``impel verify CELL
+       --leakage --netlist extracted`` in ``make check``

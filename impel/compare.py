@@ -51,11 +51,25 @@ class Entry:
 
 
 @dataclass
+class Point:
+    """One of signoff's own transient points: our table against the slowest side state in ngspice."""
+
+    name: str
+    table: float  # ps
+    ngspice: float  # ps
+
+    @property
+    def error(self):
+        return 100.0 * (self.table - self.ngspice) / abs(self.ngspice)
+
+
+@dataclass
 class Reference:
     count: int
     figure: float  # %
     figure_name: str
     library: Path
+    points: list
 
 
 @dataclass
@@ -67,6 +81,7 @@ class Configuration:
     entries: list
     figure: float  # %
     figure_name: str
+    points: list
 
     @property
     def median(self):
@@ -138,7 +153,40 @@ def read_report(folder, corner):
     figure = figures.get(figure_name)
     if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
         raise CompareError(f"{path} has no figure {figure_name}")
-    return Reference(int(count.group(1)), float(figure), figure_name, judged_library(path, inputs))
+    points = read_points(section(report, ("checks", "arcs", "items"), list, path), corner, path)
+    return Reference(int(count.group(1)), float(figure), figure_name, judged_library(path, inputs), points)
+
+
+def read_points(items, corner, path):
+    """signoff's delay and slew points of the corner, each against the slowest side state that its when allows."""
+    points = []
+    for item in items:
+        if not isinstance(item, dict) or "table_ps" not in item:
+            continue
+        name = str(item.get("name", ""))
+        table, ngspice = item.get("table_ps"), item.get("ngspice_ps")
+        values = ngspice if isinstance(ngspice, list) else []
+        numbers = [table] + values
+        if not values or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                             for value in numbers):
+            raise CompareError(f"{path}: arcs item {name} has no readable table_ps and ngspice_ps")
+        if name.split("/")[1:2] != [corner]:
+            continue
+        if max(values) == 0.0:
+            raise CompareError(f"{path}: arcs item {name} has an ngspice value of zero")
+        points.append(Point(name, float(table), float(max(values))))
+    if not points:
+        raise CompareError(f"{path} has no arcs item of corner {corner} with table_ps and ngspice_ps")
+    return points
+
+
+def median_point_error(points):
+    return statistics.median(abs(point.error) for point in points)
+
+
+def worst_point(points):
+    """The point of largest |error|, the earlier one first among equals."""
+    return min(enumerate(points), key=lambda pair: (-abs(pair[1].error), pair[0]))[1]
 
 
 def section(report, keys, kind, path):
@@ -279,7 +327,8 @@ def read_configuration(name, shipped, corner):
     if conditions != shipped:
         raise CompareError(f"{reference.library} is written for {conditions}, not {shipped}")
     entries = label(rows, library_arcs(library, reference.library), table, reference.library)
-    return Configuration(name, corner, table, reference.library, entries, reference.figure, reference.figure_name)
+    return Configuration(name, corner, table, reference.library, entries, reference.figure, reference.figure_name,
+                         reference.points)
 
 
 # TEXT
@@ -330,6 +379,11 @@ def render_configuration(configuration):
     lines.append("  worst entries")
     for entry in worst_entries(entries, WORST_COUNT):
         lines.append(f"    {entry.cell} {entry.arc} {entry_text(entry)}")
+    worst = worst_point(configuration.points)
+    lines += [f"  signoff's own transient points, our table against the slowest side state in ngspice",
+              f"    median |error| {median_point_error(configuration.points):.2f} % over {len(configuration.points)} "
+              f"points, worst {worst.name}: table {worst.table:.2f} ps, ngspice {worst.ngspice:.2f} ps, "
+              f"error {signed(worst.error, 2)} %"]
     if not configuration.agrees:
         lines.append(f"  the medians differ by more than {AGREEMENT:g} points, so the table is read wrongly")
     return "\n".join(lines)
@@ -365,6 +419,18 @@ def render_report(configurations, command, date, notes):
     for configuration in configurations:
         lines.append(f"| {configuration.name} | {len(configuration.entries)} | {configuration.median:.3f} | "
                      f"{configuration.figure:.3f} |")
+
+    lines += ["", "## Our tables against ngspice at signoff's points", "",
+              "signoff's arcs check simulates every delay and slew table again at one grid point, one point between "
+              "grid points and any sharp bend. There the error is (table - ngspice) / |ngspice|, against the slowest "
+              "side state that the group's when allows.", "",
+              "| configuration | points | median (%) | worst point | table (ps) | ngspice (ps) | error (%) |",
+              "|---|---:|---:|---|---:|---:|---:|"]
+    for configuration in configurations:
+        worst = worst_point(configuration.points)
+        lines.append(f"| {configuration.name} | {len(configuration.points)} | "
+                     f"{median_point_error(configuration.points):.2f} | {worst.name} | {worst.table:.2f} | "
+                     f"{worst.ngspice:.2f} | {signed(worst.error, 2)} |")
 
     labels = bin_labels()
     lines += ["", "## Signed error over every entry", "",

@@ -1,4 +1,5 @@
 import argparse
+import copy
 import hashlib
 import json
 import math
@@ -9,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from impel import cli
+from impel import compare as comparison
 from impel.compare import (EDGES, CompareError, Entry, bin_index, histogram, median_error, read_configuration,
                            read_rows, worst_entries)
 
@@ -23,6 +25,15 @@ LIBRARY = Path("build/lib/compare_nand2.lib")
 ERRORS = [-20.0, 25.0, -50.0, 0.0, 12.5, 50.0, -25.0, -10.0, 5.0, -6.25, 100.0, 125.0]
 
 
+# signoff's transient points: errors of +1 %, -4 % against the slowest of two side states, and +2 %
+POINTS = [
+    {"name": f"{CELL}/tt/leakage/A", "status": "pass", "text": "leakage"},
+    {"name": f"{CELL}/tt/delay/A-Y/fall", "status": "pass", "gate": True, "table_ps": 50.5, "ngspice_ps": [50.0, 50.0]},
+    {"name": f"{CELL}/tt/slew/A-Y/fall", "status": "pass", "gate": True, "table_ps": 96.0, "ngspice_ps": [80.0, 100.0]},
+    {"name": f"{CELL}/tt/delay/B-Y/rise", "status": "pass", "gate": True, "table_ps": -20.4, "ngspice_ps": [-20.0]},
+]
+
+
 def entry(error, line, kit=40.0):
     return Entry(CELL, "A-Y", "cell_rise", 10.0, 1.0, kit * (1.0 + error / 100.0), kit, line)
 
@@ -35,7 +46,7 @@ def report(count=12, figure=22.5, library=LIBRARY, digest=None):
         "checks": {"reference": {"items": [
             {"name": "tt/plain", "status": "pass",
              "text": f"{figure:.3f} % (at most 25), the median of {count} entries; {CELL} is furthest, at {figure:.1f}%"},
-        ]}},
+        ]}, "arcs": {"items": copy.deepcopy(POINTS)}},
         "inputs": {str(library): digest},
     }
 
@@ -350,3 +361,31 @@ def test_empty_notes_fail(run, capsys):
     assert status == 2
     assert "reports/compare-notes.md is empty" in error
     assert not Path("reports/compare-tt.md").exists()
+
+
+# SIGNOFF'S OWN POINTS
+def test_points_are_judged_against_the_slowest_side_state(run):
+    points = comparison.read_configuration("impel", "tt_025C_1v80", "tt").points
+    assert [round(point.error, 9) for point in points] == [1.0, -4.0, -2.0]
+    assert comparison.median_point_error(points) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_point_is_the_largest_magnitude_in_both_orders(order):
+    points = [comparison.Point(f"p{index}", 100.0 + error, 100.0) for index, error in enumerate((1.0, -4.0, 3.0))]
+    assert comparison.worst_point([points[index] for index in order]).name == "p1"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda items: items.clear(), "has no arcs item of corner tt"),
+    (lambda items: items[1].update(ngspice_ps=[]), "has no readable table_ps and ngspice_ps"),
+    (lambda items: items[1].update(ngspice_ps="50"), "has no readable table_ps and ngspice_ps"),
+    (lambda items: items[1].update(table_ps=None), "has no readable table_ps and ngspice_ps"),
+    (lambda items: items[1].update(ngspice_ps=[0.0]), "has an ngspice value of zero"),
+])
+def test_garbled_or_missing_points_fail(run, change, message):
+    data = report()
+    change(data["checks"]["arcs"]["items"])
+    (FOLDER / "report.json").write_text(json.dumps(data))
+    with pytest.raises(CompareError, match=message):
+        comparison.read_configuration("impel", "tt_025C_1v80", "tt")
