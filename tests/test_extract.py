@@ -394,7 +394,7 @@ def test_drain_junction_of_an_extracted_device_by_hand():
     tables = capmatrix.measure([device.signature, bare], "tt_025C_1v80", "extracted-junction", str(kit.models), "tt", 25.0, 1.80)
     drain, bulk = capmatrix.TERMINALS.index("d"), capmatrix.TERMINALS.index("b")
     # channel off (Vgs = 0) and no drain-bulk bias (Vds = Vsb = 0)
-    measured = [-table.matrix(0.0, 0.0, 0.0)[drain, bulk] for table in tables]
+    measured = [-tables[signature].matrix(0.0, 0.0, 0.0)[drain, bulk] for signature in (device.signature, bare)]
     junction = measured[0] - measured[1]
 
     values = _junction_parameters(kit, device)

@@ -370,7 +370,7 @@ class FakeFit:
 def fakes(monkeypatch, nand2):
     """The fit, the leakage balance and ngspice, each state at the kit's figures unless a test changes them."""
     measured = {"powers": list(KIT_POWERS), "second": list(KIT_POWERS)}
-    monkeypatch.setattr(leakage, "load_fit", lambda fit_dir, corner, subckt: FakeFit())
+    monkeypatch.setattr(leakage, "load_fit", lambda fit_dir, corner, subckt, variant: FakeFit())
     monkeypatch.setattr(leakage, "cell_leakage", lambda cell, fit, vdd: [model_state(cell, state)
                                                                          for state in input_states(cell)])
 

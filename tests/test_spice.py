@@ -176,7 +176,7 @@ def test_fail_line_names_the_worst_slew_first():
 # COMMAND
 def arguments(tmp_path, **changes):
     values = dict(cell="nand4_1", spice=True, leakage=False, point=[], pin=[], pending=None, corner=CORNER,
-                  lib_dir=str(tmp_path), fit=str(tmp_path), json=None, seed=1, pdk="sky130A")
+                  lib_dir=str(tmp_path), fit=str(tmp_path), json=None, seed=1, pdk="sky130A", netlist="plain")
     values.update(changes)
     return argparse.Namespace(**values)
 
