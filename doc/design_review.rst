@@ -391,9 +391,11 @@ the project; the committed check is the reference test named in the table.
        extracted nand4_1 and a221oi_1 (50 arcs), which the projection of the
        eight plain cells leaves out.
      - low
-     - ``make bench`` reports both projections. The one with the extracted
-       pair is over 15 CPU minutes and stands on signoff/pending until the
-       extraction is built.
+     - ``make bench`` reports the projection of the plain cells, and the
+       step table of ``make check`` measures both libraries. In the
+       fresh-clone run of commit 1526b9d impel char took 21.2 CPU minutes for
+       the plain cells and 7.5 for the extracted pair, which stands on
+       signoff/pending as over the 15 minutes.
      - reports/performance.md; ``miss:budget/char-with-extracted``
 
 Cases from the many-vector cells
@@ -683,7 +685,8 @@ whose instances have no junction area and so never showed the faults.
      - Each entry keeps its device's own drain and source. A finger drawn
        the other way round merges with its twin under the signature with
        drain and source areas exchanged. The same case gives 1.823 fF, and
-       nand4_1 A fall at 1500 ps and 0.50 fF is now +1.84 ps (+1.6 %).
+       nand4_1 A fall at 1500 ps and 0.50 fF is +1.85 ps (+1.6 %) in the
+       fresh-clone run of commit 1526b9d.
      - tests/test_wires.py::test_capacitance_entry_keeps_the_device_orientation_and_merges_mirrored_fingers;
        ``impel verify --netlist extracted`` in ``make check``
    * - 38
