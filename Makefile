@@ -20,7 +20,7 @@ EXTRACTED_LIBRARY := build/lib/impel_sky130_fd_sc_hd__$(CORNER)_extracted.lib
 .PHONY: all venv fit char char-only char-leakage lib merge check test verify verify-cells verify-leakage signoff pending \
 	reports verify-report leakage-report compare-report stack-bench bench clean \
 	extract extracted fit-extracted char-extracted char-leakage-extracted merge-extracted verify-extracted \
-	verify-leakage-extracted signoff-extracted
+	verify-leakage-extracted signoff-extracted pending-extracted
 
 all: lib
 
@@ -129,8 +129,12 @@ verify-leakage:
 signoff: lib
 	signoff run signoff/impel.toml
 
+# grid rows against the char.json of each library, so each runs after its own char step
 pending:
-	$(BIN)/python -m impel.pending signoff/pending
+	$(BIN)/python -m impel.pending signoff/pending --char build/lib/$(CORNER)/char.json $(CELLS)
+
+pending-extracted:
+	$(BIN)/python -m impel.pending signoff/pending --char build/lib/$(CORNER)_extracted/char.json $(EXTRACTED_CELLS)
 
 # Each step appends its name and its user, system and wall seconds to $(STEPS), children included.
 # .ci/run has written the packages step already and passes KEEP_STEPS=1.
@@ -150,7 +154,7 @@ check: $(STAMP)
 	$(call timed,extract) $(MAKE) --no-print-directory extract
 	$(call timed,fit-extracted) $(MAKE) --no-print-directory fit-extracted
 	$(call timed,char-extracted) $(MAKE) --no-print-directory char-extracted
-	$(call timed,merge-extracted) $(MAKE) --no-print-directory merge-extracted
+	$(call timed,merge-extracted) $(MAKE) --no-print-directory merge-extracted pending-extracted
 	$(call timed,verify-extracted) $(MAKE) --no-print-directory verify-extracted verify-leakage-extracted
 	$(call timed,signoff-extracted) signoff run signoff/impel_extracted.toml
 	$(call timed,compare) $(IMPEL) compare --shipped $(CORNER)

@@ -368,11 +368,11 @@ the project; the committed check is the reference test named in the table.
      - None in the refinement, because a dense evaluation of every table
        costs about as much as the rest of ``impel char``. The written tables
        are judged by dense verification, and every written value is an
-       evaluated one. The two pins stand on signoff/pending with the dense
-       figure.
+       evaluated one. A ``miss:grid/`` row quotes the miss that ``impel char``
+       reports, because the pending check compares it with char.json, and the
+       dense figures of the two pins are given here only.
      - tests/test_grid.py::test_estimate_finds_a_feature_between_the_new_points,
-       a listed ``miss:`` row; test_written_tables_hold_only_evaluated_values;
-       the ``miss:grid/`` rows of nand4_1 D and nor3_2 C
+       a listed ``miss:`` row; test_written_tables_hold_only_evaluated_values
    * - 24
      - The acceptance rule checks only the BDF2 stage's residual. Where the
        current falls as a node voltage rises, the stage matrix changes sign

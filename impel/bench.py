@@ -33,7 +33,7 @@ STEP_NAMES = {
     "extract": "impel extract, every cell of cells_extracted.txt",
     "fit-extracted": "impel fit --netlist extracted",
     "char-extracted": "impel char --netlist extracted",
-    "merge-extracted": "merge of the extracted library",
+    "merge-extracted": "merge of the extracted library and its pending check",
     "verify-extracted": "impel verify --spice and --leakage, extracted netlists",
     "signoff-extracted": "signoff run of the extracted library, with the fault rebuilds",
     "compare": "impel compare against the kit's tables",

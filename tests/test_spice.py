@@ -165,7 +165,83 @@ def test_left_out_arc_past_its_row_fails():
 
 def test_left_out_arc_whose_row_records_no_figure_fails_on_a_miss():
     assert not cell_result([left_out(-0.02, None)]).passed
-    assert cell_result([left_out(-0.001, None)]).passed
+    assert cell_result([left_out(-0.007, None)]).passed  # within the class bound, past 5 %
+    assert not cell_result([left_out(-0.001, None)]).passed  # within 5 %, so the row is stale
+
+
+ROW_KEY = f"arc:{NAND4_1}/D/fall/A&B&C"
+
+
+def points_of(*delays, transition=None):
+    """One point per (Liberty, ngspice) delay in ns, with an equal transition unless one is given."""
+    found = []
+    for liberty, ngspice in delays:
+        reference = Measurement(0.1, 0.01, ngspice, 0.05, Path("run.log"))
+        found.append(VerifyPoint("sweep", 0.1, 0.01, (liberty, transition or 0.05), ClosedValue(None, None, "", "no value"),
+                                 reference))
+    return found
+
+
+def left_out_points(points, row=None):
+    row = row or ArcRow(NAND4_1, "D", "fall", "A&B&C", "bottom position", {"delay": -13.64, "transition": 5.0})
+    return arc_result(points, "bottom", row)
+
+
+@pytest.mark.parametrize("delays", [[(0.10499, 0.1)], [(0.09501, 0.1), (0.1, 0.1)], [(0.1, 0.1), (0.09501, 0.1)],
+                                    [(0.01199, 0.01)], [(0.00801, 0.01)]])
+def test_left_out_arc_that_meets_signoff_fails_naming_its_row(delays):
+    result = cell_result([left_out_points(points_of(*delays))])
+    (status, _, reasons), = result.verdicts()
+    assert status == "FAIL" and not result.passed
+    assert reasons == [f"every point meets 5 % of |ngspice| or 2 ps, so the row {ROW_KEY} is stale; remove the row"]
+    assert f"left out, but every point meets 5 % of |ngspice| or 2 ps, so the row {ROW_KEY} is stale; remove the row" \
+        in spice.render_text(result)
+
+
+@pytest.mark.parametrize("delays", [[(0.10501, 0.1)], [(0.09499, 0.1)], [(0.10501, 0.1), (0.1, 0.1)],
+                                    [(0.1, 0.1), (0.10501, 0.1)], [(0.01201, 0.01)], [(0.00799, 0.01), (0.01, 0.01)]])
+def test_left_out_arc_just_past_signoff_stays_left_out(delays):
+    result = cell_result([left_out_points(points_of(*delays))])
+    assert [status for status, _, _ in result.verdicts()] == ["LEFT OUT"]
+    assert result.passed
+
+
+def test_left_out_arc_whose_transition_misses_signoff_stays_left_out():
+    points = points_of((0.1, 0.1), transition=0.05 * 1.051)
+    assert [status for status, _, _ in cell_result([left_out_points(points)]).verdicts()] == ["LEFT OUT"]
+
+
+def vector(points, row):
+    arc = spice.Arc(row.pin, row.when, {}, row.edge, "rise", "negative_unate", "bottom", None, None)
+    return ArcResult(arc, points, [], 0.10, [row]).summarise()
+
+
+def default_group(points, rows):
+    arc = spice.Arc("D", "", {}, "fall", "rise", "negative_unate", spice.DEFAULT_POSITION, None, None,
+                    [spice.Arc("D", row.when, {}, "fall", "rise", "negative_unate", "bottom", None, None) for row in rows])
+    return ArcResult(arc, points, [], 0.10, rows).summarise()
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_row_is_stale_only_when_every_arc_it_leaves_out_meets_signoff(reverse):
+    first = ArcRow(NAND4_1, "D", "fall", "A&B&C", "bottom", {"delay": -13.64})
+    second = ArcRow(NAND4_1, "D", "fall", "A&B&!C", "bottom", {"delay": -13.64})
+    meets, misses = points_of((0.104, 0.1)), points_of((0.108, 0.1))
+    # the first vector meets 5 %, the second misses it, and their default group meets it
+    results = [vector(meets, first), vector(misses, second), default_group(meets, [first, second])]
+    if reverse:
+        results.reverse()
+    verdicts = {result.arc.when: (status, reasons) for status, result, reasons in cell_result(results).verdicts()}
+    assert verdicts["A&B&!C"] == ("LEFT OUT", [])
+    for when in ("A&B&C", ""):
+        status, reasons = verdicts[when]
+        assert status == "FAIL" and reasons == [f"every point meets 5 % of |ngspice| or 2 ps, so the row "
+                                                f"{first.key} is stale; remove the row"]
+    # a default group that still misses keeps the first row
+    results = [vector(meets, first), vector(misses, second), default_group(misses, [first, second])]
+    if reverse:
+        results.reverse()
+    assert [status for status, _, _ in cell_result(results).verdicts()] == ["LEFT OUT"] * 3
 
 
 def test_fail_line_names_the_worst_slew_first():

@@ -392,3 +392,11 @@ def test_stimuli_of_other_vectors_are_not_shared():
     other = spice.stimulus("A1", {"A2": 0}, "fall", 0.1, 0.001, "rise", 0.5)
     distinct, where = spice.shared_stimuli([copy(0.5), other])
     assert len(distinct) == 2 and where == [0, 1]
+
+
+def test_row_of_an_arc_that_now_meets_signoff_exits_1(tmp_path, fake_ngspice, capsys):
+    fake_ngspice.update(vector_tables(place(tmp_path)))
+    stale = rows_file(tmp_path, [f"arc:{A221OI_1}/A1/fall/{SLOWEST_FALL}"])
+    assert dense(tmp_path, "--pending", str(stale)) == 1
+    assert (f"so the row arc:{A221OI_1}/A1/fall/{SLOWEST_FALL} is stale; remove the row"
+            in capsys.readouterr().out)

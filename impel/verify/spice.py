@@ -300,6 +300,12 @@ class ArcResult:
     def passed(self):
         return all(self.summaries["liberty"][figure]["misses"] == 0 for figure in FIGURES)
 
+    def meets_signoff(self):
+        """Every point within signoff's own 5 % or 2 ps, which knows no class bound; a default group against the
+        vector slowest in ngspice."""
+        return all(judge(point.liberty[FIGURES.index(figure)], getattr(point.reference, figure), RELATIVE).passed
+                   for point in self.points for figure in FIGURES)
+
     def within_row(self):
         """For an arc left out of the library: each figure within the error its rows record, or within the bound.
 
@@ -372,19 +378,33 @@ class CellResult:
         return sum(session["cpu_seconds"] for session in self.sessions)
 
     def verdicts(self):
-        """(status, result, reasons) per arc: PASS, FAIL, or LEFT OUT for an arc within its row's figures."""
+        """(status, result, reasons) per arc: PASS, FAIL, or LEFT OUT for an arc within its row's figures that a row
+        still needs."""
+        stale = stale_rows(self.results)
         found = []
         for result in self.results:
             if not result.rows:
                 found.append(("PASS" if result.passed else "FAIL", result, []))
                 continue
             failures = result.within_row()
+            failures += [f"every point meets {RELATIVE * 100:g} % of |ngspice| or {FLOOR * 1e3:g} ps, so the row "
+                         f"{row.key} is stale; remove the row" for row in result.rows if row.key in stale]
             found.append(("FAIL" if failures else "LEFT OUT", result, failures))
         return found
 
     @property
     def passed(self):
         return all(status != "FAIL" for status, _, _ in self.verdicts())
+
+
+def stale_rows(results):
+    """Keys of the arc rows under which nothing would fail signoff: every arc or default group that the row leaves
+    out meets 5 % or 2 ps at every point."""
+    left_out = {}
+    for result in results:
+        for row in result.rows:
+            left_out.setdefault(row.key, []).append(result)
+    return {key for key, found in left_out.items() if all(result.meets_signoff() for result in found)}
 
 
 def cell_rows(cell, rows):

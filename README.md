@@ -34,10 +34,10 @@ a unit test fails, when a `miss:` row of signoff/pending names one of our accura
 gates, when `impel verify --spice` finds an arc of a cell in cells.txt that misses
 its bound, when `impel verify --leakage` finds a state or an internal node that
 misses its bound, or when `signoff run` fails, and the same for the extracted library,
-whose own rows are `arc:extracted/CELL/PIN/EDGE/WHEN` and `leak:extracted/CELL`. The
-last step, `impel compare`, fails when its median of our tables against the kit's
-differs from the one signoff reports. An arc that an `arc:` row leaves out is
-still verified, and fails when it is worse than the figure its row records. CI
+whose own rows are `arc:extracted/CELL/PIN/EDGE/WHEN`, `leak:extracted/CELL` and
+`miss:grid/extracted/CELL/PIN`. It also fails when the `miss:grid/` rows disagree with
+the grid misses that `impel char` reports. The last step, `impel compare`, fails when
+its median of our tables against the kit's differs from the one signoff reports. CI
 runs `.ci/run`, which installs what it uses and then runs `make check`. Each step of
 the run appends its CPU and wall time to build/ci-steps.txt, and `make check`
 prints them as a table at its end.
@@ -65,9 +65,10 @@ unmet figure and every part of the specification not built yet.
 | `impel char cells.txt -o build/lib --corner tt_025C_1v80 [--netlist plain\|extracted]` | build/lib/tt_025C_1v80/CELL.lib (tt_025C_1v80_extracted/ for the extracted netlists) with the timing and one `leakage_power` group per input state, and char.json (CPU per pin and arc, and per cell the leakage states, mean and worst power in pW and leakage CPU) |
 | `impel char cells.txt --leakage-only [--only CELL]` | the leakage groups and `cell_leakage_power` of CELL.lib rewritten in place, every other line kept; needs the files of a full `impel char` |
 | `make char-leakage ONLY=CELL` | the same through make, as `make char-only ONLY=CELL` is for a full rebuild of one cell |
-| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending] [--netlist plain\|extracted]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
+| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending] [--netlist plain\|extracted]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses, or a left-out arc is worse than its row or meets 5 % or 2 ps at every point, 2 when the check stops before a verdict |
 | `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
 | `impel verify CELL --leakage [--pending signoff/pending]` | every leakage_power group and cell_leakage_power of the written Liberty against ngspice .op of every full input state, and every internal node against the leakage balance, build/verify/CORNER/CELL.leakage.json; exits 0 when everything passes, 1 when a state or node misses or a left-out cell is worse than its row, 2 when the check stops before a verdict |
+| `python -m impel.pending signoff/pending [--char CHAR_JSON CELLS]...` | prints the pending list; exits 1 when a row is garbled, a `miss:` row names an accuracy gate, or, for each library given by its char.json and cell list, a `miss:grid/` row disagrees with the char.json or the char.json cannot be read; `make pending` and `make pending-extracted` give the two libraries |
 | `impel extract CELL [-o build/extracted]` | build/extracted/CELL.spice, the cell's layout extracted by Magic with extract/extract.tcl, and Magic's log build/extracted/CELL.log |
 | `make extract` | `impel extract` for every cell of cells_extracted.txt (nand4_1 and a221oi_1) |
 | `impel compare --shipped tt_025C_1v80 [--config NAME] [--report FILE]` | FILE when given, and prints per cell and arc a histogram of the signed error of our tables against the kit's, with the median and the worst entry, and per configuration (default: impel and impel_extracted) the medians per cell and table kind and the five worst entries, all read from build/signoff/NAME as `signoff run` left it; exits 0 when the median over every entry agrees with signoff's figure within 0.001 percentage points, 1 when it does not, 2 when an input is missing or garbled |
@@ -99,6 +100,28 @@ written (`-` for a pin without conditions), for example
 vector's group, and from the pin's group without a condition wherever that vector
 supplies one of its entries. The other vectors stay in.
 
+`impel verify --spice --pending signoff/pending` still judges every arc that a row
+leaves out. The arc fails when it is worse than the figure its row records. It also
+fails when every point of every arc that the row leaves out, the default group
+included, now meets signoff's own bound of 5 % or 2 ps, because signoff rejects a row
+under which nothing fails. The failure line names the row to remove. An arc that still
+misses 5 % or 2 ps somewhere stays LEFT OUT, even where it meets our class bound.
+
+A pin whose written tables miss the interpolation rule (1 % or 0.4 ps at midpoints
+and centres, with at most 15 points an axis) is recorded by `impel char` under
+`grid_miss` in char.json, and must stand on signoff/pending as
+`miss:grid/CELL/PIN` (`miss:grid/extracted/CELL/PIN` for the extracted library) with
+the reason exactly as char.json's `text` gives it, for example
+
+```
+miss:grid/sky130_fd_sc_hd__inv_8/A  0:cell_fall misses the interpolation rule at slew 1.28769 ns and load 0.0186587 pF: error 1.356 ps against 0.4 ps with 15 x 15 points, and meeting it needs more than 15 on an axis
+```
+
+A note may follow after `; `. The table is named by its vector's number, counted from 0
+in the order of the pin's `positions` in char.json, and its kind. The pending check fails on a grid miss without a row, on a
+row for a pin that char reports no miss for, on a row whose text differs from char's,
+and on a char.json that is missing, garbled or lacks a cell or input of the list.
+
 A cell whose leakage misses is kept in the merged library without its
 leakage_power groups and cell_leakage_power, by a `leak:CELL` row whose reason
 records the worst state and the worst internal node in the form
@@ -125,7 +148,7 @@ console script `impel` does the same thing from an installed package.
 | impel/liberty/ | shipped header and grids, writer, merge, grid refinement, the difference of two builds |
 | impel/verify/ | transients and .op decks, the points of each arc, the judgement and the reports of `impel verify` |
 | impel/decks/ | jinja2 SPICE deck templates |
-| impel/pending.py | reading signoff/pending, and the check that no `miss:` row names an accuracy gate |
+| impel/pending.py | reading signoff/pending, the check that no `miss:` row names an accuracy gate, and the `miss:grid/` rows against char.json |
 | signoff/ | impel.toml, the locked limits files, pending |
 | tests/ | pytest; tests/cases/ holds inputs we wrote, tests/faults/ the planted faults |
 | reports/ | short reports, each naming the command and date that made it |
