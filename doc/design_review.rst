@@ -97,9 +97,10 @@ signoff/pending until it lands.
        reason, and the faults are caught by our own commands on the per-cell
        Liberty.
      - signoff/impel.toml sets no ``wider``; the class bound of 10 % at bottom
-       and intermediate positions with its measured reason (Dense verification
-       against ngspice at tt); tests/test_judge.py::test_class_bound_edges;
-       the ``arc:`` row of nand4_1 C fall; both faults are caught by
+       and intermediate positions with its reason (Dense verification against
+       ngspice at tt, whose measurements are those of row 27);
+       tests/test_judge.py::test_class_bound_edges; the ``arc:`` rows of
+       nand4_1 D fall and a2111oi_2 A1 and A2 rise; both faults are caught by
        ``impel verify CELL --spice`` on the per-cell Liberty, which also fails
        a left-out arc that is worse than its row
        (tests/test_spice.py::test_left_out_arc_past_its_row_fails)
@@ -110,9 +111,10 @@ signoff/pending until it lands.
      - The rule is 1 % or 0.4 ps at interval midpoints and cell centres, and a
        table that misses it at 15 points is an error.
      - tests/test_grid.py (zero crossing, 0.4 ps and 1 % edges, the cap).
-       At 15 points an axis the rule is still missed on inv_8 and nand4_1, so
-       the tables keep their 15 best points and the residual stands on
-       signoff/pending as ``miss:grid/`` rows
+       The rule is still missed on 26 of the 27 pins of the eight plain
+       cells (all but o311ai_1 A3), three of them found only by the dense
+       evaluation of row 23, so the tables keep their best points and each
+       residual stands on signoff/pending as a ``miss:grid/`` row (row 16)
    * - 10
      - Every leakage state is under 8.3 pW, so a swapped pair that differs by
        only a little over 1 pW can pass.
@@ -177,11 +179,12 @@ found in the capacitance matrix.
        The transitions of the three arcs then meet the bound, but nand4_1 D
        fall is -9.61 ps (-13.7 %) in delay at 1500 ps and 0.5 fF, C fall
        -3.81 ps at one point and D rise -2.42 ps (-6.2 %) in transition at
-       10 ps, so the three arcs stay out of the library. The reviewer measured
+       10 ps, so the three arcs stayed out of the library. The reviewer measured
        that solving every junction as a node of its own brings them within
        the bound; that takes the stack out of equation 10, where the
        stack_width_sum fault is planted, and is left for the dense
-       verification issue.
+       verification issue. Since the change of row 27 only D fall of the
+       three stands out of the library.
      - tests/test_solver.py::test_junctions_follow_the_current_balance; the
        first-cells run of nand4_1 D fall, C fall and D rise
    * - 14
@@ -256,12 +259,14 @@ was read then; the table gives what holds today.
        edge and ``when``. The merge removes that edge of that vector's group,
        and of the pin's group without a condition wherever the vector supplies
        one of its entries, and the other vectors stay in. The merge of today's
-       per-cell files keeps nand4_1 with its A, B and C rise and A and B fall
-       groups, and nor3_2 with every group but A rise.
+       per-cell files keeps nand4_1 with every group but D fall, and
+       a2111oi_2 with every group but A1 and A2 rise. Each of those pins has
+       one vector, which supplies every entry of the pin's group without a
+       condition, so that group loses the same edge.
      - tests/test_merge.py::test_arc_row_drops_one_edge_of_one_pin,
        test_row_of_the_slower_vector_takes_the_default_edge and
        test_row_of_the_faster_vector_keeps_the_default_edge; the ``arc:`` rows
-       of nand4_1 and nor3_2
+       of nand4_1 and a2111oi_2
    * - 19
      - The subthreshold bound of 10 mV of gate voltage is about 30 % of
        current. In nand4_1 with A = B = 0 the upper off device sees

@@ -17,9 +17,9 @@ from impel.verify.spice import VerifyPoint, liberty_arcs, predicted_end, read_ce
 from impel.verify.transient import measure_points, stimulus
 
 AIM = 0.1  # model CPU per written point over ngspice CPU per transient
-BUDGET_MINUTES = 15.0  # impel char of the eight plain first-release cells with the fault rebuilds
-RELEASE_ARCS = 122  # both edges of the 61 sensitising vectors of the eight plain first-release cells
-EXTRACTED_ARCS = 50  # nand4_1 (8) and a221oi_1 (42) on extracted netlists, in the architecture's line
+BUDGET_MINUTES = 15.0  # impel char of the plain first-release cells with the fault rebuilds
+RELEASE_CELLS = "cells.txt"  # the plain first-release cells
+EXTRACTED_CELLS = "cells_extracted.txt"  # the cells of the extracted library, also in the architecture's line
 FAULT_CELLS = ("sky130_fd_sc_hd__nand4_1", "sky130_fd_sc_hd__inv_8")  # rebuilt by the planted faults
 STEP_NAMES = {
     "packages": "Python packages (make venv)",
@@ -42,6 +42,19 @@ STEP_NAMES = {
 
 class BenchError(Exception):
     pass
+
+
+# ARCS OF A CELL LIST
+def list_arcs(path, kit):
+    """Arcs of every cell of a list by cell: both output edges of every sensitising vector of every input.
+
+    The kit's netlist is read for the extracted cells too, because extraction changes no vector."""
+    found = {}
+    for cell in kits.read_cell_list(path):
+        name = kit.full_name(cell)
+        analysed = analyse(read_spice(kit.spice, name))
+        found[name] = sum(2 * len(analysed.vectors(pin)) for pin in analysed.inputs)
+    return found
 
 
 # MODEL
@@ -137,10 +150,10 @@ def fault_share(report_path):
     return seconds["faults"] / sum(seconds.values())
 
 
-def projected_steps(rows, char_minutes, arcs, faults):
-    """CPU minutes of each step for the eight plain cells: char from the per-arc projection, verify and
+def projected_steps(rows, char_minutes, arcs, faults, release_arcs):
+    """CPU minutes of each step for the plain release cells: char from the per-arc projection, verify and
     signoff's checks other than faults in proportion to the arcs, and the rest as measured."""
-    scale = RELEASE_ARCS / arcs
+    scale = release_arcs / arcs
     projected = {}
     for name, user, system, _ in rows:
         minutes = (user + system) / 60.0
@@ -159,7 +172,7 @@ def steps_table(rows, source, projected=None):
     if projected is None:
         lines += ["| step | CPU (min) | wall (min) |", "|---|---:|---:|"]
     else:
-        lines += ["| step | CPU (min) | wall (min) | eight cells, projected CPU (min) |", "|---|---:|---:|---:|"]
+        lines += ["| step | CPU (min) | wall (min) | release cells, projected CPU (min) |", "|---|---:|---:|---:|"]
     for name, user, system, wall in rows:
         extra = "" if projected is None else f" {projected[name]:.1f} |"
         lines.append(f"| {STEP_NAMES[name]} | {(user + system) / 60:.1f} | {wall / 60:.1f} |{extra}")
@@ -171,15 +184,17 @@ def steps_table(rows, source, projected=None):
 
 
 # REPORT
-def projection(char_seconds, arcs, fault_arcs):
-    """CPU minutes of impel char for the eight plain cells and the fault rebuilds, at the measured mean per arc."""
+def projection(char_seconds, arcs, fault_arcs, release_arcs):
+    """CPU minutes of impel char for the plain release cells and the fault rebuilds, at the measured mean per arc."""
     mean = char_seconds / arcs
-    return mean, mean * (RELEASE_ARCS + fault_arcs) / 60.0
+    return mean, mean * (release_arcs + fault_arcs) / 60.0
 
 
-def render(rows, char_seconds, load_seconds, fault_arcs, command, date, corner, steps):
+def render(rows, char_seconds, load_seconds, fault_arcs, release, extracted, command, date, corner, steps):
+    """release and extracted hold the arcs of each cell of the two cell lists, from list_arcs."""
     arcs = len(rows)
-    mean, minutes = projection(char_seconds, arcs, fault_arcs)
+    release_arcs, extracted_arcs = sum(release.values()), sum(extracted.values())
+    mean, minutes = projection(char_seconds, arcs, fault_arcs, release_arcs)
     lines = [
         "# Performance",
         "",
@@ -221,12 +236,13 @@ def render(rows, char_seconds, load_seconds, fault_arcs, command, date, corner, 
         "",
         f"`impel char` of the whole cell list took {char_seconds:.1f} s of CPU for {arcs} arcs, of which "
         f"{model_total:.1f} s is in the arcs above and the rest is the start of the worker processes. At the measured "
-        f"{mean:.2f} s an arc, the eight plain first-release cells ({RELEASE_ARCS} arcs) and the fault rebuilds "
-        f"({fault_arcs} arcs) take {minutes:.1f} CPU minutes against a budget of {BUDGET_MINUTES:g}, so the budget "
+        f"{mean:.2f} s an arc, the {len(release)} plain first-release cells of {RELEASE_CELLS} ({release_arcs} arcs) "
+        f"and the fault rebuilds ({fault_arcs} arcs) take {minutes:.1f} CPU minutes against a budget of "
+        f"{BUDGET_MINUTES:g}, so the budget "
         + ("holds." if minutes <= BUDGET_MINUTES else "does not hold.")
-        + f" The architecture's line of {BUDGET_MINUTES:g} minutes also holds the extracted nand4_1 and a221oi_1 "
-        f"({EXTRACTED_ARCS} arcs), which are not built yet; with them the same mean gives "
-        f"{mean * (RELEASE_ARCS + EXTRACTED_ARCS + fault_arcs) / 60.0:.1f} CPU minutes.",
+        + f" The architecture's line of {BUDGET_MINUTES:g} minutes also holds the {len(extracted)} extracted cells of "
+        f"{EXTRACTED_CELLS} ({extracted_arcs} arcs), and with them the same mean gives "
+        f"{mean * (release_arcs + extracted_arcs + fault_arcs) / 60.0:.1f} CPU minutes.",
         "",
     ]
     if over:
@@ -266,6 +282,7 @@ def main(argv=None):
     try:
         kit = kits.kit(args.pdk)
         names = [kit.full_name(cell) for cell in kits.read_cell_list(args.cells)]
+        release, extracted = list_arcs(RELEASE_CELLS, kit), list_arcs(EXTRACTED_CELLS, kit)
         step_rows = read_steps(args.steps) if args.steps else None
         faults = fault_share(args.signoff_report) if args.steps else None
         folder = BUILD / "bench" / "lib"
@@ -300,18 +317,20 @@ def main(argv=None):
         fault_arcs = sum(2 * summary[cell][pin]["vectors"] for cell in FAULT_CELLS for pin in summary[cell])
         steps = []
         if step_rows is not None:
-            _, char_minutes = projection(char_seconds, len(rows), fault_arcs)
-            projected = projected_steps(step_rows, char_minutes, len(rows), faults)
+            release_arcs = sum(release.values())
+            _, char_minutes = projection(char_seconds, len(rows), fault_arcs, release_arcs)
+            projected = projected_steps(step_rows, char_minutes, len(rows), faults, release_arcs)
             stamp = datetime.fromtimestamp(Path(args.steps).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
             steps = steps_table(step_rows, args.steps_run or f"{args.steps} of the run that ended {stamp}", projected)
             steps += [f"The projection takes `impel char` from the measured mean per arc above, scales `impel verify` "
-                      f"and signoff's checks other than its faults by {RELEASE_ARCS} arcs over {len(rows)}, and keeps "
+                      f"and signoff's checks other than its faults by {release_arcs} arcs over {len(rows)}, and keeps "
                       f"the other steps as measured. signoff's faults check, the fault rebuilds, took "
                       f"{faults * 100:.0f} % of signoff's time in {args.signoff_report}, and that share of its CPU is "
                       f"kept as measured. The architecture's budget for the whole run is about 55 CPU minutes.", ""]
         command = " ".join(["python -m impel.bench", *argv])
         date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        text = render(rows, char_seconds, load_seconds, fault_arcs, command, date, args.corner, steps)
+        text = render(rows, char_seconds, load_seconds, fault_arcs, release, extracted, command, date, args.corner,
+                      steps)
     except Exception as error:  # names what failed and writes nothing
         print(f"impel bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

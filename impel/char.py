@@ -57,10 +57,15 @@ def load_fit(fit_dir, corner, variant, subckts):
 
 def slowest(tables):
     """Entry-wise slowest of the tables of every vector, for the timing group without a condition."""
-    stacked = np.stack([np.asarray(table, dtype=float) for table in tables])
-    if stacked.ndim != 3:
-        raise CharError("vector tables must be two-dimensional and of one shape")
-    return stacked.max(axis=0)
+    arrays = [np.asarray(table, dtype=float) for table in tables]
+    if not arrays:
+        raise CharError("no vector tables to take the slowest of")
+    shapes = sorted({array.shape for array in arrays})
+    if len(shapes) != 1:
+        raise CharError(f"vector tables must be of one shape, not {' and '.join(str(shape) for shape in shapes)}")
+    if arrays[0].ndim != 2:
+        raise CharError(f"vector tables must be two-dimensional, not of shape {shapes[0]}")
+    return np.stack(arrays).max(axis=0)
 
 
 # ONE PIN

@@ -32,9 +32,21 @@ def test_slowest_keeps_negative_delays():
     assert np.array_equal(char.slowest([np.array([[-0.09]]), np.array([[-0.07]])]), np.array([[-0.07]]))
 
 
-def test_slowest_refuses_unequal_shapes():
-    with pytest.raises((char.CharError, ValueError)):
-        char.slowest([np.zeros((2, 2)), np.zeros((3, 2))])
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_refuses_unequal_shapes_in_both_orders(order):
+    with pytest.raises(char.CharError, match=r"one shape, not \(2, 2\) and \(3, 2\)"):
+        char.slowest([np.zeros((2, 2)), np.zeros((3, 2))][::order])
+
+
+@pytest.mark.parametrize("shape", [(3,), (2, 2, 2)])
+def test_slowest_refuses_tables_of_one_shape_that_are_not_two_dimensional(shape):
+    with pytest.raises(char.CharError, match="two-dimensional"):
+        char.slowest([np.zeros(shape), np.ones(shape)])
+
+
+def test_slowest_of_no_tables_fails():
+    with pytest.raises(char.CharError, match="no vector tables"):
+        char.slowest([])
 
 
 # FIT MATCHING

@@ -309,8 +309,9 @@ def _kink(s, l):
     return 0.02 + 0.5 * l + 0.05 * np.maximum(0.0, s - 0.9)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the later passes judge the rule on the cubic estimate, "
-                                       "which sees no feature narrower than the grid's spacing")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the later refinement passes judge the interpolation rule on a cubic estimate, "
+                          "which misses a bump or a change of slope narrower than the grid's spacing")
 @pytest.mark.parametrize("function", [_narrow_bumps, _kink], ids=["narrow-bumps", "kink"])
 def test_estimate_finds_a_feature_between_the_new_points(function):
     index_1, index_2, _ = refine(PairRecorder(function), SLEWS, LOADS)

@@ -43,7 +43,11 @@ def test_failed_measurement_fails():
 
 
 def test_clean_log_passes():
-    ngspice.check_log("Note: Compatibility modes selected: hs a\nt1 = 1.0e-09\n", "run.log")
+    # a log with no fault line returns without raising, and one error line added to it fails
+    clean = "Note: Compatibility modes selected: hs a\nt1 = 1.0e-09\n"
+    assert ngspice.check_log(clean, "run.log") is None
+    with pytest.raises(ngspice.NgspiceError, match="run.log:3"):
+        ngspice.check_log(clean + "Error: no such vector t2\n", "run.log")
 
 
 def test_missing_value_fails():

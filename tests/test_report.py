@@ -61,3 +61,18 @@ def test_arc_rows_and_left_out_status():
     assert "| inv_8 A fall when - | top | 5 % | 26 | +0.50 ps (+1.0 %) | 1500.00 ps, 0.50 fF (corner) |" in text
     assert "left out, within its bound |" in text
     assert report.BUDGET_MINUTES == 17
+
+
+def test_report_cites_the_class_bound_figures_instead_of_stating_them():
+    text = render([record()], 10.0, "command", "date")
+    assert "design review row 27" in text
+    assert "not in this run" in text
+    for figure in ("5.6 ps", "-6.14", "14.9", "-9.65", "11.4", "135.2"):
+        assert figure not in text
+
+
+def test_opening_states_both_bounds():
+    text = render([record()], 10.0, "command", "date")
+    opening = text.split("## Class bound")[0]
+    assert "at most 5 % of |ngspice| or 2 ps, whichever is larger" in opening
+    assert "bottom or intermediate positions are held to the class bound of 10 % or 2 ps instead" in opening

@@ -12,6 +12,7 @@ from impel.liberty.writer import CellModel, InputPin, OutputPin, Table, TimingGr
 from impel.pending import ArcRow
 from impel.solver.closedarc import ClosedValue
 from impel.verify import check, spice
+from impel.verify.judge import JudgeError
 from impel.verify.spice import ArcResult, CellResult, VerifyError, VerifyPoint
 from impel.ngspice import read_wrdata
 from impel.verify.measure import crossing
@@ -171,6 +172,52 @@ def test_left_out_arc_whose_row_records_no_figure_fails_on_a_miss():
 def test_fail_line_names_the_worst_slew_first():
     text = spice.render_text(cell_result([arc_result([point(0.2, 0.1, slew=1.5, load=0.0005)])]))
     assert f"FAIL {NAND4_1} D fall when A&B&C: delay at slew 1500.00 ps and load 0.50 fF (sweep) +100.00 ps" in text
+
+
+# SIGNOFF'S BOUND
+def signoff_ratio(result, figure="delay"):
+    return result.summaries["liberty"][figure]["signoff"]["ratio"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_signoff_ratio_by_hand_in_both_orders(order):
+    # 8 ps over 100 ps is 0.8 of the class bound and 1.6 of 5 ps; 1.8 ps over 10 ps is 0.9 of 2 ps for both
+    points = [point(0.108, 0.1, slew=0.5), point(0.0118, 0.01, slew=0.02)][::order]
+    result = arc_result(points, "bottom")
+    assert result.passed
+    assert result.summaries["liberty"]["delay"]["worst"]["slew_ps"] == pytest.approx(20.0)
+    found = result.summaries["liberty"]["delay"]["signoff"]
+    assert found["ratio"] == pytest.approx(1.6)
+    assert (found["slew_ps"], found["error_ps"], found["bound_ps"]) == pytest.approx((500.0, 8.0, 5.0))
+
+
+def test_signoff_ratio_just_past_five_percent():
+    assert signoff_ratio(arc_result([point(0.10501, 0.1)], "bottom")) == pytest.approx(1.002)
+    assert signoff_ratio(arc_result([point(0.10499, 0.1)], "bottom")) == pytest.approx(0.998)
+    # 5.001 ps over 5 ps prints as 1.000, so the line says which side of the bound it lies
+    text = spice.render_text(cell_result([arc_result([point(0.105001, 0.1)], "bottom")]))
+    assert ("  delay against signoff's 5 % or 2 ps (Liberty): worst ratio 1.000 (over) at slew 100.00 ps and load "
+            "10.00 fF (sweep), +5.00 ps where 5.00 ps is allowed") in text
+    assert text.splitlines()[-1].startswith(f"PASS {NAND4_1} D fall")
+    text = spice.render_text(cell_result([arc_result([point(0.104999, 0.1)], "bottom")]))
+    assert "worst ratio 1.000 (within)" in text
+
+
+def test_signoff_ratio_in_the_record(monkeypatch):
+    monkeypatch.setattr(spice.ngspice, "version", lambda: "ngspice-45")
+    record = spice.document(cell_result([arc_result([point(0.108, 0.1)], "intermediate")]))
+    assert record["arcs"][0]["signoff_ratio"] == pytest.approx({"delay": 1.6, "transition": 0.0})
+    assert record["arcs"][0]["status"] == "PASS"
+
+
+def test_signoff_ratio_without_a_value_or_reference():
+    result = arc_result([point(0.108, 0.1)])
+    assert result.summaries["closed"]["delay"]["signoff"] is None  # the closed forms gave no value
+    assert "no value at 1 points" in spice.render_text(cell_result([result]))
+    missing = point(0.108, 0.1)
+    missing.reference = None
+    with pytest.raises(JudgeError, match="no ngspice reference"):
+        arc_result([missing])
 
 
 # COMMAND

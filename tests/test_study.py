@@ -112,9 +112,12 @@ def test_ngspice_op_of_two_stacks():
     kit = kits.kit("sky130A")
     (node_n, vth_n), (node_p, vth_p) = stack.measure([Stack("n", "parallel", 1), Stack("p", "series", 2)], kit,
                                                       "tt_025C_1v80")
-    # read off the .op: the nfet's source a few thermal voltages above ground, the pfet's below Vdd
-    assert 0.0 < node_n < 0.2 and 1.6 < node_p < VDD
-    assert 0.6 < vth_n < 0.9 and 0.6 < vth_p < 1.0
+    # the nfet parallel stack of 1 and the pfet series stack of 2 of the Stacked-device bench, as this .op gave
+    # them at tt, held to the bench's own agreement of 10 mV
+    assert node_n == pytest.approx(0.04769, abs=stack.AGREEMENT)
+    assert node_p == pytest.approx(1.79380, abs=stack.AGREEMENT)
+    assert vth_n == pytest.approx(0.7746, abs=stack.AGREEMENT)
+    assert vth_p == pytest.approx(0.8368, abs=stack.AGREEMENT)
 
 
 # REPORT

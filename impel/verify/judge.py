@@ -6,7 +6,7 @@ FLOOR = 0.002  # ns
 
 # CLASS BOUND
 # Arcs switched at the bottom or an intermediate position of a stack may carry this one wider
-# relative bound. Its measured reason is stated in reports/verify-tt.md.
+# relative bound. Its measured reason is design review row 27.
 CLASS_BOUND = 0.10
 CLASS_POSITIONS = ("bottom", "intermediate")
 

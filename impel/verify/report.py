@@ -7,25 +7,25 @@ from pathlib import Path
 from impel import kit as kits
 from impel.files import write_atomic
 from impel.ngspice import BUILD
+from impel.verify.judge import CLASS_BOUND, CLASS_POSITIONS, FLOOR, RELATIVE
 from impel.verify.points import DEFAULT_SEED
 from impel.verify.spice import BINS, FIGURES, bin_labels
 from impel.verify.transient import measure_points, stimulus
 
 BUDGET_MINUTES = 17  # CPU, the plain share of the architecture's verify line
 
-CLASS_REASON = """\
-Arcs switched at the bottom or an intermediate position of a stack carry a class bound of 10 % (with the
-2 ps floor). The method merges the devices between the output and the switching device into one element
-of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor),
+CLASS_REASON = f"""\
+Arcs switched at the bottom or an intermediate position of a stack carry a class bound of {CLASS_BOUND * 100:g} %
+(with the {FLOOR * 1e3:g} ps floor). The method merges the devices between the output and the switching device into one
+element of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor),
 and likewise the devices below it, except that in each group the device nearest the output is solved on
 its own. The junctions of a stack start charged from the output and drain through upper devices that the
-body effect holds near threshold, so a merged top device would conduct before that charge has gone. In
-nand4_1 D fall at 0.5 fF the merged model left 95 % of the swing 5.6 ps early at 10 ps (its delay error
-was -6.14 ps) and 14.9 ps early at 1.5 ns (-9.65 ps), while the top device's source reached 1.0 V 11.4 ps
-and 135.2 ps after the switch's drain (design review row 27). The junctions below the solved node still
-follow the stack's DC balance, which leaves the bottom arcs of the deepest stacks fast at the
-smallest load. signoff holds every arc to 5 % and has no class bound, so an arc inside the class bound
-but over 5 % stays out of the library by an arc row whose reason starts with 'tool:'."""
+body effect holds near threshold, so a merged top device would conduct before that charge has gone. The
+junctions below the solved node still follow the stack's DC balance, which leaves the bottom arcs of the
+deepest stacks fast at the smallest load. The measurements behind the bound are those of
+design review row 27, made on nand4_1 D fall at 0.5 fF for that review and not in this run. signoff holds
+every arc to {RELATIVE * 100:g} % and has no class bound, so an arc inside the class bound but over {RELATIVE * 100:g} % stays
+out of the library by an arc row whose reason starts with 'tool:'."""
 
 
 class ReportError(Exception):
@@ -98,9 +98,12 @@ def render(records, load_seconds, command, date):
         "four table corners, at 20 slews spread in log scale over the grid's slews and moved off the grid, each with "
         "a load drawn the same way, and at the smallest and largest load where the table's delay crosses zero and "
         "2 % either side of the closed forms' Tinref. The Liberty value between grid points is bilinear "
-        "interpolation, as OpenSTA does it. A point passes when |Liberty - ngspice| is at most 5 % of |ngspice| or "
-        "2 ps, whichever is larger, for the delay and the transition separately. The closed forms are reported "
-        "beside the tables and gate nothing.",
+        "interpolation, as OpenSTA does it. A point passes when |Liberty - ngspice| is at most "
+        f"{RELATIVE * 100:g} % of |ngspice| or {FLOOR * 1e3:g} ps, whichever is larger, for the delay and the "
+        f"transition separately. Arcs switched at {' or '.join(CLASS_POSITIONS)} positions are held to the class "
+        f"bound of {CLASS_BOUND * 100:g} % or {FLOOR * 1e3:g} ps instead, and so is a default group at a point where "
+        "its slowest vector in ngspice is such an arc. The bound column of the table gives the bound of each arc, the "
+        "widest of its vectors' for a default group. The closed forms are reported beside the tables and gate nothing.",
         "",
         f"ngspice options `{records[0]['options']}`, time step Tin/{records[0]['divisions']} while the input moves, "
         f"{records[0]['ngspice']}.",

@@ -267,6 +267,17 @@ def histogram(judgements):
     return [int(count) for count in counts]
 
 
+def signoff_worst(points, judgements):
+    """The point furthest over signoff's bound of 5 % or 2 ps, which holds the arcs of the class bound too."""
+    plain = [judge(item.model, item.reference) for item in judgements]
+    index = worst(plain)
+    if index is None:
+        return None
+    point, judgement = points[index], plain[index]
+    return {"ratio": judgement.ratio, "error_ps": judgement.error * 1e3, "bound_ps": judgement.limit * 1e3,
+            "slew_ps": point.slew * 1e3, "load_ff": point.load * 1e3, "kind": point.kind}
+
+
 @dataclass
 class ArcResult:
     arc: Arc
@@ -292,7 +303,8 @@ class ArcResult:
                                    "vector": point.slowest[figure] if point.slowest else None}
                 entry[figure] = {"points": len(judgements), "misses": sum(not item.passed for item in judgements),
                                  "no_value": sum(item.model is None for item in judgements),
-                                 "histogram": histogram(judgements), "worst": worst_point}
+                                 "histogram": histogram(judgements), "worst": worst_point,
+                                 "signoff": signoff_worst(self.points, judgements)}
             self.summaries[evaluation] = entry
         return self
 
@@ -495,6 +507,15 @@ def worst_text(entry):
             f"{signed(point['error_ps'])} ps{percent} where {point['bound_ps']:.2f} ps is allowed")
 
 
+def signoff_text(entry):
+    point = entry["signoff"]
+    if point is None:
+        return f"no value at {entry['no_value']} points"
+    side = "over" if point["ratio"] > 1.0 else "within"
+    return (f"worst ratio {point['ratio']:.3f} ({side}) at slew {point['slew_ps']:.2f} ps and load {point['load_ff']:.2f} fF "
+            f"({point['kind']}), {signed(point['error_ps'])} ps where {point['bound_ps']:.2f} ps is allowed")
+
+
 def bin_labels():
     labels = []
     for low, high in zip(BINS[:-1], BINS[1:]):
@@ -537,6 +558,9 @@ def render_text(result):
                 entry = arc_result.summaries[evaluation][figure]
                 lines.append(f"  worst {figure} ({name}): {worst_text(entry)}, {entry['misses']} of {entry['points']} "
                              "points over the bound")
+        for figure in FIGURES:
+            lines.append(f"  {figure} against signoff's {RELATIVE * 100:g} % or {FLOOR * 1e3:g} ps (Liberty): "
+                         f"{signoff_text(arc_result.summaries['liberty'][figure])}")
         for note in arc_result.notes:
             lines.append(f"  note: {note}")
         lines.append("")
@@ -583,6 +607,8 @@ def document(result):
             "input_edge": item.arc.input_edge,
             "position": item.arc.position,
             "relative": item.relative,
+            "signoff_ratio": {figure: None if item.summaries["liberty"][figure]["signoff"] is None
+                              else item.summaries["liberty"][figure]["signoff"]["ratio"] for figure in FIGURES},
             "status": status,
             "rows": [{"key": row.key, "reason": row.reason} for row in item.rows],
             "reasons": reasons,

@@ -65,7 +65,7 @@ unmet figure and every part of the specification not built yet.
 | `impel char cells.txt -o build/lib --corner tt_025C_1v80 [--netlist plain\|extracted]` | build/lib/tt_025C_1v80/CELL.lib (tt_025C_1v80_extracted/ for the extracted netlists) with the timing and one `leakage_power` group per input state, and char.json (CPU per pin and arc, and per cell the leakage states, mean and worst power in pW and leakage CPU) |
 | `impel char cells.txt --leakage-only [--only CELL]` | the leakage groups and `cell_leakage_power` of CELL.lib rewritten in place, every other line kept; needs the files of a full `impel char` |
 | `make char-leakage ONLY=CELL` | the same through make, as `make char-only ONLY=CELL` is for a full rebuild of one cell |
-| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending] [--netlist plain\|extracted]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
+| `impel verify CELL --spice [--seed N] [--pin PIN] [--pending signoff/pending] [--netlist plain\|extracted]` | per-arc error histograms and worst points of the written Liberty against ngspice transients, with each arc's worst ratio to signoff's 5 % or 2 ps, build/verify/CORNER/CELL.json; exits 0 when every arc passes, 1 when an arc misses or a left-out arc is worse than its row, 2 when the check stops before a verdict |
 | `impel verify CELL --spice --point PIN:EDGE:SLEW:LOAD` | the Liberty value against one ngspice transient (slew in ns, load in pF) |
 | `impel verify CELL --leakage [--pending signoff/pending]` | every leakage_power group and cell_leakage_power of the written Liberty against ngspice .op of every full input state, and every internal node against the leakage balance, build/verify/CORNER/CELL.leakage.json; exits 0 when everything passes, 1 when a state or node misses or a left-out cell is worse than its row, 2 when the check stops before a verdict |
 | `impel extract CELL [-o build/extracted]` | build/extracted/CELL.spice, the cell's layout extracted by Magic with extract/extract.tcl, and Magic's log build/extracted/CELL.log |
