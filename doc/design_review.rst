@@ -259,10 +259,11 @@ was read then; the table gives what holds today.
        edge and ``when``. The merge removes that edge of that vector's group,
        and of the pin's group without a condition wherever the vector supplies
        one of its entries, and the other vectors stay in. The merge of today's
-       per-cell files keeps nand4_1 with every group but D fall, and
-       a2111oi_2 with every group but A1 and A2 rise. Each of those pins has
-       one vector, which supplies every entry of the pin's group without a
-       condition, so that group loses the same edge.
+       per-cell files keeps every timing group of nand4_1 and a2111oi_2 and
+       removes only the D fall tables of nand4_1 and the A1 and A2 rise
+       tables of a2111oi_2. Each of those pins has one vector, which
+       supplies the pin's group without a condition, so that group loses the
+       same edge.
      - tests/test_merge.py::test_arc_row_drops_one_edge_of_one_pin,
        test_row_of_the_slower_vector_takes_the_default_edge and
        test_row_of_the_faster_vector_keeps_the_default_edge; the ``arc:`` rows
