@@ -300,7 +300,8 @@ def run_char(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
     leakage_jobs = [LeakageJob(name, corner, variant, pdk, setup.fit_path) for name in setup.chosen]
     pin_jobs = [PinJob(name, pin, corner, variant, pdk, setup.fit_path) for name in setup.chosen
                 for pin in setup.cells[name].inputs]
-    results = ngspice.run_many(run_job, leakage_jobs + pin_jobs)
+    labels = [f"{job.cell} leakage" for job in leakage_jobs] + [f"{job.cell} {job.pin}" for job in pin_jobs]
+    results = ngspice.run_many(run_job, leakage_jobs + pin_jobs, progress=ngspice.progress_lines("impel char", labels))
     failures = failed_cells(results)
     leakages = {result.cell: result for result in results[:len(leakage_jobs)]}
     pins = [result for result in results[len(leakage_jobs):] if not isinstance(result, Failure)]
@@ -357,7 +358,8 @@ def run_leakage_only(cells, out_dir, corner, variant, pdk, fit_dir, only=None):
         scales[name] = library.header.leakage_scale
 
     jobs = [LeakageJob(name, corner, variant, pdk, setup.fit_path) for name in setup.chosen]
-    results = ngspice.run_many(run_job, jobs)
+    labels = [f"{job.cell} leakage" for job in jobs]
+    results = ngspice.run_many(run_job, jobs, progress=ngspice.progress_lines("impel char", labels))
     failures = failed_cells(results)
     results = {result.cell: result for result in results}
 

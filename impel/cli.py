@@ -1,4 +1,6 @@
 import argparse
+import os
+import signal
 import sys
 from pathlib import Path
 
@@ -75,7 +77,8 @@ def build_parser():
         prog="impel", description="Liberty timing for sky130_fd_sc_hd gates from the charge-based delay model",
         formatter_class=argparse.RawDescriptionHelpFormatter,
         epilog="A library is made by impel fit, then impel char with the same cell list, and each cell is\n"
-               "checked with impel verify CELL --spice and impel verify CELL --leakage.\n\n" + ENVIRONMENT,
+               "checked with impel verify CELL --spice and impel verify CELL --leakage. SIGINT (Ctrl-C) or SIGTERM\n"
+               "ends a command with its workers and ngspice runs, and it exits with 130 or 143.\n\n" + ENVIRONMENT,
     )
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -136,7 +139,7 @@ def build_parser():
         epilog="Exit status: 0 when every arc or leakage figure meets its bound and every left-out one stays within its "
                "row, 1 when one misses its bound or is worse than its row, 2 when the check stops before a verdict "
                "(a usage error, a missing or unreadable input, an ngspice reference not accepted, a failed ngspice run "
-               "or any other error).",
+               "or any other error), 130 or 143 when SIGINT or SIGTERM ends it.",
     )
     verify.add_argument("cell", help="cell name, with or without the kit's prefix")
     check = verify.add_argument_group("check, give exactly one")
@@ -241,8 +244,16 @@ def build_parser():
     return parser
 
 
-def main(argv=None):
-    args = build_parser().parse_args(argv)
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM, raised in the main process wherever it is waiting."""
+
+    def __init__(self, number):
+        super().__init__(number)
+        self.number = number
+        self.name = signal.Signals(number).name
+
+
+def dispatch(args):
     # verify and compare keep 1 for a verdict, so that a check which never reached one is told apart
     verdicts = ("verify", "compare")
     no_verdict = 2 if args.command in verdicts else 1
@@ -256,6 +267,33 @@ def main(argv=None):
         print(f"impel {args.command}: no verdict (the check returned {status!r})", file=sys.stderr)
         return no_verdict
     return int(status or 0)
+
+
+def main(argv=None):
+    owner = os.getpid()
+
+    def interrupt(number, frame):
+        # a forked worker runs this handler until its own set-up replaces it, and leaves the signal to this process
+        if os.getpid() != owner:
+            return
+        # later signals are ignored so that the workers are stopped and reaped in one piece
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        signal.signal(signal.SIGTERM, signal.SIG_IGN)
+        raise Interrupted(number)
+
+    previous = {number: signal.signal(number, interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
+    command = "impel"
+    try:
+        args = build_parser().parse_args(argv)
+        command = f"impel {args.command}"
+        return dispatch(args)
+    except Interrupted as interruption:
+        print(f"{command}: interrupted by {interruption.name}, no output is left half-written", file=sys.stderr,
+              flush=True)
+        return 128 + interruption.number
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
 
 
 if __name__ == "__main__":

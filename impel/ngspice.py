@@ -1,3 +1,4 @@
+import ctypes
 import hashlib
 import json
 import math
@@ -5,10 +6,12 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
-from functools import lru_cache
+from functools import lru_cache, partial
 from pathlib import Path
 
 import jinja2
@@ -165,8 +168,11 @@ def run(deck, tag, expect=(), outputs=()):
     if binary is None:
         raise NgspiceError("ngspice is not on PATH")
     before = children_cpu()
+    # A worker is stopped with SIGKILL on an interrupt and cannot stop ngspice itself, so the kernel is asked to
+    # kill ngspice when the process that started it ends.
     with open(log_path, "w") as log:
-        process = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env, check=False)
+        process = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env,
+                                 preexec_fn=partial(die_with_parent, os.getpid()), check=False)
     cpu = children_cpu() - before
     text = log_path.read_text(errors="replace")
     if process.returncode != 0:
@@ -241,11 +247,71 @@ def workers():
     return os.cpu_count() or 1
 
 
-def run_many(function, jobs, count=None):
-    """Map function over jobs in a process pool; each job must use its own run folder."""
+def run_many(function, jobs, count=None, progress=None):
+    """Map function over jobs in a process pool; each job must use its own run folder.
+
+    progress(done, index) is called here as each job ends. A failed job raises once every job has ended, the first
+    failed job of the list; an interrupt kills the workers and their ngspice runs at once."""
     jobs = list(jobs)
     count = min(count or workers(), max(1, len(jobs)))
     if count == 1:
-        return [function(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=count) as pool:
-        return list(pool.map(function, jobs))
+        results = []
+        for index, job in enumerate(jobs):
+            results.append(function(job))
+            if progress is not None:
+                progress(index + 1, index)
+        return results
+
+    pool = ProcessPoolExecutor(max_workers=count, initializer=start_worker, initargs=(os.getpid(),))
+    try:
+        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(futures), 1):
+            if progress is not None:
+                progress(done, futures[future])
+        results = [future.result() for future in futures]
+    except BaseException:
+        stop_workers(pool)
+        raise
+    pool.shutdown()
+    return results
+
+
+# INTERRUPTS
+PR_SET_PDEATHSIG = 1
+_prctl = ctypes.CDLL(None, use_errno=True).prctl
+
+
+def die_with_parent(parent):
+    """Have the kernel kill this process when its parent ends, and end at once if the parent is already gone.
+
+    The kernel takes the thread that forked as the parent, which is the main thread for every fork here."""
+    if _prctl(PR_SET_PDEATHSIG, int(signal.SIGKILL)) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def start_worker(parent):
+    # A worker that raised KeyboardInterrupt would hand it back as its job's result and take the next job, so SIGINT
+    # is ignored here and the main process kills the workers instead.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)  # forked with the main process's handler
+    die_with_parent(parent)
+
+
+def stop_workers(pool):
+    # ProcessPoolExecutor has no call that stops busy workers before Python 3.14, so they are killed from its own
+    # table, and shutdown then reaps them and cancels the jobs not yet started.
+    for process in list((pool._processes or {}).values()):
+        process.kill()
+    pool.shutdown(wait=True, cancel_futures=True)
+
+
+def progress_lines(command, labels):
+    """A progress callback for run_many: one flushed line per ended job with its count, label and seconds so far."""
+    start = time.monotonic()
+
+    def progress(done, index):
+        print(f"{command}: {done} of {len(labels)} done: {labels[index]} ({time.monotonic() - start:.0f} s)", flush=True)
+
+    return progress

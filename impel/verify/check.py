@@ -115,7 +115,8 @@ def main(args):
 
     pending = Path(args.pending) if args.pending else None
     result = spice.verify_cell(cell_name, corner=args.corner, lib_dir=args.lib_dir, fit_dir=args.fit, seed=args.seed,
-                               pins=args.pin or None, pending=pending, kit_name=args.pdk, variant=args.netlist)
+                               pins=args.pin or None, pending=pending, kit_name=args.pdk, variant=args.netlist,
+                               progress="impel verify")
     print(spice.render_text(result))
     target = Path(args.json) if args.json else BUILD / "verify" / library_folder("", args.corner, args.netlist) / f"{cell_name}.json"
     # a narrowed or reseeded run leaves the default record alone unless told where to write

@@ -403,7 +403,7 @@ def cell_rows(cell, rows):
 
 
 def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build/fit", seed=DEFAULT_SEED, pins=None,
-                pending=None, kit_name="sky130A", variant="plain"):
+                pending=None, kit_name="sky130A", variant="plain", progress=None):
     kit = kits.kit(kit_name)
     cell_name = kit.full_name(cell)
     settings = kit.corner(corner)
@@ -444,7 +444,8 @@ def verify_cell(cell, corner="tt_025C_1v80", lib_dir="build/lib", fit_dir="build
     short = cell_name.removeprefix(kit.prefix)
     distinct, where = shared_stimuli(stimuli)
     measured = measure_points(cell_name, distinct, corner=corner, variant=variant, thresholds=header,
-                              tag=f"verify-{short}" if variant == "plain" else f"verify-{short}-{variant}", cache=False, kit_name=kit_name, sessions_cpu=sessions)
+                              tag=f"verify-{short}" if variant == "plain" else f"verify-{short}-{variant}", cache=False, kit_name=kit_name, sessions_cpu=sessions,
+                              progress=progress)
     if len(measured) != len(distinct):
         raise VerifyError(f"ngspice gave {len(measured)} results for {len(distinct)} transients of {cell_name}")
     measured = [measured[index] for index in where]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from impel import kit as kits
 from impel.liberty.shipped import read_header
-from impel.ngspice import BUILD, NgspiceError, cached_run, render, run, run_many, workers
+from impel.ngspice import BUILD, NgspiceError, cached_run, progress_lines, render, run, run_many, workers
 
 EDGES = ("rise", "fall")
 SUPPLY_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -356,8 +356,10 @@ def check_points(points, predicted_end):
 
 
 def measure_points(cell, points, corner="tt_025C_1v80", variant="plain", thresholds=None, tag=None, sessions=None,
-                   divisions=DIVISIONS, waveform=False, cache=True, kit_name="sky130A", sessions_cpu=None):
-    """ngspice delay and transition of every Stimulus of one cell, in the order given, over a few sessions."""
+                   divisions=DIVISIONS, waveform=False, cache=True, kit_name="sky130A", sessions_cpu=None, progress=None):
+    """ngspice delay and transition of every Stimulus of one cell, in the order given, over a few sessions.
+
+    progress names the command under which one line is printed per ended session, or is None for no lines."""
     if not isinstance(divisions, int) or divisions < 2:
         raise TransientError(f"divisions must be an integer of 2 or more, not {divisions!r}")
     points = list(points)
@@ -388,8 +390,11 @@ def measure_points(cell, points, corner="tt_025C_1v80", variant="plain", thresho
         jobs.append((deck, f"{base}-{session}", names, outputs, cache))
         members.append(indices)
 
+    lines = None
+    if progress is not None:
+        lines = progress_lines(progress, [f"{len(indices)} transients in {job[1]}" for indices, job in zip(members, jobs)])
     results = [None] * len(points)
-    for indices, (values, log, cpu) in zip(members, run_many(run_session, jobs, count)):
+    for indices, (values, log, cpu) in zip(members, run_many(run_session, jobs, count, lines)):
         for local, index in enumerate(indices):
             point = points[index]
             results[index] = point_measurement(values, local, point.slew, point.load, point.output_edge, settings.vdd,

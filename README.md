@@ -81,6 +81,13 @@ Every command needs `PDK_ROOT`. `IMPEL_JOBS` sets the number of worker processes
 and ngspice sessions run at once (default: the number of cores), and each ngspice
 runs with one thread.
 
+While it runs, `impel char` prints a line as each pin and each cell's leakage is done,
+and `impel verify --spice` as each ngspice session is done, with the count so far and
+the seconds since the start. SIGINT (Ctrl-C, or to the process group) or SIGTERM to the
+command alone ends every worker and every ngspice or Magic run, prints one line and exits
+with 130 or 143. Outputs are written through a temporary name, so none is left
+half-written. The run folders under build/runs and Magic's log are kept as they stand.
+
 `impel extract` runs Magic on the kit's mag view in build/runs/extract-CELL with a copy of
 the kit's magicrc. The netlist keeps every coupling and ground capacitor (`ext2spice
 cthresh 0`) and no resistance, one line per drawn device (`merge none`), and every
