@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from impel import char, cli, ngspice
+from impel import char, cli, files, ngspice
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -243,3 +243,18 @@ def test_garbled_job_count_fails(monkeypatch):
     monkeypatch.setenv("IMPEL_JOBS", "two")
     with pytest.raises(ValueError, match="IMPEL_JOBS"):
         ngspice.run_many(abs, [-1, 2])
+
+
+# ATOMIC WRITES
+def test_interrupted_write_keeps_the_old_file_and_no_partial(tmp_path, monkeypatch):
+    target = tmp_path / "char.json"
+    target.write_text("old\n")
+
+    def interrupted(source, destination):
+        raise cli.Interrupted(signal.SIGTERM)
+
+    monkeypatch.setattr(files.os, "replace", interrupted)
+    with pytest.raises(cli.Interrupted):
+        files.write_json(target, {"new": 1})
+    assert target.read_text() == "old\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["char.json"]
