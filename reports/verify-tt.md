@@ -1,25 +1,24 @@
 # Dense verification against ngspice at tt
 
-Made by `python -m impel.verify.report --corner tt_025C_1v80 --cells cells.txt -o reports/verify-tt.md` on 2026-12-20 19:46 UTC, from the records that `impel verify CELL --spice --pending signoff/pending` wrote with the default seed (1).
+Made by `python -m impel.verify.report --corner tt_025C_1v80 --cells cells.txt -o reports/verify-tt.md` on 2026-12-21 00:01 UTC, from the records that `impel verify CELL --spice --pending signoff/pending` wrote with the default seed (1).
 
-Each arc of the written per-cell Liberty is compared with ngspice transients of the kit's netlist at its four table corners, at 20 slews spread in log scale over the grid's slews and moved off the grid, each with a load drawn the same way, and at the smallest and largest load where the table's delay crosses zero and 2 % either side of the closed forms' Tinref. The Liberty value between grid points is bilinear interpolation, as OpenSTA does it. A point passes when |Liberty - ngspice| is at most 5 % of |ngspice| or 2 ps, whichever is larger, for the delay and the transition separately. The closed forms are reported beside the tables and gate nothing.
+Each arc of the written per-cell Liberty is compared with ngspice transients of the kit's netlist at its four table corners, at 20 slews spread in log scale over the grid's slews and moved off the grid, each with a load drawn the same way, and at the smallest and largest load where the table's delay crosses zero and 2 % either side of the closed forms' Tinref. The Liberty value between grid points is bilinear interpolation, as OpenSTA does it. A point passes when |Liberty - ngspice| is at most 5 % of |ngspice| or 2 ps, whichever is larger, for the delay and the transition separately. Arcs switched at bottom or intermediate positions are held to the class bound of 10 % or 2 ps instead, and so is a default group at a point where its slowest vector in ngspice is such an arc. The bound column of the table gives the bound of each arc, the widest of its vectors' for a default group. The closed forms are reported beside the tables and gate nothing.
 
 ngspice options `method=trap reltol=1e-5 abstol=1e-13 vntol=1e-7 gmin=1e-18`, time step Tin/200 while the input moves, ngspice-45.
 
 ## Class bound
 
-Arcs switched at the bottom or an intermediate position of a stack carry a class bound of 10 % (with the
-2 ps floor). The method merges the devices between the output and the switching device into one element
-of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor),
+Arcs switched at the bottom or an intermediate position of a stack carry a class bound of 10 %
+(with the 2 ps floor). The method merges the devices between the output and the switching device into one
+element of equivalent width (equation 10 of "Delay Model for Static CMOS Complex Gates", with our stack factor),
 and likewise the devices below it, except that in each group the device nearest the output is solved on
 its own. The junctions of a stack start charged from the output and drain through upper devices that the
-body effect holds near threshold, so a merged top device would conduct before that charge has gone. In
-nand4_1 D fall at 0.5 fF the merged model left 95 % of the swing 5.6 ps early at 10 ps (its delay error
-was -6.14 ps) and 14.9 ps early at 1.5 ns (-9.65 ps), while the top device's source reached 1.0 V 11.4 ps
-and 135.2 ps after the switch's drain (design review row 27). The junctions below the solved node still
-follow the stack's DC balance, which leaves the bottom arcs of the deepest stacks fast at the
-smallest load. signoff holds every arc to 5 % and has no class bound, so an arc inside the class bound
-but over 5 % stays out of the library by an arc row whose reason starts with 'tool:'.
+body effect holds near threshold, so a merged top device would conduct before that charge has gone. The
+junctions below the solved node still follow the stack's DC balance, which leaves the bottom arcs of the
+deepest stacks fast at the smallest load. The measurements behind the bound are those of
+design review row 27, made on nand4_1 D fall at 0.5 fF for that review and not in this run. signoff holds
+every arc to 5 % and has no class bound, so an arc inside the class bound but over 5 % stays
+out of the library by an arc row whose reason starts with 'tool:'.
 
 ## Arcs
 
@@ -31,12 +30,12 @@ Worst points are the ones with the largest error relative to their bound. An arc
 | inv_8 A fall when - | top | 5 % | 29 | -7.15 ps (-1.7 %) | 10.00 ps, 1035.47 fF (corner) | +5.52 ps (+2.0 %) | 487.49 ps, 415.11 fF (sweep) | 0 | pass |
 | nand4_1 A rise when B&C&D | top | 5 % | 26 | +0.36 ps (+0.5 %) | 77.43 ps, 2.30 fF (sweep) | +0.40 ps (+1.0 %) | 77.43 ps, 2.30 fF (sweep) | 0 | pass |
 | nand4_1 A fall when B&C&D | top | 5 % | 26 | +1.37 ps (+3.4 %) | 1500.00 ps, 0.50 fF (corner) | -1.04 ps (-1.3 %) | 149.49 ps, 3.30 fF (sweep) | 0 | pass |
-| nand4_1 B rise when A&C&D | top | 5 % | 26 | +0.33 ps (+0.5 %) | 85.16 ps, 0.93 fF (sweep) | +0.58 ps (+0.6 %) | 182.43 ps, 6.36 fF (sweep) | 0 | pass |
+| nand4_1 B rise when A&C&D | top | 5 % | 26 | +0.33 ps (+0.5 %) | 85.16 ps, 0.93 fF (sweep) | +0.61 ps (+0.6 %) | 182.43 ps, 6.36 fF (sweep) | 0 | pass |
 | nand4_1 B fall when A&C&D | intermediate | 10 % | 26 | -1.69 ps (-1.4 %) | 1240.93 ps, 1.62 fF (sweep) | -0.52 ps (-1.4 %) | 97.79 ps, 0.50 fF (tinref+) | 0 | pass |
-| nand4_1 C rise when A&B&D | top | 5 % | 26 | +0.33 ps (+0.6 %) | 41.07 ps, 0.50 fF (tinref-) | +1.11 ps (+0.8 %) | 318.60 ps, 9.20 fF (sweep) | 0 | pass |
-| nand4_1 C fall when A&B&D | intermediate | 10 % | 26 | -1.60 ps (-1.2 %) | 1024.54 ps, 1.70 fF (sweep) | -0.44 ps (-1.2 %) | 104.36 ps, 0.50 fF (tinref-) | 0 | pass |
-| nand4_1 D rise when A&B&C | top | 5 % | 26 | +0.49 ps (+0.9 %) | 41.07 ps, 0.50 fF (tinref-) | +2.46 ps (+0.7 %) | 324.55 ps, 28.99 fF (sweep) | 0 | pass |
-| nand4_1 D fall when A&B&C | bottom | 10 % | 26 | -4.59 ps (-6.5 %) | 1500.00 ps, 0.50 fF (corner) | +2.84 ps (+2.7 %) | 1016.30 ps, 0.58 fF (sweep) | 0 | left out, within its bound |
+| nand4_1 C rise when A&B&D | top | 5 % | 26 | +0.33 ps (+0.6 %) | 41.07 ps, 0.50 fF (tinref-) | +1.12 ps (+0.8 %) | 318.60 ps, 9.20 fF (sweep) | 0 | pass |
+| nand4_1 C fall when A&B&D | intermediate | 10 % | 26 | -1.57 ps (-1.2 %) | 1024.54 ps, 1.70 fF (sweep) | -0.44 ps (-1.2 %) | 104.36 ps, 0.50 fF (tinref-) | 0 | pass |
+| nand4_1 D rise when A&B&C | top | 5 % | 26 | +0.49 ps (+0.9 %) | 41.07 ps, 0.50 fF (tinref-) | +2.50 ps (+0.7 %) | 324.55 ps, 28.99 fF (sweep) | 0 | pass |
+| nand4_1 D fall when A&B&C | bottom | 10 % | 26 | -4.57 ps (-6.5 %) | 1500.00 ps, 0.50 fF (corner) | +2.86 ps (+2.7 %) | 1016.30 ps, 0.58 fF (sweep) | 0 | left out, within its bound |
 | nor3_2 A rise when !B&!C | bottom | 10 % | 26 | +1.52 ps (+1.0 %) | 204.38 ps, 0.50 fF (tinref-) | -1.07 ps (-1.9 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | nor3_2 A fall when !B&!C | top | 5 % | 28 | -2.87 ps (-1.7 %) | 10.00 ps, 92.48 fF (corner) | -0.37 ps (-0.8 %) | 159.62 ps, 5.42 fF (sweep) | 0 | pass |
 | nor3_2 B rise when !A&!C | intermediate | 10 % | 26 | -11.52 ps (-1.0 %) | 10.00 ps, 92.48 fF (corner) | -1.09 ps (-1.9 %) | 14.89 ps, 0.52 fF (sweep) | 0 | pass |
@@ -45,7 +44,7 @@ Worst points are the ones with the largest error relative to their bound. An arc
 | nor3_2 C fall when !A&!B | top | 5 % | 29 | -2.72 ps (-1.7 %) | 10.00 ps, 92.48 fF (corner) | -0.92 ps (-1.0 %) | 552.18 ps, 6.14 fF (sweep) | 0 | pass |
 | nand2_1 A rise when B | top | 5 % | 26 | -3.98 ps (-0.5 %) | 1091.70 ps, 35.04 fF (sweep) | +1.44 ps (+1.2 %) | 143.63 ps, 10.31 fF (sweep) | 0 | pass |
 | nand2_1 A fall when B | top | 5 % | 27 | +1.13 ps (+4.1 %) | 1500.00 ps, 0.50 fF (corner) | +0.47 ps (+0.9 %) | 61.59 ps, 6.56 fF (sweep) | 0 | pass |
-| nand2_1 B rise when A | top | 5 % | 26 | +0.26 ps (+0.6 %) | 48.68 ps, 0.66 fF (sweep) | +4.20 ps (+1.2 %) | 490.01 ps, 30.52 fF (sweep) | 0 | pass |
+| nand2_1 B rise when A | top | 5 % | 26 | +0.26 ps (+0.6 %) | 48.68 ps, 0.66 fF (sweep) | +4.28 ps (+1.2 %) | 490.01 ps, 30.52 fF (sweep) | 0 | pass |
 | nand2_1 B fall when A | bottom | 10 % | 27 | +0.47 ps (+1.7 %) | 38.91 ps, 0.50 fF (tinref-) | +16.03 ps (+2.4 %) | 1234.51 ps, 81.97 fF (sweep) | 0 | pass |
 | nor2_1 A rise when !B | bottom | 10 % | 26 | +0.85 ps (+0.9 %) | 128.91 ps, 0.50 fF (tinref-) | +1.42 ps (+1.4 %) | 449.85 ps, 1.87 fF (sweep) | 0 | pass |
 | nor2_1 A fall when !B | top | 5 % | 28 | +0.71 ps (+11.8 %) | 1500.00 ps, 0.50 fF (corner) | +1.00 ps (+1.1 %) | 169.04 ps, 17.35 fF (sweep) | 0 | pass |
@@ -55,71 +54,71 @@ Worst points are the ones with the largest error relative to their bound. An arc
 | a221oi_1 A1 fall when A2&!B1&!B2&!C1 | top | 5 % | 28 | -1.26 ps (-1.0 %) | 762.66 ps, 0.64 fF (sweep) | -0.68 ps (-1.4 %) | 113.95 ps, 2.14 fF (sweep) | 0 | pass |
 | a221oi_1 A1 rise when A2&!B1&B2&!C1 | bottom | 10 % | 26 | -13.67 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.25 ps (-1.9 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 A1 fall when A2&!B1&B2&!C1 | top | 5 % | 28 | -0.79 ps (-0.7 %) | 762.66 ps, 0.64 fF (sweep) | -0.59 ps (-1.2 %) | 113.95 ps, 2.14 fF (sweep) | 0 | pass |
-| a221oi_1 A1 rise when A2&B1&!B2&!C1 | bottom | 10 % | 26 | -14.03 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.56 ps (-1.8 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a221oi_1 A1 rise when A2&B1&!B2&!C1 | bottom | 10 % | 26 | -14.01 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.48 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 A1 fall when A2&B1&!B2&!C1 | top | 5 % | 28 | -0.83 ps (-0.7 %) | 762.66 ps, 0.64 fF (sweep) | -0.46 ps (-0.7 %) | 214.09 ps, 0.63 fF (sweep) | 0 | pass |
-| a221oi_1 A2 rise when A1&!B1&!B2&!C1 | bottom | 10 % | 26 | -12.04 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.55 ps (-2.1 %) | 14.99 ps, 0.52 fF (sweep) | 0 | pass |
+| a221oi_1 A2 rise when A1&!B1&!B2&!C1 | bottom | 10 % | 26 | -12.02 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.51 ps (-2.1 %) | 14.99 ps, 0.52 fF (sweep) | 0 | pass |
 | a221oi_1 A2 fall when A1&!B1&!B2&!C1 | bottom | 10 % | 28 | -2.79 ps (-2.2 %) | 1500.00 ps, 0.50 fF (corner) | +12.21 ps (+2.2 %) | 1500.00 ps, 54.94 fF (corner) | 0 | pass |
-| a221oi_1 A2 rise when A1&!B1&B2&!C1 | bottom | 10 % | 26 | -13.85 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.58 ps (-1.8 %) | 14.99 ps, 0.52 fF (sweep) | 0 | pass |
+| a221oi_1 A2 rise when A1&!B1&B2&!C1 | bottom | 10 % | 26 | -13.82 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.50 ps (-1.7 %) | 14.99 ps, 0.52 fF (sweep) | 0 | pass |
 | a221oi_1 A2 fall when A1&!B1&B2&!C1 | bottom | 10 % | 28 | -2.59 ps (-1.9 %) | 907.06 ps, 1.45 fF (sweep) | +12.06 ps (+2.1 %) | 1500.00 ps, 54.94 fF (corner) | 0 | pass |
-| a221oi_1 A2 rise when A1&B1&!B2&!C1 | bottom | 10 % | 26 | -14.21 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.93 ps (-1.8 %) | 14.99 ps, 0.52 fF (sweep) | 0 | pass |
+| a221oi_1 A2 rise when A1&B1&!B2&!C1 | bottom | 10 % | 26 | -14.16 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | +3.59 ps (+1.8 %) | 1500.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 A2 fall when A1&B1&!B2&!C1 | bottom | 10 % | 28 | -2.16 ps (-1.9 %) | 1500.00 ps, 0.50 fF (corner) | +2.31 ps (+2.1 %) | 314.77 ps, 6.76 fF (sweep) | 0 | pass |
 | a221oi_1 B1 rise when !A1&!A2&B2&!C1 | intermediate | 10 % | 26 | +1.11 ps (+0.8 %) | 201.70 ps, 0.50 fF (tinref+) | -0.76 ps (-1.5 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 B1 fall when !A1&!A2&B2&!C1 | top | 5 % | 28 | +0.62 ps (+1.2 %) | 1500.00 ps, 0.50 fF (corner) | -0.51 ps (-1.9 %) | 74.57 ps, 0.75 fF (sweep) | 0 | pass |
 | a221oi_1 B1 rise when !A1&A2&B2&!C1 | intermediate | 10 % | 26 | -13.73 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.24 ps (-1.9 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 B1 fall when !A1&A2&B2&!C1 | top | 5 % | 28 | +0.56 ps (+1.1 %) | 1500.00 ps, 0.50 fF (corner) | -0.51 ps (-1.9 %) | 74.57 ps, 0.75 fF (sweep) | 0 | pass |
-| a221oi_1 B1 rise when A1&!A2&B2&!C1 | intermediate | 10 % | 26 | -14.10 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.55 ps (-1.8 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a221oi_1 B1 rise when A1&!A2&B2&!C1 | intermediate | 10 % | 26 | -14.08 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.47 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 B1 fall when A1&!A2&B2&!C1 | top | 5 % | 28 | +0.27 ps (+0.9 %) | 27.07 ps, 0.50 fF (tinref+) | +0.31 ps (+1.2 %) | 27.07 ps, 0.50 fF (tinref+) | 0 | pass |
-| a221oi_1 B2 rise when !A1&!A2&B1&!C1 | intermediate | 10 % | 26 | -8.19 ps (-0.7 %) | 10.00 ps, 54.94 fF (corner) | -1.04 ps (-1.5 %) | 125.99 ps, 0.50 fF (tinref-) | 0 | pass |
+| a221oi_1 B2 rise when !A1&!A2&B1&!C1 | intermediate | 10 % | 26 | -8.17 ps (-0.7 %) | 10.00 ps, 54.94 fF (corner) | -1.00 ps (-1.4 %) | 125.99 ps, 0.50 fF (tinref-) | 0 | pass |
 | a221oi_1 B2 fall when !A1&!A2&B1&!C1 | bottom | 10 % | 28 | -1.38 ps (-2.1 %) | 1500.00 ps, 0.50 fF (corner) | +0.83 ps (+2.2 %) | 117.92 ps, 2.12 fF (sweep) | 0 | pass |
-| a221oi_1 B2 rise when !A1&A2&B1&!C1 | intermediate | 10 % | 26 | -13.91 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.56 ps (-1.8 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a221oi_1 B2 rise when !A1&A2&B1&!C1 | intermediate | 10 % | 26 | -13.89 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.48 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 B2 fall when !A1&A2&B1&!C1 | bottom | 10 % | 28 | -1.45 ps (-2.2 %) | 1500.00 ps, 0.50 fF (corner) | +0.82 ps (+2.2 %) | 117.92 ps, 2.12 fF (sweep) | 0 | pass |
-| a221oi_1 B2 rise when A1&!A2&B1&!C1 | intermediate | 10 % | 26 | -14.28 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.90 ps (-1.8 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
-| a221oi_1 B2 fall when A1&!A2&B1&!C1 | bottom | 10 % | 28 | -1.61 ps (-2.3 %) | 1500.00 ps, 0.50 fF (corner) | +11.97 ps (+2.1 %) | 1500.00 ps, 54.94 fF (corner) | 0 | pass |
+| a221oi_1 B2 rise when A1&!A2&B1&!C1 | intermediate | 10 % | 26 | -14.24 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.62 ps (-1.5 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a221oi_1 B2 fall when A1&!A2&B1&!C1 | bottom | 10 % | 28 | -1.61 ps (-2.3 %) | 1500.00 ps, 0.50 fF (corner) | +12.02 ps (+2.1 %) | 1500.00 ps, 54.94 fF (corner) | 0 | pass |
 | a221oi_1 C1 rise when !A1&!A2&!B1&!B2 | top | 5 % | 26 | -7.16 ps (-0.8 %) | 10.00 ps, 54.94 fF (corner) | -1.44 ps (-1.3 %) | 15.51 ps, 3.94 fF (sweep) | 0 | pass |
 | a221oi_1 C1 fall when !A1&!A2&!B1&!B2 | top | 5 % | 29 | +0.86 ps (+2.3 %) | 1274.84 ps, 2.34 fF (sweep) | +1.65 ps (+1.0 %) | 247.69 ps, 32.98 fF (sweep) | 0 | pass |
 | a221oi_1 C1 rise when !A1&!A2&!B1&B2 | top | 5 % | 26 | -7.86 ps (-0.7 %) | 10.00 ps, 54.94 fF (corner) | -0.92 ps (-1.3 %) | 29.88 ps, 1.36 fF (sweep) | 0 | pass |
 | a221oi_1 C1 fall when !A1&!A2&!B1&B2 | top | 5 % | 29 | +0.83 ps (+2.3 %) | 1274.84 ps, 2.34 fF (sweep) | +1.65 ps (+1.0 %) | 247.69 ps, 32.98 fF (sweep) | 0 | pass |
-| a221oi_1 C1 rise when !A1&!A2&B1&!B2 | top | 5 % | 26 | -8.11 ps (-0.7 %) | 10.00 ps, 54.94 fF (corner) | -1.35 ps (-1.6 %) | 208.21 ps, 0.50 fF (tinref+) | 0 | pass |
+| a221oi_1 C1 rise when !A1&!A2&B1&!B2 | top | 5 % | 26 | -8.09 ps (-0.7 %) | 10.00 ps, 54.94 fF (corner) | -1.28 ps (-1.5 %) | 208.21 ps, 0.50 fF (tinref+) | 0 | pass |
 | a221oi_1 C1 fall when !A1&!A2&B1&!B2 | top | 5 % | 29 | -3.23 ps (-1.7 %) | 10.00 ps, 54.94 fF (corner) | +0.47 ps (+3.4 %) | 15.44 ps, 1.35 fF (sweep) | 0 | pass |
 | a221oi_1 C1 rise when !A1&A2&!B1&!B2 | top | 5 % | 26 | +0.84 ps (+1.3 %) | 67.35 ps, 0.82 fF (sweep) | -2.92 ps (-1.7 %) | 11.56 ps, 5.09 fF (sweep) | 0 | pass |
 | a221oi_1 C1 fall when !A1&A2&!B1&!B2 | top | 5 % | 29 | +0.82 ps (+2.3 %) | 1274.84 ps, 2.34 fF (sweep) | +1.65 ps (+1.0 %) | 247.69 ps, 32.98 fF (sweep) | 0 | pass |
 | a221oi_1 C1 rise when !A1&A2&!B1&B2 | top | 5 % | 26 | -13.31 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.40 ps (-1.6 %) | 29.88 ps, 1.36 fF (sweep) | 0 | pass |
 | a221oi_1 C1 fall when !A1&A2&!B1&B2 | top | 5 % | 29 | +0.80 ps (+2.2 %) | 1274.84 ps, 2.34 fF (sweep) | +1.65 ps (+1.0 %) | 247.69 ps, 32.98 fF (sweep) | 0 | pass |
-| a221oi_1 C1 rise when !A1&A2&B1&!B2 | top | 5 % | 26 | -13.69 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -2.21 ps (-2.2 %) | 249.58 ps, 0.50 fF (tinref+) | 0 | pass |
+| a221oi_1 C1 rise when !A1&A2&B1&!B2 | top | 5 % | 26 | -13.66 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -2.07 ps (-2.0 %) | 249.58 ps, 0.50 fF (tinref+) | 0 | pass |
 | a221oi_1 C1 fall when !A1&A2&B1&!B2 | top | 5 % | 29 | -3.23 ps (-1.7 %) | 10.00 ps, 54.94 fF (corner) | +0.45 ps (+3.3 %) | 15.44 ps, 1.35 fF (sweep) | 0 | pass |
-| a221oi_1 C1 rise when A1&!A2&!B1&!B2 | top | 5 % | 26 | -11.63 ps (-1.1 %) | 10.00 ps, 54.94 fF (corner) | -2.77 ps (-1.7 %) | 15.51 ps, 3.94 fF (sweep) | 0 | pass |
+| a221oi_1 C1 rise when A1&!A2&!B1&!B2 | top | 5 % | 26 | -11.61 ps (-1.1 %) | 10.00 ps, 54.94 fF (corner) | -2.59 ps (-1.6 %) | 15.51 ps, 3.94 fF (sweep) | 0 | pass |
 | a221oi_1 C1 fall when A1&!A2&!B1&!B2 | top | 5 % | 29 | -3.18 ps (-1.7 %) | 10.00 ps, 54.94 fF (corner) | +0.47 ps (+3.4 %) | 15.44 ps, 1.35 fF (sweep) | 0 | pass |
-| a221oi_1 C1 rise when A1&!A2&!B1&B2 | top | 5 % | 26 | -13.69 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -2.21 ps (-2.2 %) | 249.58 ps, 0.50 fF (tinref+) | 0 | pass |
+| a221oi_1 C1 rise when A1&!A2&!B1&B2 | top | 5 % | 26 | -13.66 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -2.07 ps (-2.0 %) | 249.58 ps, 0.50 fF (tinref+) | 0 | pass |
 | a221oi_1 C1 fall when A1&!A2&!B1&B2 | top | 5 % | 29 | -3.23 ps (-1.7 %) | 10.00 ps, 54.94 fF (corner) | +0.45 ps (+3.3 %) | 15.44 ps, 1.35 fF (sweep) | 0 | pass |
-| a221oi_1 C1 rise when A1&!A2&B1&!B2 | top | 5 % | 26 | -14.06 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -3.83 ps (-2.9 %) | 352.52 ps, 0.52 fF (sweep) | 0 | pass |
+| a221oi_1 C1 rise when A1&!A2&B1&!B2 | top | 5 % | 26 | -14.01 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -3.40 ps (-2.6 %) | 352.52 ps, 0.52 fF (sweep) | 0 | pass |
 | a221oi_1 C1 fall when A1&!A2&B1&!B2 | top | 5 % | 29 | -3.25 ps (-1.7 %) | 10.00 ps, 54.94 fF (corner) | +0.62 ps (+3.3 %) | 15.44 ps, 1.35 fF (sweep) | 0 | pass |
-| a221oi_1 A1 rise default group | default | 10 % | 30 | -14.03 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.70 ps (-1.9 %) | 203.57 ps, 0.50 fF (tinref-) | 0 | pass |
+| a221oi_1 A1 rise default group | default | 10 % | 30 | -14.01 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.61 ps (-1.8 %) | 203.57 ps, 0.50 fF (tinref-) | 0 | pass |
 | a221oi_1 A1 fall default group | default | 5 % | 36 | -1.26 ps (-1.0 %) | 762.66 ps, 0.64 fF (sweep) | -0.46 ps (-0.7 %) | 214.09 ps, 0.63 fF (sweep) | 0 | pass |
-| a221oi_1 A2 rise default group | default | 10 % | 30 | -14.21 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.93 ps (-1.8 %) | 14.99 ps, 0.52 fF (sweep) | 0 | pass |
+| a221oi_1 A2 rise default group | default | 10 % | 30 | -14.16 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | +3.59 ps (+1.8 %) | 1500.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 A2 fall default group | default | 10 % | 36 | -2.79 ps (-2.2 %) | 1500.00 ps, 0.50 fF (corner) | +2.31 ps (+2.1 %) | 314.77 ps, 6.76 fF (sweep) | 0 | pass |
-| a221oi_1 B1 rise default group | default | 10 % | 30 | -14.10 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.55 ps (-1.8 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a221oi_1 B1 rise default group | default | 10 % | 30 | -14.08 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.47 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a221oi_1 B1 fall default group | default | 5 % | 36 | +0.27 ps (+0.9 %) | 27.07 ps, 0.50 fF (tinref+) | +0.31 ps (+1.2 %) | 27.07 ps, 0.50 fF (tinref+) | 0 | pass |
-| a221oi_1 B2 rise default group | default | 10 % | 30 | -14.28 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.90 ps (-1.8 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
-| a221oi_1 B2 fall default group | default | 10 % | 36 | -1.61 ps (-2.3 %) | 1500.00 ps, 0.50 fF (corner) | +11.97 ps (+2.1 %) | 1500.00 ps, 54.94 fF (corner) | 0 | pass |
-| a221oi_1 C1 rise default group | default | 5 % | 42 | -14.06 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -3.83 ps (-2.9 %) | 352.52 ps, 0.52 fF (sweep) | 0 | pass |
+| a221oi_1 B2 rise default group | default | 10 % | 30 | -14.24 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -1.62 ps (-1.5 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a221oi_1 B2 fall default group | default | 10 % | 36 | -1.61 ps (-2.3 %) | 1500.00 ps, 0.50 fF (corner) | +12.02 ps (+2.1 %) | 1500.00 ps, 54.94 fF (corner) | 0 | pass |
+| a221oi_1 C1 rise default group | default | 5 % | 42 | -14.01 ps (-1.0 %) | 10.00 ps, 54.94 fF (corner) | -3.40 ps (-2.6 %) | 352.52 ps, 0.52 fF (sweep) | 0 | pass |
 | a221oi_1 C1 fall default group | default | 5 % | 61 | -3.25 ps (-1.7 %) | 10.00 ps, 54.94 fF (corner) | +0.62 ps (+3.3 %) | 15.44 ps, 1.35 fF (sweep) | 0 | pass |
-| o311ai_1 A1 rise when !A2&!A3&B1&C1 | bottom | 10 % | 26 | -12.20 ps (-1.0 %) | 10.00 ps, 45.79 fF (corner) | -1.92 ps (-1.7 %) | 31.74 ps, 0.60 fF (sweep) | 0 | pass |
-| o311ai_1 A1 fall when !A2&!A3&B1&C1 | bottom | 10 % | 28 | -3.46 ps (-2.1 %) | 1423.74 ps, 1.54 fF (sweep) | +3.19 ps (+1.7 %) | 719.31 ps, 10.02 fF (sweep) | 0 | pass |
-| o311ai_1 A2 rise when !A1&!A3&B1&C1 | intermediate | 10 % | 26 | -12.28 ps (-1.0 %) | 10.00 ps, 45.79 fF (corner) | -1.86 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
-| o311ai_1 A2 fall when !A1&!A3&B1&C1 | bottom | 10 % | 28 | -2.04 ps (-2.1 %) | 1500.00 ps, 0.50 fF (corner) | +1.37 ps (+1.9 %) | 312.43 ps, 3.12 fF (sweep) | 0 | pass |
-| o311ai_1 A3 rise when !A1&!A2&B1&C1 | top | 5 % | 26 | -11.95 ps (-1.0 %) | 10.00 ps, 45.79 fF (corner) | -1.84 ps (-1.6 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
-| o311ai_1 A3 fall when !A1&!A2&B1&C1 | bottom | 10 % | 28 | -1.23 ps (-3.1 %) | 1500.00 ps, 0.50 fF (corner) | +1.35 ps (+1.6 %) | 327.64 ps, 4.95 fF (sweep) | 0 | pass |
-| o311ai_1 B1 rise when !A1&!A2&A3&C1 | top | 5 % | 28 | +0.19 ps (+0.5 %) | 37.13 ps, 0.50 fF (tinref-) | +0.49 ps (+1.0 %) | 75.38 ps, 2.61 fF (sweep) | 0 | pass |
+| o311ai_1 A1 rise when !A2&!A3&B1&C1 | bottom | 10 % | 26 | -12.15 ps (-1.0 %) | 10.00 ps, 45.79 fF (corner) | -1.87 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| o311ai_1 A1 fall when !A2&!A3&B1&C1 | bottom | 10 % | 28 | -3.43 ps (-2.1 %) | 1423.74 ps, 1.54 fF (sweep) | +3.18 ps (+1.7 %) | 719.31 ps, 10.02 fF (sweep) | 0 | pass |
+| o311ai_1 A2 rise when !A1&!A3&B1&C1 | intermediate | 10 % | 26 | -12.23 ps (-1.0 %) | 10.00 ps, 45.79 fF (corner) | -1.86 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| o311ai_1 A2 fall when !A1&!A3&B1&C1 | bottom | 10 % | 28 | -2.00 ps (-2.0 %) | 1500.00 ps, 0.50 fF (corner) | +1.37 ps (+1.9 %) | 312.43 ps, 3.12 fF (sweep) | 0 | pass |
+| o311ai_1 A3 rise when !A1&!A2&B1&C1 | top | 5 % | 26 | -11.90 ps (-1.0 %) | 10.00 ps, 45.79 fF (corner) | -1.85 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| o311ai_1 A3 fall when !A1&!A2&B1&C1 | bottom | 10 % | 28 | -1.18 ps (-2.9 %) | 1500.00 ps, 0.50 fF (corner) | +1.35 ps (+1.6 %) | 327.64 ps, 4.95 fF (sweep) | 0 | pass |
+| o311ai_1 B1 rise when !A1&!A2&A3&C1 | top | 5 % | 28 | +0.34 ps (+0.5 %) | 75.38 ps, 2.61 fF (sweep) | +0.50 ps (+1.1 %) | 75.38 ps, 2.61 fF (sweep) | 0 | pass |
 | o311ai_1 B1 fall when !A1&!A2&A3&C1 | intermediate | 10 % | 28 | -0.85 ps (-1.3 %) | 616.92 ps, 0.58 fF (sweep) | -0.32 ps (-1.3 %) | 67.98 ps, 0.50 fF (tinref+) | 0 | pass |
-| o311ai_1 B1 rise when !A1&A2&!A3&C1 | top | 5 % | 28 | +0.23 ps (+0.5 %) | 38.74 ps, 0.50 fF (tinref+) | +0.68 ps (+0.8 %) | 291.66 ps, 0.64 fF (sweep) | 0 | pass |
+| o311ai_1 B1 rise when !A1&A2&!A3&C1 | top | 5 % | 28 | +0.23 ps (+0.5 %) | 38.74 ps, 0.50 fF (tinref+) | +0.71 ps (+0.8 %) | 291.66 ps, 0.64 fF (sweep) | 0 | pass |
 | o311ai_1 B1 fall when !A1&A2&!A3&C1 | intermediate | 10 % | 28 | -1.50 ps (-1.4 %) | 616.92 ps, 0.58 fF (sweep) | +0.86 ps (+1.0 %) | 616.92 ps, 0.58 fF (sweep) | 0 | pass |
 | o311ai_1 B1 rise when !A1&A2&A3&C1 | top | 5 % | 28 | +0.20 ps (+0.5 %) | 38.64 ps, 0.50 fF (tinref+) | +0.49 ps (+1.0 %) | 75.38 ps, 2.61 fF (sweep) | 0 | pass |
 | o311ai_1 B1 fall when !A1&A2&A3&C1 | intermediate | 10 % | 28 | +0.55 ps (+1.5 %) | 53.82 ps, 0.50 fF (tinref-) | +7.78 ps (+1.4 %) | 1500.00 ps, 45.79 fF (corner) | 0 | pass |
-| o311ai_1 B1 rise when A1&!A2&!A3&C1 | top | 5 % | 28 | +0.23 ps (+0.5 %) | 38.74 ps, 0.50 fF (tinref+) | +1.13 ps (+0.7 %) | 678.29 ps, 1.03 fF (sweep) | 0 | pass |
+| o311ai_1 B1 rise when A1&!A2&!A3&C1 | top | 5 % | 28 | +0.23 ps (+0.5 %) | 38.74 ps, 0.50 fF (tinref+) | +1.26 ps (+0.8 %) | 678.29 ps, 1.03 fF (sweep) | 0 | pass |
 | o311ai_1 B1 fall when A1&!A2&!A3&C1 | intermediate | 10 % | 28 | -2.01 ps (-1.5 %) | 616.92 ps, 0.58 fF (sweep) | -0.50 ps (-1.4 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | o311ai_1 B1 rise when A1&!A2&A3&C1 | top | 5 % | 28 | +0.20 ps (+0.5 %) | 38.64 ps, 0.50 fF (tinref+) | +0.49 ps (+1.0 %) | 75.38 ps, 2.61 fF (sweep) | 0 | pass |
 | o311ai_1 B1 fall when A1&!A2&A3&C1 | intermediate | 10 % | 28 | +0.55 ps (+1.5 %) | 53.82 ps, 0.50 fF (tinref-) | +7.78 ps (+1.4 %) | 1500.00 ps, 45.79 fF (corner) | 0 | pass |
-| o311ai_1 B1 rise when A1&A2&!A3&C1 | top | 5 % | 28 | +0.23 ps (+0.5 %) | 38.74 ps, 0.50 fF (tinref+) | +0.68 ps (+0.8 %) | 291.66 ps, 0.64 fF (sweep) | 0 | pass |
+| o311ai_1 B1 rise when A1&A2&!A3&C1 | top | 5 % | 28 | +0.23 ps (+0.5 %) | 38.74 ps, 0.50 fF (tinref+) | +0.71 ps (+0.8 %) | 291.66 ps, 0.64 fF (sweep) | 0 | pass |
 | o311ai_1 B1 fall when A1&A2&!A3&C1 | intermediate | 10 % | 28 | -1.24 ps (-1.5 %) | 1500.00 ps, 0.50 fF (corner) | +0.57 ps (+1.6 %) | 134.38 ps, 0.87 fF (sweep) | 0 | pass |
 | o311ai_1 B1 rise when A1&A2&A3&C1 | top | 5 % | 28 | +0.20 ps (+0.5 %) | 38.64 ps, 0.50 fF (tinref+) | +0.49 ps (+1.0 %) | 75.38 ps, 2.61 fF (sweep) | 0 | pass |
 | o311ai_1 B1 fall when A1&A2&A3&C1 | intermediate | 10 % | 28 | +0.57 ps (+1.6 %) | 52.01 ps, 0.50 fF (tinref+) | +8.77 ps (+1.6 %) | 1500.00 ps, 45.79 fF (corner) | 0 | pass |
@@ -137,37 +136,37 @@ Worst points are the ones with the largest error relative to their bound. An arc
 | o311ai_1 C1 fall when A1&A2&!A3&B1 | top | 5 % | 28 | +0.43 ps (+1.1 %) | 36.35 ps, 0.60 fF (sweep) | -0.63 ps (-0.9 %) | 167.04 ps, 3.36 fF (sweep) | 0 | pass |
 | o311ai_1 C1 rise when A1&A2&A3&B1 | top | 5 % | 28 | +0.24 ps (+0.4 %) | 92.28 ps, 0.66 fF (sweep) | +0.69 ps (+0.8 %) | 187.44 ps, 5.90 fF (sweep) | 0 | pass |
 | o311ai_1 C1 fall when A1&A2&A3&B1 | top | 5 % | 29 | +1.22 ps (+20.1 %) | 1500.00 ps, 0.50 fF (corner) | -0.68 ps (-1.4 %) | 113.25 ps, 2.92 fF (sweep) | 0 | pass |
-| o311ai_1 B1 rise default group | default | 5 % | 52 | +0.23 ps (+0.5 %) | 38.74 ps, 0.50 fF (tinref+) | +1.13 ps (+0.7 %) | 678.29 ps, 1.03 fF (sweep) | 0 | pass |
+| o311ai_1 B1 rise default group | default | 5 % | 52 | +0.23 ps (+0.5 %) | 38.74 ps, 0.50 fF (tinref+) | +1.26 ps (+0.8 %) | 678.29 ps, 1.03 fF (sweep) | 0 | pass |
 | o311ai_1 B1 fall default group | default | 10 % | 52 | -2.01 ps (-1.5 %) | 616.92 ps, 0.58 fF (sweep) | -0.57 ps (-1.6 %) | 53.82 ps, 0.50 fF (tinref-) | 0 | pass |
 | o311ai_1 C1 rise default group | default | 5 % | 52 | +0.31 ps (+0.5 %) | 92.28 ps, 0.66 fF (sweep) | +1.85 ps (+0.7 %) | 555.80 ps, 15.23 fF (sweep) | 0 | pass |
 | o311ai_1 C1 fall default group | default | 5 % | 52 | -0.94 ps (-0.8 %) | 167.04 ps, 3.36 fF (sweep) | -0.59 ps (-1.7 %) | 52.54 ps, 0.50 fF (tinref-) | 0 | pass |
 | a2111oi_2 A1 rise when A2&!B1&!C1&!D1 | bottom | 10 % | 26 | -12.29 ps (-8.3 %) | 10.00 ps, 0.50 fF (corner) | +5.28 ps (+3.1 %) | 1405.66 ps, 0.53 fF (sweep) | 0 | left out, within its bound |
 | a2111oi_2 A1 fall when A2&!B1&!C1&!D1 | top | 5 % | 28 | +0.49 ps (+1.0 %) | 20.24 ps, 6.94 fF (sweep) | -0.63 ps (-1.3 %) | 125.49 ps, 2.82 fF (sweep) | 0 | pass |
-| a2111oi_2 A2 rise when A1&!B1&!C1&!D1 | bottom | 10 % | 26 | -12.72 ps (-6.9 %) | 10.00 ps, 0.50 fF (corner) | +5.10 ps (+2.6 %) | 1500.00 ps, 0.50 fF (corner) | 0 | miss |
+| a2111oi_2 A2 rise when A1&!B1&!C1&!D1 | bottom | 10 % | 26 | -12.67 ps (-6.9 %) | 10.00 ps, 0.50 fF (corner) | +5.51 ps (+2.8 %) | 1500.00 ps, 0.50 fF (corner) | 0 | left out, within its bound |
 | a2111oi_2 A2 fall when A1&!B1&!C1&!D1 | bottom | 10 % | 28 | -3.59 ps (-2.1 %) | 1451.29 ps, 4.18 fF (sweep) | +5.51 ps (+2.0 %) | 737.99 ps, 48.48 fF (sweep) | 0 | pass |
 | a2111oi_2 B1 rise when !A1&!A2&!C1&!D1 | intermediate | 10 % | 26 | +1.62 ps (+0.8 %) | 280.15 ps, 0.50 fF (tinref-) | -1.45 ps (-1.9 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a2111oi_2 B1 fall when !A1&!A2&!C1&!D1 | top | 5 % | 28 | -1.91 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | -0.41 ps (-1.1 %) | 179.02 ps, 1.39 fF (sweep) | 0 | pass |
 | a2111oi_2 B1 rise when !A1&A2&!C1&!D1 | intermediate | 10 % | 26 | -9.99 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.04 ps (-2.2 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a2111oi_2 B1 fall when !A1&A2&!C1&!D1 | top | 5 % | 28 | -1.90 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | -0.42 ps (-1.1 %) | 179.02 ps, 1.39 fF (sweep) | 0 | pass |
-| a2111oi_2 B1 rise when A1&!A2&!C1&!D1 | intermediate | 10 % | 26 | -10.51 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.48 ps (-2.1 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a2111oi_2 B1 rise when A1&!A2&!C1&!D1 | intermediate | 10 % | 26 | -10.47 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.28 ps (-1.9 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a2111oi_2 B1 fall when A1&!A2&!C1&!D1 | top | 5 % | 28 | -1.90 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | +0.54 ps (+3.2 %) | 14.30 ps, 0.50 fF (tinref+) | 0 | pass |
 | a2111oi_2 C1 rise when !A1&!A2&!B1&!D1 | intermediate | 10 % | 26 | -6.94 ps (-0.8 %) | 10.00 ps, 56.77 fF (corner) | -1.42 ps (-1.8 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a2111oi_2 C1 fall when !A1&!A2&!B1&!D1 | top | 5 % | 28 | -1.78 ps (-1.6 %) | 10.00 ps, 56.77 fF (corner) | +0.95 ps (+1.0 %) | 165.88 ps, 34.88 fF (sweep) | 0 | pass |
 | a2111oi_2 C1 rise when !A1&A2&!B1&!D1 | intermediate | 10 % | 26 | -9.51 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.00 ps (-2.2 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a2111oi_2 C1 fall when !A1&A2&!B1&!D1 | top | 5 % | 28 | -1.79 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | +0.96 ps (+1.0 %) | 165.88 ps, 34.88 fF (sweep) | 0 | pass |
-| a2111oi_2 C1 rise when A1&!A2&!B1&!D1 | intermediate | 10 % | 26 | -10.03 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.47 ps (-2.1 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a2111oi_2 C1 rise when A1&!A2&!B1&!D1 | intermediate | 10 % | 26 | -9.99 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.28 ps (-1.9 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a2111oi_2 C1 fall when A1&!A2&!B1&!D1 | top | 5 % | 28 | -1.80 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | +0.47 ps (+1.2 %) | 67.42 ps, 11.08 fF (sweep) | 0 | pass |
 | a2111oi_2 D1 rise when !A1&!A2&!B1&!C1 | top | 5 % | 26 | -0.60 ps (-1.1 %) | 10.00 ps, 0.50 fF (corner) | -1.26 ps (-1.7 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a2111oi_2 D1 fall when !A1&!A2&!B1&!C1 | top | 5 % | 29 | -1.76 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | -0.79 ps (-0.9 %) | 524.02 ps, 5.70 fF (sweep) | 0 | pass |
 | a2111oi_2 D1 rise when !A1&A2&!B1&!C1 | top | 5 % | 26 | +0.98 ps (+1.5 %) | 11.96 ps, 1.08 fF (sweep) | -5.73 ps (-1.6 %) | 14.58 ps, 13.42 fF (sweep) | 0 | pass |
 | a2111oi_2 D1 fall when !A1&A2&!B1&!C1 | top | 5 % | 29 | -1.76 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | -0.60 ps (-0.9 %) | 415.89 ps, 3.37 fF (sweep) | 0 | pass |
-| a2111oi_2 D1 rise when A1&!A2&!B1&!C1 | top | 5 % | 26 | +1.61 ps (+1.1 %) | 160.54 ps, 0.80 fF (sweep) | -3.61 ps (-2.6 %) | 336.92 ps, 0.50 fF (tinref+) | 0 | pass |
+| a2111oi_2 D1 rise when A1&!A2&!B1&!C1 | top | 5 % | 26 | +1.66 ps (+1.1 %) | 160.54 ps, 0.80 fF (sweep) | -3.32 ps (-2.4 %) | 336.92 ps, 0.50 fF (tinref+) | 0 | pass |
 | a2111oi_2 D1 fall when A1&!A2&!B1&!C1 | top | 5 % | 29 | -1.76 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | +0.42 ps (+4.1 %) | 13.53 ps, 0.71 fF (sweep) | 0 | pass |
-| a2111oi_2 B1 rise default group | default | 10 % | 30 | -10.51 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.66 ps (-2.1 %) | 280.15 ps, 0.50 fF (tinref-) | 0 | pass |
+| a2111oi_2 B1 rise default group | default | 10 % | 30 | -10.47 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.45 ps (-1.9 %) | 280.15 ps, 0.50 fF (tinref-) | 0 | pass |
 | a2111oi_2 B1 fall default group | default | 5 % | 36 | -1.90 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | +0.54 ps (+3.2 %) | 14.30 ps, 0.50 fF (tinref+) | 0 | pass |
-| a2111oi_2 C1 rise default group | default | 10 % | 30 | -10.03 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.47 ps (-2.1 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
+| a2111oi_2 C1 rise default group | default | 10 % | 30 | -9.99 ps (-1.0 %) | 10.00 ps, 56.77 fF (corner) | -2.28 ps (-1.9 %) | 10.00 ps, 0.50 fF (corner) | 0 | pass |
 | a2111oi_2 C1 fall default group | default | 5 % | 36 | -1.80 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | +0.47 ps (+1.2 %) | 67.42 ps, 11.08 fF (sweep) | 0 | pass |
-| a2111oi_2 D1 rise default group | default | 5 % | 30 | +1.61 ps (+1.1 %) | 160.54 ps, 0.80 fF (sweep) | -3.61 ps (-2.6 %) | 336.92 ps, 0.50 fF (tinref+) | 0 | pass |
+| a2111oi_2 D1 rise default group | default | 5 % | 30 | +1.66 ps (+1.1 %) | 160.54 ps, 0.80 fF (sweep) | -3.32 ps (-2.4 %) | 336.92 ps, 0.50 fF (tinref+) | 0 | pass |
 | a2111oi_2 D1 fall default group | default | 5 % | 37 | -1.76 ps (-1.7 %) | 10.00 ps, 56.77 fF (corner) | +0.42 ps (+4.1 %) | 13.53 ps, 0.71 fF (sweep) | 0 | pass |
 
 Signed error over its bound, counted per bin, for the written tables:
@@ -183,7 +182,7 @@ Signed error over its bound, counted per bin, for the written tables:
 | nand4_1 A fall when B&C&D | delay | 0 | 0 | 0 | 13 | 9 | 3 | 1 | 0 |
 | nand4_1 A fall when B&C&D | transition | 0 | 0 | 1 | 23 | 2 | 0 | 0 | 0 |
 | nand4_1 B rise when A&C&D | delay | 0 | 0 | 0 | 11 | 15 | 0 | 0 | 0 |
-| nand4_1 B rise when A&C&D | transition | 0 | 0 | 0 | 1 | 25 | 0 | 0 | 0 |
+| nand4_1 B rise when A&C&D | transition | 0 | 0 | 0 | 0 | 26 | 0 | 0 | 0 |
 | nand4_1 B fall when A&C&D | delay | 0 | 0 | 0 | 18 | 8 | 0 | 0 | 0 |
 | nand4_1 B fall when A&C&D | transition | 0 | 0 | 0 | 19 | 7 | 0 | 0 | 0 |
 | nand4_1 C rise when A&B&D | delay | 0 | 0 | 0 | 10 | 16 | 0 | 0 | 0 |
@@ -193,7 +192,7 @@ Signed error over its bound, counted per bin, for the written tables:
 | nand4_1 D rise when A&B&C | delay | 0 | 0 | 0 | 3 | 23 | 0 | 0 | 0 |
 | nand4_1 D rise when A&B&C | transition | 0 | 0 | 0 | 2 | 24 | 0 | 0 | 0 |
 | nand4_1 D fall when A&B&C | delay | 0 | 2 | 2 | 19 | 3 | 0 | 0 | 0 |
-| nand4_1 D fall when A&B&C | transition | 0 | 0 | 0 | 20 | 4 | 2 | 0 | 0 |
+| nand4_1 D fall when A&B&C | transition | 0 | 0 | 0 | 20 | 5 | 1 | 0 | 0 |
 | nor3_2 A rise when !B&!C | delay | 0 | 0 | 0 | 14 | 12 | 0 | 0 | 0 |
 | nor3_2 A rise when !B&!C | transition | 0 | 0 | 0 | 22 | 4 | 0 | 0 | 0 |
 | nor3_2 A fall when !B&!C | delay | 0 | 0 | 2 | 15 | 11 | 0 | 0 | 0 |
@@ -211,7 +210,7 @@ Signed error over its bound, counted per bin, for the written tables:
 | nand2_1 A fall when B | delay | 0 | 0 | 0 | 6 | 19 | 1 | 1 | 0 |
 | nand2_1 A fall when B | transition | 0 | 0 | 0 | 11 | 16 | 0 | 0 | 0 |
 | nand2_1 B rise when A | delay | 0 | 0 | 0 | 10 | 16 | 0 | 0 | 0 |
-| nand2_1 B rise when A | transition | 0 | 0 | 0 | 2 | 24 | 0 | 0 | 0 |
+| nand2_1 B rise when A | transition | 0 | 0 | 0 | 1 | 25 | 0 | 0 | 0 |
 | nand2_1 B fall when A | delay | 0 | 0 | 0 | 7 | 20 | 0 | 0 | 0 |
 | nand2_1 B fall when A | transition | 0 | 0 | 0 | 0 | 27 | 0 | 0 | 0 |
 | nor2_1 A rise when !B | delay | 0 | 0 | 0 | 12 | 14 | 0 | 0 | 0 |
@@ -234,7 +233,7 @@ Signed error over its bound, counted per bin, for the written tables:
 | a221oi_1 A1 rise when A2&B1&!B2&!C1 | transition | 0 | 0 | 0 | 23 | 3 | 0 | 0 | 0 |
 | a221oi_1 A1 fall when A2&B1&!B2&!C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
 | a221oi_1 A1 fall when A2&B1&!B2&!C1 | transition | 0 | 0 | 0 | 12 | 16 | 0 | 0 | 0 |
-| a221oi_1 A2 rise when A1&!B1&!B2&!C1 | delay | 0 | 0 | 0 | 13 | 13 | 0 | 0 | 0 |
+| a221oi_1 A2 rise when A1&!B1&!B2&!C1 | delay | 0 | 0 | 0 | 12 | 14 | 0 | 0 | 0 |
 | a221oi_1 A2 rise when A1&!B1&!B2&!C1 | transition | 0 | 0 | 0 | 22 | 4 | 0 | 0 | 0 |
 | a221oi_1 A2 fall when A1&!B1&!B2&!C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
 | a221oi_1 A2 fall when A1&!B1&!B2&!C1 | transition | 0 | 0 | 0 | 8 | 20 | 0 | 0 | 0 |
@@ -255,19 +254,19 @@ Signed error over its bound, counted per bin, for the written tables:
 | a221oi_1 B1 fall when !A1&A2&B2&!C1 | delay | 0 | 0 | 0 | 3 | 25 | 0 | 0 | 0 |
 | a221oi_1 B1 fall when !A1&A2&B2&!C1 | transition | 0 | 0 | 1 | 10 | 17 | 0 | 0 | 0 |
 | a221oi_1 B1 rise when A1&!A2&B2&!C1 | delay | 0 | 0 | 0 | 23 | 3 | 0 | 0 | 0 |
-| a221oi_1 B1 rise when A1&!A2&B2&!C1 | transition | 0 | 0 | 0 | 23 | 3 | 0 | 0 | 0 |
+| a221oi_1 B1 rise when A1&!A2&B2&!C1 | transition | 0 | 0 | 0 | 22 | 4 | 0 | 0 | 0 |
 | a221oi_1 B1 fall when A1&!A2&B2&!C1 | delay | 0 | 0 | 0 | 5 | 23 | 0 | 0 | 0 |
 | a221oi_1 B1 fall when A1&!A2&B2&!C1 | transition | 0 | 0 | 0 | 12 | 16 | 0 | 0 | 0 |
 | a221oi_1 B2 rise when !A1&!A2&B1&!C1 | delay | 0 | 0 | 0 | 19 | 7 | 0 | 0 | 0 |
-| a221oi_1 B2 rise when !A1&!A2&B1&!C1 | transition | 0 | 0 | 0 | 20 | 6 | 0 | 0 | 0 |
+| a221oi_1 B2 rise when !A1&!A2&B1&!C1 | transition | 0 | 0 | 0 | 19 | 7 | 0 | 0 | 0 |
 | a221oi_1 B2 fall when !A1&!A2&B1&!C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
 | a221oi_1 B2 fall when !A1&!A2&B1&!C1 | transition | 0 | 0 | 0 | 0 | 28 | 0 | 0 | 0 |
 | a221oi_1 B2 rise when !A1&A2&B1&!C1 | delay | 0 | 0 | 0 | 25 | 1 | 0 | 0 | 0 |
-| a221oi_1 B2 rise when !A1&A2&B1&!C1 | transition | 0 | 0 | 0 | 23 | 3 | 0 | 0 | 0 |
+| a221oi_1 B2 rise when !A1&A2&B1&!C1 | transition | 0 | 0 | 0 | 21 | 5 | 0 | 0 | 0 |
 | a221oi_1 B2 fall when !A1&A2&B1&!C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
 | a221oi_1 B2 fall when !A1&A2&B1&!C1 | transition | 0 | 0 | 0 | 0 | 28 | 0 | 0 | 0 |
 | a221oi_1 B2 rise when A1&!A2&B1&!C1 | delay | 0 | 0 | 0 | 25 | 1 | 0 | 0 | 0 |
-| a221oi_1 B2 rise when A1&!A2&B1&!C1 | transition | 0 | 0 | 0 | 23 | 3 | 0 | 0 | 0 |
+| a221oi_1 B2 rise when A1&!A2&B1&!C1 | transition | 0 | 0 | 0 | 21 | 5 | 0 | 0 | 0 |
 | a221oi_1 B2 fall when A1&!A2&B1&!C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
 | a221oi_1 B2 fall when A1&!A2&B1&!C1 | transition | 0 | 0 | 0 | 0 | 28 | 0 | 0 | 0 |
 | a221oi_1 C1 rise when !A1&!A2&!B1&!B2 | delay | 0 | 0 | 0 | 17 | 9 | 0 | 0 | 0 |
@@ -279,7 +278,7 @@ Signed error over its bound, counted per bin, for the written tables:
 | a221oi_1 C1 fall when !A1&!A2&!B1&B2 | delay | 0 | 0 | 2 | 7 | 18 | 2 | 0 | 0 |
 | a221oi_1 C1 fall when !A1&!A2&!B1&B2 | transition | 0 | 0 | 0 | 17 | 12 | 0 | 0 | 0 |
 | a221oi_1 C1 rise when !A1&!A2&B1&!B2 | delay | 0 | 0 | 0 | 24 | 2 | 0 | 0 | 0 |
-| a221oi_1 C1 rise when !A1&!A2&B1&!B2 | transition | 0 | 0 | 5 | 21 | 0 | 0 | 0 | 0 |
+| a221oi_1 C1 rise when !A1&!A2&B1&!B2 | transition | 0 | 0 | 2 | 24 | 0 | 0 | 0 | 0 |
 | a221oi_1 C1 fall when !A1&!A2&B1&!B2 | delay | 0 | 0 | 2 | 7 | 19 | 1 | 0 | 0 |
 | a221oi_1 C1 fall when !A1&!A2&B1&!B2 | transition | 0 | 0 | 0 | 10 | 19 | 0 | 0 | 0 |
 | a221oi_1 C1 rise when !A1&A2&!B1&!B2 | delay | 0 | 0 | 0 | 17 | 8 | 1 | 0 | 0 |
@@ -295,7 +294,7 @@ Signed error over its bound, counted per bin, for the written tables:
 | a221oi_1 C1 fall when !A1&A2&B1&!B2 | delay | 0 | 0 | 2 | 8 | 18 | 1 | 0 | 0 |
 | a221oi_1 C1 fall when !A1&A2&B1&!B2 | transition | 0 | 0 | 0 | 8 | 21 | 0 | 0 | 0 |
 | a221oi_1 C1 rise when A1&!A2&!B1&!B2 | delay | 0 | 0 | 0 | 18 | 8 | 0 | 0 | 0 |
-| a221oi_1 C1 rise when A1&!A2&!B1&!B2 | transition | 0 | 0 | 17 | 9 | 0 | 0 | 0 | 0 |
+| a221oi_1 C1 rise when A1&!A2&!B1&!B2 | transition | 0 | 0 | 16 | 10 | 0 | 0 | 0 | 0 |
 | a221oi_1 C1 fall when A1&!A2&!B1&!B2 | delay | 0 | 0 | 2 | 7 | 19 | 1 | 0 | 0 |
 | a221oi_1 C1 fall when A1&!A2&!B1&!B2 | transition | 0 | 0 | 0 | 9 | 20 | 0 | 0 | 0 |
 | a221oi_1 C1 rise when A1&!A2&!B1&B2 | delay | 0 | 0 | 0 | 25 | 1 | 0 | 0 | 0 |
@@ -303,7 +302,7 @@ Signed error over its bound, counted per bin, for the written tables:
 | a221oi_1 C1 fall when A1&!A2&!B1&B2 | delay | 0 | 0 | 2 | 8 | 18 | 1 | 0 | 0 |
 | a221oi_1 C1 fall when A1&!A2&!B1&B2 | transition | 0 | 0 | 0 | 8 | 21 | 0 | 0 | 0 |
 | a221oi_1 C1 rise when A1&!A2&B1&!B2 | delay | 0 | 0 | 0 | 26 | 0 | 0 | 0 | 0 |
-| a221oi_1 C1 rise when A1&!A2&B1&!B2 | transition | 0 | 1 | 20 | 5 | 0 | 0 | 0 | 0 |
+| a221oi_1 C1 rise when A1&!A2&B1&!B2 | transition | 0 | 1 | 18 | 6 | 1 | 0 | 0 | 0 |
 | a221oi_1 C1 fall when A1&!A2&B1&!B2 | delay | 0 | 0 | 2 | 8 | 19 | 0 | 0 | 0 |
 | a221oi_1 C1 fall when A1&!A2&B1&!B2 | transition | 0 | 0 | 0 | 8 | 20 | 1 | 0 | 0 |
 | a221oi_1 A1 rise default group | delay | 0 | 0 | 0 | 17 | 13 | 0 | 0 | 0 |
@@ -314,20 +313,20 @@ Signed error over its bound, counted per bin, for the written tables:
 | a221oi_1 A2 rise default group | transition | 0 | 0 | 0 | 27 | 3 | 0 | 0 | 0 |
 | a221oi_1 A2 fall default group | delay | 0 | 0 | 0 | 6 | 30 | 0 | 0 | 0 |
 | a221oi_1 A2 fall default group | transition | 0 | 0 | 0 | 0 | 36 | 0 | 0 | 0 |
-| a221oi_1 B1 rise default group | delay | 0 | 0 | 0 | 25 | 5 | 0 | 0 | 0 |
-| a221oi_1 B1 rise default group | transition | 0 | 0 | 0 | 27 | 3 | 0 | 0 | 0 |
+| a221oi_1 B1 rise default group | delay | 0 | 0 | 0 | 24 | 6 | 0 | 0 | 0 |
+| a221oi_1 B1 rise default group | transition | 0 | 0 | 0 | 26 | 4 | 0 | 0 | 0 |
 | a221oi_1 B1 fall default group | delay | 0 | 0 | 0 | 5 | 31 | 0 | 0 | 0 |
 | a221oi_1 B1 fall default group | transition | 0 | 0 | 0 | 12 | 24 | 0 | 0 | 0 |
 | a221oi_1 B2 rise default group | delay | 0 | 0 | 0 | 29 | 1 | 0 | 0 | 0 |
-| a221oi_1 B2 rise default group | transition | 0 | 0 | 0 | 27 | 3 | 0 | 0 | 0 |
+| a221oi_1 B2 rise default group | transition | 0 | 0 | 0 | 25 | 5 | 0 | 0 | 0 |
 | a221oi_1 B2 fall default group | delay | 0 | 0 | 0 | 6 | 30 | 0 | 0 | 0 |
 | a221oi_1 B2 fall default group | transition | 0 | 0 | 0 | 0 | 36 | 0 | 0 | 0 |
-| a221oi_1 C1 rise default group | delay | 0 | 0 | 0 | 42 | 0 | 0 | 0 | 0 |
-| a221oi_1 C1 rise default group | transition | 0 | 1 | 34 | 7 | 0 | 0 | 0 | 0 |
+| a221oi_1 C1 rise default group | delay | 0 | 0 | 0 | 38 | 4 | 0 | 0 | 0 |
+| a221oi_1 C1 rise default group | transition | 0 | 1 | 27 | 13 | 1 | 0 | 0 | 0 |
 | a221oi_1 C1 fall default group | delay | 0 | 0 | 2 | 8 | 51 | 0 | 0 | 0 |
 | a221oi_1 C1 fall default group | transition | 0 | 0 | 0 | 8 | 52 | 1 | 0 | 0 |
 | o311ai_1 A1 rise when !A2&!A3&B1&C1 | delay | 0 | 0 | 0 | 18 | 8 | 0 | 0 | 0 |
-| o311ai_1 A1 rise when !A2&!A3&B1&C1 | transition | 0 | 0 | 0 | 25 | 1 | 0 | 0 | 0 |
+| o311ai_1 A1 rise when !A2&!A3&B1&C1 | transition | 0 | 0 | 0 | 24 | 2 | 0 | 0 | 0 |
 | o311ai_1 A1 fall when !A2&!A3&B1&C1 | delay | 0 | 0 | 0 | 11 | 17 | 0 | 0 | 0 |
 | o311ai_1 A1 fall when !A2&!A3&B1&C1 | transition | 0 | 0 | 0 | 15 | 13 | 0 | 0 | 0 |
 | o311ai_1 A2 rise when !A1&!A3&B1&C1 | delay | 0 | 0 | 0 | 24 | 2 | 0 | 0 | 0 |
@@ -339,15 +338,15 @@ Signed error over its bound, counted per bin, for the written tables:
 | o311ai_1 A3 fall when !A1&!A2&B1&C1 | delay | 0 | 0 | 1 | 7 | 20 | 0 | 0 | 0 |
 | o311ai_1 A3 fall when !A1&!A2&B1&C1 | transition | 0 | 0 | 0 | 15 | 13 | 0 | 0 | 0 |
 | o311ai_1 B1 rise when !A1&!A2&A3&C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
-| o311ai_1 B1 rise when !A1&!A2&A3&C1 | transition | 0 | 0 | 0 | 2 | 26 | 0 | 0 | 0 |
+| o311ai_1 B1 rise when !A1&!A2&A3&C1 | transition | 0 | 0 | 0 | 1 | 27 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when !A1&!A2&A3&C1 | delay | 0 | 0 | 0 | 11 | 17 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when !A1&!A2&A3&C1 | transition | 0 | 0 | 0 | 15 | 13 | 0 | 0 | 0 |
 | o311ai_1 B1 rise when !A1&A2&!A3&C1 | delay | 0 | 0 | 0 | 5 | 23 | 0 | 0 | 0 |
-| o311ai_1 B1 rise when !A1&A2&!A3&C1 | transition | 0 | 0 | 0 | 5 | 23 | 0 | 0 | 0 |
+| o311ai_1 B1 rise when !A1&A2&!A3&C1 | transition | 0 | 0 | 0 | 4 | 24 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when !A1&A2&!A3&C1 | delay | 0 | 0 | 0 | 15 | 13 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when !A1&A2&!A3&C1 | transition | 0 | 0 | 0 | 11 | 17 | 0 | 0 | 0 |
 | o311ai_1 B1 rise when !A1&A2&A3&C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
-| o311ai_1 B1 rise when !A1&A2&A3&C1 | transition | 0 | 0 | 0 | 2 | 26 | 0 | 0 | 0 |
+| o311ai_1 B1 rise when !A1&A2&A3&C1 | transition | 0 | 0 | 0 | 1 | 27 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when !A1&A2&A3&C1 | delay | 0 | 0 | 0 | 8 | 20 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when !A1&A2&A3&C1 | transition | 0 | 0 | 0 | 2 | 26 | 0 | 0 | 0 |
 | o311ai_1 B1 rise when A1&!A2&!A3&C1 | delay | 0 | 0 | 0 | 5 | 23 | 0 | 0 | 0 |
@@ -355,15 +354,15 @@ Signed error over its bound, counted per bin, for the written tables:
 | o311ai_1 B1 fall when A1&!A2&!A3&C1 | delay | 0 | 0 | 0 | 21 | 7 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when A1&!A2&!A3&C1 | transition | 0 | 0 | 0 | 14 | 14 | 0 | 0 | 0 |
 | o311ai_1 B1 rise when A1&!A2&A3&C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
-| o311ai_1 B1 rise when A1&!A2&A3&C1 | transition | 0 | 0 | 0 | 2 | 26 | 0 | 0 | 0 |
+| o311ai_1 B1 rise when A1&!A2&A3&C1 | transition | 0 | 0 | 0 | 1 | 27 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when A1&!A2&A3&C1 | delay | 0 | 0 | 0 | 8 | 20 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when A1&!A2&A3&C1 | transition | 0 | 0 | 0 | 2 | 26 | 0 | 0 | 0 |
 | o311ai_1 B1 rise when A1&A2&!A3&C1 | delay | 0 | 0 | 0 | 5 | 23 | 0 | 0 | 0 |
-| o311ai_1 B1 rise when A1&A2&!A3&C1 | transition | 0 | 0 | 0 | 5 | 23 | 0 | 0 | 0 |
+| o311ai_1 B1 rise when A1&A2&!A3&C1 | transition | 0 | 0 | 0 | 4 | 24 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when A1&A2&!A3&C1 | delay | 0 | 0 | 0 | 8 | 20 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when A1&A2&!A3&C1 | transition | 0 | 0 | 0 | 2 | 26 | 0 | 0 | 0 |
 | o311ai_1 B1 rise when A1&A2&A3&C1 | delay | 0 | 0 | 0 | 6 | 22 | 0 | 0 | 0 |
-| o311ai_1 B1 rise when A1&A2&A3&C1 | transition | 0 | 0 | 0 | 2 | 26 | 0 | 0 | 0 |
+| o311ai_1 B1 rise when A1&A2&A3&C1 | transition | 0 | 0 | 0 | 1 | 27 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when A1&A2&A3&C1 | delay | 0 | 0 | 0 | 9 | 19 | 0 | 0 | 0 |
 | o311ai_1 B1 fall when A1&A2&A3&C1 | transition | 0 | 0 | 0 | 0 | 28 | 0 | 0 | 0 |
 | o311ai_1 C1 rise when !A1&!A2&A3&B1 | delay | 0 | 0 | 0 | 7 | 21 | 0 | 0 | 0 |
@@ -443,10 +442,10 @@ Signed error over its bound, counted per bin, for the written tables:
 | a2111oi_2 D1 fall when !A1&A2&!B1&!C1 | delay | 0 | 0 | 3 | 6 | 19 | 1 | 0 | 0 |
 | a2111oi_2 D1 fall when !A1&A2&!B1&!C1 | transition | 0 | 0 | 0 | 18 | 11 | 0 | 0 | 0 |
 | a2111oi_2 D1 rise when A1&!A2&!B1&!C1 | delay | 0 | 0 | 0 | 15 | 11 | 0 | 0 | 0 |
-| a2111oi_2 D1 rise when A1&!A2&!B1&!C1 | transition | 0 | 1 | 18 | 7 | 0 | 0 | 0 | 0 |
+| a2111oi_2 D1 rise when A1&!A2&!B1&!C1 | transition | 0 | 0 | 16 | 10 | 0 | 0 | 0 | 0 |
 | a2111oi_2 D1 fall when A1&!A2&!B1&!C1 | delay | 0 | 0 | 3 | 5 | 21 | 0 | 0 | 0 |
 | a2111oi_2 D1 fall when A1&!A2&!B1&!C1 | transition | 0 | 0 | 0 | 13 | 16 | 0 | 0 | 0 |
-| a2111oi_2 B1 rise default group | delay | 0 | 0 | 0 | 22 | 8 | 0 | 0 | 0 |
+| a2111oi_2 B1 rise default group | delay | 0 | 0 | 0 | 21 | 9 | 0 | 0 | 0 |
 | a2111oi_2 B1 rise default group | transition | 0 | 0 | 0 | 27 | 3 | 0 | 0 | 0 |
 | a2111oi_2 B1 fall default group | delay | 0 | 0 | 3 | 13 | 20 | 0 | 0 | 0 |
 | a2111oi_2 B1 fall default group | transition | 0 | 0 | 0 | 10 | 19 | 7 | 0 | 0 |
@@ -455,7 +454,7 @@ Signed error over its bound, counted per bin, for the written tables:
 | a2111oi_2 C1 fall default group | delay | 0 | 0 | 2 | 11 | 23 | 0 | 0 | 0 |
 | a2111oi_2 C1 fall default group | transition | 0 | 0 | 0 | 8 | 28 | 0 | 0 | 0 |
 | a2111oi_2 D1 rise default group | delay | 0 | 0 | 0 | 15 | 15 | 0 | 0 | 0 |
-| a2111oi_2 D1 rise default group | transition | 0 | 1 | 20 | 9 | 0 | 0 | 0 | 0 |
+| a2111oi_2 D1 rise default group | transition | 0 | 0 | 17 | 13 | 0 | 0 | 0 | 0 |
 | a2111oi_2 D1 fall default group | delay | 0 | 0 | 3 | 5 | 29 | 0 | 0 | 0 |
 | a2111oi_2 D1 fall default group | transition | 0 | 0 | 0 | 13 | 24 | 0 | 0 | 0 |
 
@@ -612,16 +611,16 @@ CPU times are those of the ngspice processes, read from the operating system for
 
 | cell | arcs | points | transients | sessions | ngspice CPU (s) | mean per transient (s) |
 |---|---:|---:|---:|---:|---:|---:|
-| inv_8 | 2 | 55 | 55 | 1 | 22.8 | 0.415 |
-| nand4_1 | 8 | 208 | 208 | 1 | 36.3 | 0.175 |
-| nor3_2 | 6 | 163 | 163 | 1 | 34.5 | 0.211 |
-| nand2_1 | 4 | 106 | 106 | 1 | 18.4 | 0.173 |
-| nor2_1 | 4 | 109 | 109 | 1 | 15.6 | 0.143 |
-| a221oi_1 | 52 | 1510 | 1601 | 5 | 271.6 | 0.170 |
-| o311ai_1 | 38 | 1157 | 1621 | 5 | 256.3 | 0.158 |
-| a2111oi_2 | 28 | 796 | 707 | 2 | 230.3 | 0.326 |
-| all | 142 | 4104 | 4570 | 17 | 885.8 | 0.194 |
+| inv_8 | 2 | 55 | 55 | 1 | 24.8 | 0.450 |
+| nand4_1 | 8 | 208 | 208 | 1 | 46.8 | 0.225 |
+| nor3_2 | 6 | 163 | 163 | 1 | 47.5 | 0.291 |
+| nand2_1 | 4 | 106 | 106 | 1 | 21.3 | 0.201 |
+| nor2_1 | 4 | 109 | 109 | 1 | 22.8 | 0.209 |
+| a221oi_1 | 52 | 1510 | 1601 | 5 | 398.5 | 0.249 |
+| o311ai_1 | 38 | 1157 | 1621 | 5 | 380.3 | 0.235 |
+| a2111oi_2 | 28 | 796 | 707 | 2 | 260.7 | 0.369 |
+| all | 142 | 4104 | 4570 | 17 | 1202.6 | 0.263 |
 
-A session with one point took 7.1 s, so the model loads took about 121 s of the 886 s, and a transient took 0.167 s on average without them.
+A session with one point took 6.3 s, so the model loads took about 106 s of the 1203 s, and a transient took 0.240 s on average without them.
 
-The 8 cells took 14.8 CPU minutes of ngspice, within the architecture's budget of about 17 CPU minutes for the plain netlists of the eight first-release cells.
+The 8 cells took 20.0 CPU minutes of ngspice, over the architecture's budget of about 17 CPU minutes for the plain netlists of the eight first-release cells.
