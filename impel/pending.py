@@ -7,11 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from impel import kit as kits
-from impel.cell.netlist import NetlistError, read_kit_cell
+from impel.cell.netlist import VARIANTS, NetlistError, read_kit_cell
 from impel.cell.network import analyse
 
 EDGES = ("rise", "fall")
-VARIANTS = ("plain", "extracted")
 ARC_KEY = re.compile(r"^arc:(?:(?P<variant>extracted)/)?(?P<cell>[^/]+)/(?P<pin>[^/]+)/(?P<edge>[^/]+)/(?P<when>[^/]+)$")
 ARC_FORM = ("arc:CELL/PIN/EDGE/WHEN for the plain netlists or arc:extracted/CELL/PIN/EDGE/WHEN for the extracted ones, "
             "WHEN being the group's when as written or - for a pin without conditions")

@@ -51,8 +51,8 @@ def test_build_arc_keeps_charged_capacitors_and_names_the_pin_as_input():
                                           Capacitor("C2", "B", "a_277_47", 0.0), Capacitor("C3", "Y", "Y", 1 * FEMTO)])
     from impel.solver import reduce
 
-    wires = reduce._wires(cell, "A")
-    assert wires == [Wire("Y", "VGND", 0.2 * FEMTO), Wire("in", "Y", 0.1 * FEMTO)]
+    found = reduce.wires(cell, "A")
+    assert found == [Wire("Y", "VGND", 0.2 * FEMTO), Wire("in", "Y", 0.1 * FEMTO)]
 
 
 @pytest.mark.ngspice

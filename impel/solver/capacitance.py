@@ -1,6 +1,6 @@
 import numpy as np
 
-from impel.solver.reduce import _rails, initial_state
+from impel.solver.reduce import _rails, initial_state, wires
 from impel.solver.terminals import terminal_matrix
 
 STEPS = 36
@@ -35,10 +35,10 @@ def pin_capacitance(cell, fit, pin, side, vdd):
 
     # wiring capacitors of an extracted netlist, charged by the pin against their other node
     first, last = states[0], states[-1]
-    for capacitor in cell.subckt.capacitors:
-        if capacitor.node_a == capacitor.node_b or pin not in (capacitor.node_a, capacitor.node_b):
+    for wire in wires(cell):
+        if pin not in (wire.node_a, wire.node_b):
             continue
-        other = capacitor.node_b if capacitor.node_a == pin else capacitor.node_a
-        charge += capacitor.farads * ((last[pin] - last[other]) - (first[pin] - first[other]))
+        other = wire.node_b if wire.node_a == pin else wire.node_a
+        charge += wire.farads * ((last[pin] - last[other]) - (first[pin] - first[other]))
     capacitance = charge / vdd
     return capacitance, capacitance

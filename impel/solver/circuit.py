@@ -204,13 +204,7 @@ class ReducedCircuit:
         if plan is None:
             return self.capacitance_each(state, vin, load)
         matrix, coupling = plan.capacitance(self, state, vin)
-        if self.wires:
-            wire_matrix, wire_coupling = self.wire_capacitance(state, vin)
-            matrix += wire_matrix
-            coupling += wire_coupling
-        load_weights, _ = self._coefficients(self.load_node)
-        matrix += load[:, None, None] * np.outer(load_weights, load_weights)[None, :, :]
-        return matrix, coupling
+        return self._add_wires_and_load(matrix, coupling, state, vin, load)
 
     def capacitance_each(self, state, vin, load):
         points, count = state.shape
@@ -226,6 +220,9 @@ class ReducedCircuit:
                 continue
             matrix += weights.T @ terminals @ weights
             coupling += (weights.T @ (terminals @ inputs)[..., None])[..., 0]
+        return self._add_wires_and_load(matrix, coupling, state, vin, load)
+
+    def _add_wires_and_load(self, matrix, coupling, state, vin, load):
         if self.wires:
             wire_matrix, wire_coupling = self.wire_capacitance(state, vin)
             matrix += wire_matrix

@@ -171,7 +171,7 @@ def build_arc(cell, fit, pin, side, edge, vdd):
 
     physicals = _physicals(cell, fit, pin)
     circuit = ReducedCircuit(builder.nodes, rails, builder.elements, physicals, builder.projections, cell.output, cell.output,
-                             _wires(cell, pin))
+                             wires(cell, pin))
     initial = np.array([dc[node] for node in builder.nodes])
     return Arc(cell.name, pin, dict(side), edge, conducting.position, vdd, circuit, initial, dc,
                vin_start, vin_end, conducting, parasitic, builder.groups)
@@ -193,8 +193,8 @@ def _physicals(cell, fit, pin):
     return list(merged.values())
 
 
-def _wires(cell, pin):
-    """The netlist's capacitors that can carry charge: two distinct nodes and a non-zero value."""
+def wires(cell, pin=None):
+    """The netlist's capacitors that can carry charge, two distinct nodes and a non-zero value, with pin as the input."""
     return [Wire(_name(capacitor.node_a, pin), _name(capacitor.node_b, pin), capacitor.farads)
             for capacitor in cell.subckt.capacitors
             if capacitor.farads != 0.0 and capacitor.node_a != capacitor.node_b]

@@ -4,12 +4,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from impel import kit as kits
+from impel.cell.netlist import NetlistError, variant_path
 from impel.liberty.shipped import read_header
 from impel.ngspice import BUILD, NgspiceError, cached_run, progress_lines, render, run, run_many, workers
 
 EDGES = ("rise", "fall")
 SUPPLY_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-VARIANTS = ("plain", "extracted")
 
 # SIMULATOR SETTINGS
 # gmin is lowered from the 1e-12 default, which moves nand4_1 D by 4.7 ps through the charge it
@@ -118,14 +118,6 @@ class Netlist:
     path: Path
 
 
-def netlist_path(kit, cell, variant):
-    if variant not in VARIANTS:
-        raise TransientError(f"unknown netlist variant '{variant}', available: {', '.join(VARIANTS)}")
-    if variant == "extracted":
-        return BUILD / "extracted" / f"{cell}.spice"
-    return kit.spice
-
-
 def cut_subcircuit(text, cell, path):
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}(?=\s).*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
@@ -144,11 +136,13 @@ def cut_subcircuit(text, cell, path):
 def cell_netlist(cell, variant="plain", kit_name="sky130A"):
     kit = kits.kit(kit_name)
     cell = kit.full_name(cell)
-    path = netlist_path(kit, cell, variant)
-    if not Path(path).is_file():
-        hint = " (run impel extract for it)" if variant == "extracted" else ""
-        raise kits.KitError(f"netlist {path} for cell {cell} does not exist{hint}")
-    return cut_subcircuit(Path(path).read_text(), cell, path)
+    try:
+        path = variant_path(kit, cell, variant, BUILD)
+    except NetlistError as error:
+        raise TransientError(str(error)) from None
+    if not path.is_file():
+        raise kits.KitError(f"netlist {path} for cell {cell} does not exist")
+    return cut_subcircuit(path.read_text(), cell, path)
 
 
 def instance_nodes(netlist, pin, side):
