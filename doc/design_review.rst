@@ -667,6 +667,8 @@ netlist gives +0.3 ps, and signoff's arcs check failed ten a221oi_1 rise tables 
 5.1 to 7.7 %. The rows below are the causes found with our own ngspice runs of the
 extracted netlist: the arc with its wiring capacitors removed, then also its junction
 areas, and the small-signal capacitance of the output against an ngspice AC run.
+These runs were made with scripts that are not part of the project; the committed
+checks are the tests and runs named in the table.
 Both netlist variants share the code, so each fix holds for the plain cells too,
 whose instances have no junction area and so never showed the faults.
 
